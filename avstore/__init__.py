@@ -1,0 +1,1 @@
+"""avstore standard cells for IHP SG13G2."""

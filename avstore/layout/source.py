@@ -1,0 +1,200 @@
+"""Layout source API."""
+
+import importlib.util
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from avstore import template as row_template
+
+LENGTH = 0.13
+
+
+class SourceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    x: float
+    w: float
+    l: float
+    fingers: int
+    y_bottom: float
+    contact_length: float
+    contact_gap: float
+    contact_enclosure: float
+
+    @property
+    def model(self):
+        return "sg13_lv_nmos" if self.kind == "n" else "sg13_lv_pmos"
+
+    @property
+    def y_top(self):
+        return round(self.y_bottom + self.w, 4)
+
+    @property
+    def y_centre(self):
+        return round(self.y_bottom + self.w / 2, 4)
+
+    @property
+    def pitch(self):
+        return round(self.l + 2 * self.contact_gap + self.contact_length, 4)
+
+    @property
+    def half_span(self):
+        """Half the device's Activ length, gate centre to Activ edge, for one finger."""
+        return round(self.l / 2 + self.contact_gap + self.contact_length + self.contact_enclosure, 4)
+
+    def gates(self):
+        """Gate centres, left to right."""
+        first = self.x - (self.fingers - 1) * self.pitch / 2
+        return [round(first + i * self.pitch, 4) for i in range(self.fingers)]
+
+    def diffusions(self):
+        """Centres of the contacted diffusion columns, left to right."""
+        gates = self.gates()
+        offset = self.l / 2 + self.contact_gap + self.contact_length / 2
+        return [round(gates[0] - offset, 4)] + [round(g + offset, 4) for g in gates]
+
+    def activ(self):
+        gates = self.gates()
+        return (round(gates[0] - self.half_span, 4), self.y_bottom,
+                round(gates[-1] + self.half_span, 4), self.y_top)
+
+    def key(self):
+        return (self.kind, self.w, self.l, self.fingers)
+
+    def cell_name(self):
+        w = f"{self.w:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        l = f"{self.l:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        return f"{self.kind}mos_w{w}_l{l}_nf{self.fingers}"
+
+
+@dataclass
+class Pin:
+    name: str
+    box: tuple
+
+
+@dataclass
+class Cell:
+    name: str
+    sites: int
+    template: row_template.Template
+    kind: str = "logic"
+    devices: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+
+    @property
+    def width(self):
+        return self.template.width(self.sites)
+
+    @property
+    def height(self):
+        return self.template.row_height
+
+    # devices
+    def _device(self, name, kind, x, w, l, fingers):
+        from avstore import rules as kit_rules
+        table = kit_rules.load()
+        if any(device.name == name for device in self.devices):
+            raise SourceError(f"{self.name}: device {name} placed twice")
+        if w <= 0 or l <= 0 or fingers < 1:
+            raise SourceError(f"{self.name}: device {name} has no size")
+        t = self.template
+        if kind == "n":
+            y_bottom = t.nmos_bottom
+        else:
+            y_bottom = round(t.pmos_top - w, 4)
+        device = Device(name, kind, x, w, l, fingers, y_bottom,
+                        contact_length=table["Cnt.a"], contact_gap=table["Cnt.f"],
+                        contact_enclosure=table["Cnt.c"])
+        self._check_device(device)
+        self.devices.append(device)
+        return device
+
+    def _check_device(self, device):
+        t = self.template
+        left, bottom, right, top = device.activ()
+        if left < t.activ_keepout - 1e-6 or right > self.width - t.activ_keepout + 1e-6:
+            raise SourceError(f"{self.name}: {device.name} Activ enters the side keep-out")
+        if device.kind == "n" and top > t.nmos_top + 1e-6:
+            raise SourceError(f"{self.name}: {device.name} is wider than the NMOS row")
+        if device.kind == "p" and bottom < t.pmos_bottom - 1e-6:
+            raise SourceError(f"{self.name}: {device.name} is wider than the PMOS row")
+
+    def nmos(self, name, x, w, l=LENGTH, fingers=1):
+        return self._device(name, "n", x, w, l, fingers)
+
+    def pmos(self, name, x, w, l=LENGTH, fingers=1):
+        return self._device(name, "p", x, w, l, fingers)
+
+    # drawn shapes
+    def rect(self, layer, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise SourceError(f"{self.name}: empty {layer} rectangle {x1} {y1} {x2} {y2}")
+        self.shapes.append((layer, (round(x1, 4), round(y1, 4), round(x2, 4), round(y2, 4))))
+
+    def poly(self, x1, y1, x2, y2):
+        self.rect("GatPoly", x1, y1, x2, y2)
+
+    def metal1(self, x1, y1, x2, y2):
+        self.rect("Metal1", x1, y1, x2, y2)
+
+    def activ(self, x1, y1, x2, y2):
+        self.rect("Activ", x1, y1, x2, y2)
+
+    def implant(self, x1, y1, x2, y2):
+        self.rect("pSD", x1, y1, x2, y2)
+
+    def contact(self, x, y):
+        half = 0.08
+        self.rect("Cont", x - half, y - half, x + half, y + half)
+
+    def poly_contact(self, x, y, pad=0.30):
+        """Contact on poly with its poly pad."""
+        self.contact(x, y)
+        self.poly(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def pin(self, name, x1, y1, x2, y2):
+        if any(pin.name == name for pin in self.pins):
+            raise SourceError(f"{self.name}: pin {name} drawn twice")
+        self.metal1(x1, y1, x2, y2)
+        self.pins.append(Pin(name, (round(x1, 4), round(y1, 4), round(x2, 4), round(y2, 4))))
+
+    def pin_on_column(self, name, column, first_track, last_track):
+        """Metal1 pin centred on a Metal2 column, from one Metal1 track to another."""
+        t = self.template
+        x = t.column(column)
+        half = t.pad / 2
+        self.pin(name, x - half, t.track(first_track) - half, x + half, t.track(last_track) + half)
+        return x
+
+
+def load(path, template=None):
+    """Run a layout source file and return its Cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"layout source {path} not found")
+    if template is None:
+        template = row_template.get()
+    spec = importlib.util.spec_from_file_location(f"avstore_cell_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except SourceError:
+        raise
+    except Exception as error:
+        raise SourceError(f"layout source {path} does not run: {error}") from error
+    draw = getattr(module, "draw", None)
+    if not callable(draw):
+        raise SourceError(f"layout source {path} has no draw(template) function")
+    cell = draw(template)
+    if not isinstance(cell, Cell):
+        raise SourceError(f"layout source {path} did not return a Cell")
+    if cell.name != path.stem:
+        raise SourceError(f"layout source {path} draws {cell.name}, not {path.stem}")
+    return cell

@@ -1,0 +1,5 @@
+* FILL1 schematic: no devices
+
+.SUBCKT FILL1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

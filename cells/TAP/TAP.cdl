@@ -1,0 +1,5 @@
+* TAP schematic: well and substrate ties only
+
+.SUBCKT TAP VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
