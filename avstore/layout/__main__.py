@@ -1,6 +1,7 @@
 """Layout, abstract and view commands."""
 
 import argparse
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ from avstore import template as row_template
 from avstore.layout import abstract, assemble, magic, source
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build"
+BUILD = Path(os.environ.get("AVSTORE_BUILD", ROOT / "build"))
 
 
 def all_cells():
