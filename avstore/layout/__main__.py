@@ -42,6 +42,7 @@ def build_lef(names, template):
         if not gds.is_file():
             raise abstract.AbstractError(f"{gds} not built; run make gds CELL={name}")
         text = abstract.macro(name, gds, cdl)
+        abstract.check_access(template, name, gds, cdl)
         macros.append(text)
         (views / f"{name}.lef").write_text(abstract.library(template, [text]))
         print(f"lef: {name}", flush=True)

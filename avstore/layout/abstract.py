@@ -38,6 +38,58 @@ def pin_directions(cdl_path, cell_name):
     return ports, directions
 
 
+def gate_area(cdl_path, cell_name, net):
+    """Gate area in um2 of the schematic's transistors whose gate is on net."""
+    text = Path(cdl_path).read_text()
+    body = re.search(r"^\.SUBCKT\s+%s\b(.*?)^\.ENDS" % re.escape(cell_name), text, re.M | re.S | re.I)
+    if not body:
+        raise AbstractError(f"{cdl_path}: no .SUBCKT {cell_name}")
+    area = 0.0
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("M"):
+            continue
+        if len(words) < 6:
+            raise AbstractError(f"{cdl_path}: transistor line too short: {line.strip()}")
+        values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            width = spice_number(values["w"])
+            length = spice_number(values["l"])
+            count = spice_number(values.get("m", "1"))
+        except (KeyError, ValueError) as error:
+            raise AbstractError(f"{cdl_path}: transistor {words[0]} has no readable w, l: {error}")
+        if words[2] == net:
+            area += width * length * count * 1e12
+    return area
+
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def diffusion_area(gds_path, cell_name, net_metal):
+    """Source and drain Activ in um2 that contacts reach from the net's Metal1."""
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    cell = layout.cell(cell_name)
+
+    def region(name):
+        shapes = db.Region()
+        index = layout.find_layer(*LAYERS[name])
+        if index is not None:
+            shapes.insert(cell.begin_shapes_rec(index))
+        return shapes.merged()
+
+    diffusion = region("Activ") - region("GatPoly")
+    contacts = region("Cont") & net_metal
+    reached = diffusion.interacting(contacts)
+    return reached.area() * DBU * DBU
+
+
 def read_cell(gds_path, cell_name):
     layout = db.Layout()
     layout.read(str(gds_path))
@@ -85,6 +137,37 @@ def split_nets(metal1, labels, gds_path):
         if i not in owner:
             obstruction.insert(polygon)
     return nets, obstruction
+
+
+def access_points(template, region, sites):
+    """Track crossings where a whole Via1 pad lands on the pin's Metal1."""
+    half = round(template.pad / 2 / DBU)
+    points = []
+    for column in range(sites):
+        x = round(template.column(column) / DBU)
+        for track in range(1, 8):
+            y = round(template.track(track) / DBU)
+            pad = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            if (pad - region).is_empty():
+                points.append((column, track))
+    return points
+
+
+def check_access(template, cell_name, gds_path, cdl_path, least=2):
+    """Every signal pin offers at least two Via1 access points on the track grid."""
+    ports, _ = pin_directions(cdl_path, cell_name)
+    metal1, labels, boundary = read_cell(gds_path, cell_name)
+    nets, _ = split_nets(metal1, labels, gds_path)
+    sites = round(boundary.width() * DBU / template.site_width)
+    found = {}
+    for port in ports:
+        if port in USE:
+            continue
+        found[port] = access_points(template, nets[port], sites)
+        if len(found[port]) < least:
+            raise AbstractError(f"{cell_name}: pin {port} has {len(found[port])} Via1 access "
+                                f"points on the track grid, fewer than {least}")
+    return found
 
 
 def rects(region):
@@ -135,6 +218,13 @@ def macro(cell_name, gds_path, cdl_path):
         lines.append(f"    USE {USE.get(port, 'SIGNAL')} ;")
         if port in USE:
             lines.append("    SHAPE ABUTMENT ;")
+        elif directions[port] == "INPUT":
+            area = gate_area(cdl_path, cell_name, port)
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+            lines.append(f"    ANTENNAGATEAREA {area:.4f} LAYER Metal1 ;")
+        else:
+            area = diffusion_area(gds_path, cell_name, nets[port])
+            lines.append(f"    ANTENNADIFFAREA {area:.4f} LAYER Metal1 ;")
         lines.append("    PORT")
         lines.append("      LAYER Metal1 ;")
         for box in rects(nets[port]):
