@@ -59,6 +59,11 @@ class Template:
     nmos_top: float
     pmos_bottom: float
     pmos_top: float
+    contact: float
+    contact_gap: float
+    contact_enclosure: float
+    poly_pad: float
+    endcap: float
     contacted_pitch: float
     stacked_pitch: float
     tap_sites: int
@@ -79,6 +84,15 @@ class Template:
 
     def width(self, sites):
         return round(sites * self.site_width, 4)
+
+    @property
+    def strap(self):
+        """Metal1 width over a contact column, with end caps on both sides."""
+        return round(self.contact + 2 * self.endcap, 4)
+
+    def half_span(self, length):
+        """Gate centre to the end of a contacted diffusion."""
+        return round(length / 2 + self.contact_gap + self.contact + self.contact_enclosure, 4)
 
 
 def build(rules=None, tech_lef_text=None):
@@ -170,6 +184,11 @@ def build(rules=None, tech_lef_text=None):
         nmos_top=nmos_top,
         pmos_bottom=pmos_bottom,
         pmos_top=pmos_top,
+        contact=rules["Cnt.a"],
+        contact_gap=rules["Cnt.f"],
+        contact_enclosure=rules["Cnt.c"],
+        poly_pad=round(rules["Cnt.a"] + 2 * rules["Cnt.d"], 4),
+        endcap=rules["M1.c1"],
         contacted_pitch=contacted_pitch,
         stacked_pitch=stacked_pitch,
         tap_sites=tap_sites,

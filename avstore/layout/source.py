@@ -98,8 +98,6 @@ class Cell:
 
     # devices
     def _device(self, name, kind, x, w, l, fingers):
-        from avstore import rules as kit_rules
-        table = kit_rules.load()
         if any(device.name == name for device in self.devices):
             raise SourceError(f"{self.name}: device {name} placed twice")
         if w <= 0 or l <= 0 or fingers < 1:
@@ -110,8 +108,8 @@ class Cell:
         else:
             y_bottom = round(t.pmos_top - w, 4)
         device = Device(name, kind, x, w, l, fingers, y_bottom,
-                        contact_length=table["Cnt.a"], contact_gap=table["Cnt.f"],
-                        contact_enclosure=table["Cnt.c"])
+                        contact_length=t.contact, contact_gap=t.contact_gap,
+                        contact_enclosure=t.contact_enclosure)
         self._check_device(device)
         self.devices.append(device)
         return device
@@ -151,13 +149,14 @@ class Cell:
         self.rect("pSD", x1, y1, x2, y2)
 
     def contact(self, x, y):
-        half = 0.08
+        half = self.template.contact / 2
         self.rect("Cont", x - half, y - half, x + half, y + half)
 
-    def poly_contact(self, x, y, pad=0.30):
+    def poly_contact(self, x, y):
         """Contact on poly with its poly pad."""
+        half = self.template.poly_pad / 2
         self.contact(x, y)
-        self.poly(x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        self.poly(x - half, y - half, x + half, y + half)
 
     def pin(self, name, x1, y1, x2, y2):
         if any(pin.name == name for pin in self.pins):

@@ -8,9 +8,9 @@ def draw(t):
     width = cell.width
     height = t.row_height
     rail = t.rail_width / 2
-    endcap = 0.05
-    strap = 0.26
+    reach = t.contact / 2 + t.endcap
     centre = width / 2
+    half = t.strap / 2
 
     # substrate tie and its implant under VSS
     left, bottom, right, top = t.substrate_tie
@@ -18,14 +18,14 @@ def draw(t):
     cell.activ(left, bottom, right, top)
     cell.implant(*t.substrate_psd)
     cell.contact(centre, middle)
-    cell.metal1(centre - strap / 2, -rail, centre + strap / 2, middle + 0.08 + endcap)
+    cell.metal1(centre - half, -rail, centre + half, middle + reach)
 
     # well tie under VDD, in a window of the row's pSD band
     left, bottom, right, top = t.well_tie
     middle = (bottom + top) / 2
     cell.activ(left, bottom, right, top)
     cell.contact(centre, middle)
-    cell.metal1(centre - strap / 2, middle - 0.08 - endcap, centre + strap / 2, height + rail)
+    cell.metal1(centre - half, middle - reach, centre + half, height + rail)
     window_left, window_bottom, window_right, _ = t.tap_window
     cell.implant(0, t.psd_bottom, window_left, t.psd_top)
     cell.implant(window_right, t.psd_bottom, width, t.psd_top)
