@@ -37,23 +37,20 @@ signoff: lef
 	signoff run $(CONFIG)
 
 pytest: venv
-	$(PYTHON) -m pytest -q tests
-
-pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
-
-test: venv
-	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory lef || exit 1; \
+	@status=0; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory lef || status=1; \
 	echo "stage layout and abstracts: $$(( $$(date +%s) - start )) s"; \
+	if [ $$status = 0 ]; then \
+	  start=$$(date +%s); \
+	  signoff run $(CONFIG) || status=1; \
+	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	fi; \
 	start=$$(date +%s); \
-	signoff run $(CONFIG) || exit 1; \
-	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
-	start=$$(date +%s); \
-	$(PYTHON) -m pytest -q tests || exit 1; \
-	echo "stage pytest: $$(( $$(date +%s) - start )) s"
-	@$(MAKE) --no-print-directory pending
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build

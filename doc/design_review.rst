@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and every finding below came with a failing case. R17 to R21 concern the benches, which were added to the plan later and reviewed on their own.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - With ``tapcell -distance 38.4``, OpenROAD places interior taps 76.8 um apart and starts each row 38.4 um in, so an NMOS at the row end is about 38 um from a substrate tie and LU.b (20 um) fails.
+     - serious
+     - avstore/template.py exports the tapcell distance, so that the distance plus one TAP stays within 20 um, and TAP is also the endcap. The distance is now 18.24 um (38 sites), see T2.
+     - tests/test_tap_arithmetic.py. The routed check is not built yet (the ORFS platform and block).
+   * - R2
+     - On two cores, the constraint runs of four flip-flops at two corners take about 36 CPU-minutes and a coarse study of 4,800 runs per corner takes 24 minutes in one session, so CI overruns 60 minutes.
+     - serious
+     - Bisections start from the neighbouring table point, setup is stepped at 20 ps and then 5 ps, the CI study grid holds at most 1,000 runs per corner, adder energy comes from OpenSTA with one ngspice cross-check, and every step has a run count set from a measured run time. Transients bound the maximum step.
+     - CI stage times, printed by ``make test`` and .ci/run. The test that a step over its count fails before it starts is not built yet (the characterisation engine and the study).
+   * - R3
+     - A WPMS sizing that never flips at the slow corner gives no D-to-Q crossing and a tiny energy, and a failed measure leaves a stale value, so the point lands on the envelope. A setup window set at typical misses the minimum at slow.
+     - serious
+     - Every point gets a status, result vectors are cleared first, all four transitions must end at the right level, a minimum at the window edge is a failure, and an unparsed row fails the run.
+     - Not built yet (the study sessions, with tests for a sizing that never captures and a window that misses the minimum).
+   * - R4
+     - A TGPL pulse generator cut to one inverter still writes when D arrives long before the edge, so the logic check may pass the planted fault.
+     - serious
+     - The fault must fail arcs with the committed Liberty kept, because data at the cell's own negative setup time is lost. A second entry for logic is kept and listed as a miss if it passes. The cell is not made slower.
+     - Not built yet (the faults check, with DFF_TGPL_1).
+   * - R5
+     - The contacted poly pitch is 0.51 um, so two gates on adjacent 0.48 um columns that share a contact leave 0.095 um to it and break Cnt.f.
+     - serious
+     - Gates sit on a 5 nm grid at 0.51 um (contacted) and 0.31 um (stacked) pitch. Internal Metal1 may leave the track grid, and only pins and rails keep to it.
+     - drc. No multi-gate cell is drawn yet (the flip-flops are the first).
+   * - R6
+     - A substrate tie centred under the shared VSS rail reaches 0.15 um into the flipped row, where an INV_1 NMOS 0.27 um from the edge breaks Act.b, pSD.d and pSD.j.
+     - serious
+     - Ties stay inside the TAP, logic devices keep their distance from the tie implants, and NWell reaches 0.135 um past the top edge. This fix changed during the work. The substrate tie now sits 0.185 to 0.485 um from the bottom edge inside an inset implant, and the well tie sits in a window of the TAP's pSD band (T1 to T3).
+     - abutment and drc.
+   * - R7
+     - The device generator defaults to ``doports 1``, so INV_1 gets an S label on both rails and two G labels on A, and LVS port matching and the LEF fail.
+     - serious
+     - Devices are generated with ``doports 0``, and any text or pin shape that comes with a device is dropped on reading.
+     - lvs and lef. tests/test_labels.py.
+   * - R8
+     - Views written over the committed files make the rebuilt check compare each file with itself, so a stale LEF passes.
+     - serious
+     - Views are written to build/views, ``make views`` copies them to their committed places, and the rebuilt check compares the two.
+     - rebuilt. tests/test_views.py.
+   * - R9
+     - Without a fill cell, a one-site gap leaves a 0.48 um NWell notch (NW.b 0.62 um), and a block netlist that names all twelve cells cannot be routed until the end.
+     - serious
+     - FILL1 is built with the central set, the block netlist is generated from the row cells built so far, and CTS is skipped until BUF_2 exists.
+     - routed. The routed block is not built yet (the ORFS platform and block).
+   * - R10
+     - ngspice keeps every transient plot of a control loop (about 1.2 MB a run), so 4,800 runs hold about 6 GB in one session and a full grid dies.
+     - serious
+     - Each point saves only the vectors it measures and is followed by ``destroy all``. Each temperature of the sweep runs in its own session.
+     - Not built yet (the characterisation and study sessions, with a test that a 200-point loop keeps flat memory).
+   * - R11
+     - A Via1 pad (0.21 um) on track 1 comes within 0.175 um of a 0.28 um rail, short of M1.b (0.18 um).
+     - moderate
+     - Rails are 0.26 um wide.
+     - tests/test_rails.py. The routed check is not built yet.
+   * - R12
+     - The environment sets PDK to another kit, so the kit's ngspice start-up file loads its OSDI models from the wrong place.
+     - moderate
+     - Every subprocess gets PDK=ihp-sg13g2, every path is built from $PDK_ROOT/ihp-sg13g2, and a missing kit stops the step with its name.
+     - tests/test_rules.py (kit name nokit and an empty PDK_ROOT).
+   * - R13
+     - Peak di/dt taken from raw ngspice points follows the solver's steps, where trapezoidal ringing gives false spikes.
+     - moderate
+     - Noise benches use ``method=gear`` and a uniform 1 ps resampling, and must agree with a half-step run within 20 %.
+     - Not built yet (the supply-noise study, with the half-step comparison).
+   * - R14
+     - An OBS over a pin's own metal makes the router treat a via pad on the pin as foreign metal.
+     - moderate
+     - Each pin is all the Metal1 connected to its label, and OBS holds only other nets.
+     - lef. tests/test_abstract.py. The routed check is not built yet.
+   * - R15
+     - The study's schematics carry no wiring, so a drawn cell sits above its own envelope.
+     - moderate
+     - Internal nets carry wiring capacitance scaled with their widths and calibrated on the extracted cell's wiring figure.
+     - Not built yet (the study topologies, with the comparison of a library cell and its envelope point).
+   * - R16
+     - ``make test`` takes most of an hour, so a three-hour task allows one full run.
+     - moderate
+     - Each step has its own make target with CELL= (and CORNER= once there is characterisation), and ``signoff run --only`` serves while working.
+     - The Makefile's per-step targets. CORNER= is not built yet (the characterisation engine).
+   * - R17
+     - The mutex skew sweep with its mismatch samples is about 3,200 transients, and a 100 us hold at a 10 ps maximum step is 10\ :sup:`7` steps, so the benches alone could fill the 12-minute sign-off budget on two cores.
+     - serious
+     - The mutex is stepped at 5 ps and at 1 ps only near the balance point, quiet phases bound the maximum step to 1 us, and every bench gets a run count in the budget.
+     - Not built yet (the benches' run counts and their CI stage time).
+   * - R18
+     - A time from the later request to its own grant never triggers while the earlier request holds the grant, and a failed measure voids the whole run.
+     - serious
+     - The figure runs from the later request to the first grant reaching 90 % of VDD, for skews within 20 ps of the balance point, with zero skew listed in ``may_fail``.
+     - Not built yet (the MUTEX2_1 grant-time bench).
+   * - R19
+     - A grant time triggered on the wrong request, or a droop taken as start minus end, passes every run because signoff judges only the printed number.
+     - serious
+     - Each bench's measure lines get a short test on a stand-in netlist with a known answer, just past the limit and in both orders where a least or greatest value is picked, and one hand calculation per figure.
+     - Not built yet (a test in tests/ written with each bench).
+   * - R20
+     - The C-element reset time depends on a load and an input state that the limit did not state, and the TGPL pulse ratio depends on when D arrives.
+     - moderate
+     - The reset limit states A = B = 1 and four INV_1 loads, and the TGPL limit puts D at the cell's own setup time.
+     - Not built yet (the CEL2_1 reset bench and the DFF_TGPL_1 pulse-ratio bench).
+   * - R21
+     - A droop or overlap that is ideally zero prints as a tiny signed number, which fails a lone maximum or reads like a missing unit prefix.
+     - moderate
+     - Figures are the largest distance from the stored rail, printed in mV.
+     - Not built yet (the output of the flip-flop, CEL2_1 and MUTEX2_1 benches).
+
+Template changes found by sign-off
+----------------------------------
+
+These faults in the row template were found by running ``signoff run signoff/avstore.toml`` on INV_1, TAP and FILL1. T1 to T4 are fixed in avstore/template.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - With the pSD band reaching the top edge, the pSD of a TAP in one row and of a TAP in the next row, offset by exactly one TAP width, met at a single corner across the shared VDD rail and broke pSD.a and pSD.b.
+     - pSD keeps half of pSD.b (0.155 um) from every edge that it does not share with its own row, so the band ends at 3.205 um. The NWell edge moved from 1.62 to 1.475 um so that the PMOS row still holds a 1.12 um device.
+     - abutment
+   * - T2
+     - With no pSD over the upper half of the TAP, a PMOS 0.105 um from the edge of the cell beside it broke pSD.c (0.18 um).
+     - The TAP carries the pSD band with a window around its well tie, so it is 3 sites (1.44 um) wide and the tap distance becomes 18.24 um (38 sites).
+     - abutment and drc
+   * - T3
+     - Two TAPs abutted. A substrate-tie implant that reached the cell sides and the bottom edge left pSD.b gaps or corner touches against the neighbouring TAP.
+     - The substrate-tie implant is inset by half of pSD.b on every side, and the tie Activ sits 0.185 to 0.485 um from the bottom edge.
+     - abutment
+   * - T4
+     - A well tie of 0.30 x 0.30 um broke Act.d (0.122 um\ :sup:`2`).
+     - The well tie is 0.41 um long.
+     - drc
+   * - T5
+     - Resistance extraction (``parasitics = "rc"``) fails in the pex check for INV_1, because a tapless cell has no tie inside it for its wells.
+     - INV_1 is extracted with ``parasitics = "c"`` in signoff/avstore.toml, and the item stands on signoff/pending with a reason that begins "tool:". The template is unchanged.
+     - pex
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second review of the plan found four cases that no limit or study step catches. Each has a rule and a row on signoff/pending, and none is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - failing case
+     - rule
+     - status
+     - pending key
+   * - A flip-flop can glitch Q at a clock edge that stores the value it already holds, and no limit catches it.
+     - The largest departure of Q from its rail across clock edges that store an unchanged 0 or 1 is at most 10 % of VDD, at both corners, over the load range.
+     - not built yet, on the pending list
+     - unbuilt:bench:ff_q_glitch
+   * - The retention limit passes a cell with no working keeper, because D stays at the stored value during the hold.
+     - After capture, D is driven to the opposite value for the whole 100 us, at both clock levels and for both stored values.
+     - not built yet, on the pending list
+     - unbuilt:bench:ff_retention
+   * - The composite curve leaves out the load that the flip-flop's D input puts on the adder.
+     - In OpenSTA each adder output is loaded by the D capacitance of the chosen input size, only matching points are combined, and the energy of that net is counted once.
+     - not built yet, on the pending list
+     - unbuilt:study:adder
+   * - The TGPL pulse ratio divides a width on the pulse net by a width at the clock pin.
+     - Both widths are measured on the pulse net, the normal pulse over the narrowest pulse that still writes, and the limit of 1.3 is kept.
+     - not built yet, on the pending list
+     - unbuilt:bench:tgpl_pulse_ratio

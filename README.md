@@ -1,0 +1,85 @@
+# avstore
+
+avstore is a small standard-cell library for IHP SG13G2, on an 8-track row of its own that is 3.36 um tall, together with a study of register topologies built on it. It is meant for a mixed-signal team whose digital blocks sit beside a PLL and an LNA. The study sizes five storage-element circuits for SG13G2 1.2 V devices and finds, for a pipeline stage with an 8-bit Kogge-Stone adder, which topology and sizing gives the least energy at each cycle time. It follows Giacomotto, Nedovic and Oklobdzija, "The Effect of the System Specification on the Optimal Selection of Clocked Storage Elements", IEEE JSSC 2007. The cell list and the checks the library is held to are set by the "Statement of work: avstore".
+
+## Cells
+
+Three cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py) and its LEF abstract (CELL.lef).
+
+| cell | function | ports | width (sites) | area (um2) |
+|---|---|---|---|---|
+| INV_1 | Y = !A | A, Y, VDD, VSS | 3 | 4.84 |
+| TAP | well and substrate ties, also the row endcap | VDD, VSS | 3 | 4.84 |
+| FILL1 | filler that keeps wells and implants continuous | VDD, VSS | 1 | 1.61 |
+
+Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGMS_1, DFF_TGPL_1, DFF_IPP_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the Liberty files, Verilog models, datasheets, the routed block, the benches, the planted faults and the study, none of which is built yet.
+
+## Row template
+
+Every value below is derived in avstore/template.py from the kit's DRC rule table and technology LEF, so a changed rule moves the template. Logic cells are tapless, and rows abut in flipped pairs that share a rail.
+
+| item | value |
+|---|---|
+| row height | 3.36 um |
+| site | `avstore_site`, 0.48 x 3.36 um |
+| Metal1 tracks | 0.42 um pitch, rails on tracks 0 and 8 |
+| rails | Metal1, 0.26 um wide, VSS centred on the bottom edge and VDD on the top edge |
+| NWell | full width, from 1.475 um to 0.135 um past the top edge |
+| pSD band | full width, from 1.485 to 3.205 um |
+| tap distance | 18.24 um, passed to OpenROAD's tapcell with TAP as the endcap |
+
+Note that tapcell places interior taps twice the distance apart and starts each row at the distance, which is why the template gives the distance and not the pitch.
+
+## Building
+
+You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python 3.11, Magic, netgen, ngspice, KLayout and the `signoff` command. The Makefile sets PDK=ihp-sg13g2 for every step, whatever kit the environment names.
+
+| command | what it does |
+|---|---|
+| `make` | builds the cell GDS, the LEF abstracts and the extracted netlists |
+| `make test` | rebuilds every cell from source, runs `signoff run signoff/avstore.toml` whole and pytest, and prints the pending list |
+| `make gds CELL=INV_1` | builds one cell's GDS in build/gds (every cell without CELL=) |
+| `make lef` | writes the abstracts and the library LEF to build/views |
+| `make views` | copies the generated views to their committed places |
+| `make extract` | writes the extracted netlists to build/extracted with `signoff extract` |
+| `make signoff` | runs `signoff run signoff/avstore.toml` |
+
+The test command is `make test`. Both `make` and `make test` first install the Python environment they need in .venv, from requirements.txt with Python 3.11. CI runs .ci/run, which also installs Debian packages where they are missing, stops with a message naming any missing machine tool or kit, and then runs `make test`.
+
+Generated views are written to build/views and not over the committed files. After you change a cell, run `make views` and commit the views it copies, or the rebuilt check fails.
+
+## Sign-off
+
+Sign-off is the `signoff` command installed on the machine (see `signoff help`). The project needs it for extraction too. It is configured in signoff/avstore.toml, which includes the locked specification signoff/avstore.limits.toml. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, one row each with its reason. The list also holds a row, under the project's own `unbuilt:` keys, for every cell, view, corner, bench, fault and study step that is not built yet. Nothing is released while the list holds a row.
+
+While you work on one area, `signoff run signoff/avstore.toml --only drc` runs a single check or group.
+
+## Where the tools come from
+
+- Transistors are drawn by the kit's Magic device generators (`sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`), run in batch with `doports 0`, one GDS for each distinct device.
+- klayout.db places the devices on the template, draws poly, contacts, Metal1, rails, NWell, pSD, the boundary and the pin labels, and writes the LEF abstracts from the cell GDS.
+- The technology LEF is the kit's sg13g2_tech.lef, used as it is. The project adds only its SITE and macros.
+- Extracted netlists come from `signoff extract`, and characterisation will run on them.
+
+The findings of the design review and the template changes found by sign-off are kept in the Design review under doc/, in its sections Findings and Template changes found by sign-off.
+
+## Writing a new cell
+
+1. Write cells/CELL/CELL.cdl by hand. The line after `.SUBCKT` is a `*.PININFO` line giving each port's direction (I, O or B). Never derive the schematic from the layout, because LVS compares the two.
+2. Write cells/CELL/CELL.py with a `draw(template)` function that returns an `avstore.layout.Cell`. Place transistors with `cell.nmos` and `cell.pmos` under their schematic names, and draw poly, contacts, Metal1 and pins on the same object. Pins go on a Metal2 column between two Metal1 tracks (`cell.pin_on_column`), so each has at least two Via1 access points on track crossings. `make lef` stops on a signal pin with fewer.
+3. Give coordinates by name (`t.track(k)`, `t.column(i)`, `t.activ_keepout`), so that the source survives a template change. Rails, NWell, pSD and the boundary are drawn by the assembler.
+4. Add the cell to `cells` and a `[[rebuilt]]` entry in signoff/avstore.toml, and remove its rows from signoff/pending (its `unbuilt:` rows and its area goal).
+5. Run `make gds CELL=NAME`, `make lef`, `make views` and `make signoff`.
+
+The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, and Activ keeps 0.105 um from the cell sides. A source that breaks either stops with an error naming the device. Use fingers for wider devices.
+
+## CI stage times
+
+Stage times are recorded here from the first full CI run.
+
+| stage | time |
+|---|---|
+| install | not yet measured |
+| layout and abstracts | not yet measured |
+| signoff | not yet measured |
+| pytest | not yet measured |
