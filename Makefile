@@ -37,6 +37,13 @@ signoff: lef
 	signoff run $(CONFIG)
 
 pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: venv
 	@status=0; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory lef || status=1; \

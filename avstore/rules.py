@@ -62,9 +62,9 @@ def load(kit=KIT, pdk_root=None, path=None):
         raise KitError(f"rule table {path} not found")
     try:
         table = json.loads(path.read_text())
-        values = table["drc_rules"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"rule table {path} is not readable: {error}") from error
+    values = table.get("drc_rules") if isinstance(table, dict) else None
     if not isinstance(values, dict):
         raise KitError(f"rule table {path} has no drc_rules table")
     return Rules(values, path)

@@ -184,14 +184,14 @@ def load(path, template=None):
     module = importlib.util.module_from_spec(spec)
     try:
         spec.loader.exec_module(module)
+        draw = getattr(module, "draw", None)
+        if not callable(draw):
+            raise SourceError(f"layout source {path} has no draw(template) function")
+        cell = draw(template)
     except SourceError:
         raise
     except Exception as error:
         raise SourceError(f"layout source {path} does not run: {error}") from error
-    draw = getattr(module, "draw", None)
-    if not callable(draw):
-        raise SourceError(f"layout source {path} has no draw(template) function")
-    cell = draw(template)
     if not isinstance(cell, Cell):
         raise SourceError(f"layout source {path} did not return a Cell")
     if cell.name != path.stem:
