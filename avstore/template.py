@@ -205,27 +205,3 @@ def get():
     if _cached is None:
         _cached = build()
     return _cached
-
-
-def tap_columns(core_width, template):
-    """Left edges of the TAPs in a row: endcaps at both ends, interior taps
-    from the tap distance on at twice that pitch, as OpenROAD's tapcell places them."""
-    distance = template.tap_distance
-    width = template.tap_width
-    edges = [0.0]
-    x = distance
-    while x + width <= core_width - width:
-        edges.append(round(x, 4))
-        x += 2 * distance
-    edges.append(round(core_width - width, 4))
-    return edges
-
-
-def farthest_from_tie(core_width, template):
-    """Largest distance along a row from any point to a tie of that row."""
-    left, _, right, _ = template.substrate_tie
-    ties = [(edge + left, edge + right) for edge in tap_columns(core_width, template)]
-    worst = 0.0
-    for (_, right), (left, _) in zip(ties, ties[1:]):
-        worst = max(worst, (left - right) / 2)
-    return worst

@@ -19,7 +19,7 @@ Findings
      - With ``tapcell -distance 38.4``, OpenROAD places interior taps 76.8 um apart and starts each row 38.4 um in, so an NMOS at the row end is about 38 um from a substrate tie and LU.b (20 um) fails.
      - serious
      - avstore/template.py exports the tapcell distance, so that the distance plus one TAP stays within 20 um, and TAP is also the endcap. The distance is now 18.24 um (38 sites), see T2.
-     - tests/test_tap_arithmetic.py. The routed check is not built yet (the ORFS platform and block).
+     - tests/test_tap_arithmetic.py, which runs OpenROAD's tapcell with the template's distance (see V3). The routed check is not built yet (the ORFS platform and block).
    * - R2
      - On two cores, the constraint runs of four flip-flops at two corners take about 36 CPU-minutes and a coarse study of 4,800 runs per corner takes 24 minutes in one session, so CI overruns 60 minutes.
      - serious
@@ -154,6 +154,36 @@ These faults in the row template were found by running ``signoff run signoff/avs
      - Resistance extraction (``parasitics = "rc"``) fails in the pex check for INV_1, because a tapless cell has no tie inside it for its wells.
      - INV_1 is extracted with ``parasitics = "c"`` in signoff/avstore.toml, and the item stands on signoff/pending with a reason that begins "tool:". The template is unchanged.
      - pex
+
+Review of the template changes
+------------------------------
+
+T1 to T5 change the plan's row template, so they were reviewed once more by a reviewer given only the statement of work, the plan and avstore/template.py. It reported three moderate faults and no serious one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - A TAP whose VSS Metal1 covered the whole 1.07 um substrate tie up to 0.465 um would be wide metal, and a 0.16 um wire on track 1 of the row across VSS would sit 0.21 um from it over more than 1 um, short of M1.e (0.22 um).
+     - moderate
+     - No fix needed as drawn. The TAP joins each tie to its rail with one 0.26 um strap over a single contact, so no wide Metal1 forms. A change that widens the strap must keep its run under 1 um.
+     - drc and abutment, and the routed block when it exists
+   * - V2
+     - The kit's cells extract with resistance, while avstore's tapless logic cells extract with C only (T5), so a comparison of the two, or a delay divided by an FO4 taken from an RC netlist, favours avstore by the difference between the two extractions.
+     - moderate
+     - FO4 and the kit comparison will use ``parasitics = "c"`` for the kit's cells too, and report the shift between the two extractions on the kit's cells as a stated bias.
+     - Not built yet (unbuilt:study:fo4 and unbuilt:report:kit_comparison carry the rule)
+   * - V3
+     - The first tap-arithmetic test modelled tapcell as placing taps twice the distance apart from the distance on. OpenROAD rounds the pitch to whole TAP widths, starts interior rows at one pitch or half a pitch and uses another pitch in the top and bottom rows, and the well tie, narrower than the substrate tie, sets LU.a.
+     - moderate
+     - The model was replaced by OpenROAD's own tapcell, run on an empty core with the committed LEF, and both ties are measured (avstore/taps.py). The worst points are 17.465 um from a substrate tie and 17.795 um from a well tie, and the design review's ``-distance 38.4`` gives 37.6 um, which the same measurement fails.
+     - tests/test_tap_arithmetic.py
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -28,7 +28,7 @@ Every value below is derived in avstore/template.py from the kit's DRC rule tabl
 | pSD band | full width, from 1.485 to 3.205 um |
 | tap distance | 18.24 um, passed to OpenROAD's tapcell with TAP as the endcap |
 
-Note that tapcell places interior taps twice the distance apart and starts each row at the distance, which is why the template gives the distance and not the pitch.
+The template gives tapcell's `-distance` and not the pitch, because tapcell places taps up to about twice that distance apart. tests/test_tap_arithmetic.py runs OpenROAD's tapcell with this distance on empty cores and measures every row. The farthest point is 17.465 um from a substrate tie and 17.795 um from a well tie, within the 20 um of LU.a and LU.b.
 
 ## Building
 
