@@ -158,7 +158,7 @@ These faults in the row template were found by running ``signoff run signoff/avs
 Review of the template changes
 ------------------------------
 
-T1 to T5 change the plan's row template, so they were reviewed once more by a reviewer given only the statement of work, the plan and avstore/template.py. It reported three moderate faults and no serious one.
+T1 to T5 change the plan's row template, so they were reviewed once more by a reviewer given only the statement of work, the plan, a list of the changes and avstore/template.py. It reported three moderate faults and no serious one.
 
 .. list-table::
    :header-rows: 1
