@@ -75,11 +75,14 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-Stage times are recorded here from the first full CI run.
+These times come from one run of .ci/run on commit 7874be6, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages.
 
 | stage | time |
 |---|---|
-| install | not yet measured |
-| layout and abstracts | not yet measured |
-| signoff | not yet measured |
-| pytest | not yet measured |
+| install | 64 s |
+| layout and abstracts | 2 s |
+| signoff | 31 s |
+| pytest | 6 s |
+| whole run | 103 s |
+
+`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original and rebuilt passed, and routed, logic, liberty, arcs and goals were open with every item on signoff/pending.
