@@ -27,10 +27,6 @@ class Device:
     contact_enclosure: float
 
     @property
-    def model(self):
-        return "sg13_lv_nmos" if self.kind == "n" else "sg13_lv_pmos"
-
-    @property
     def y_top(self):
         return round(self.y_bottom + self.w, 4)
 
