@@ -71,18 +71,25 @@ def spice_number(text):
     return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
+def layer_region(layout, cell, name):
+    """Flat copy of one layer of a cell, empty where the layer is absent."""
+    shapes = db.Region()
+    index = layout.find_layer(*LAYERS[name])
+    if index is not None:
+        shapes.insert(cell.begin_shapes_rec(index))
+    return shapes
+
+
 def diffusion_area(gds_path, cell_name, net_metal):
     """Source and drain Activ in um2 that contacts reach from the net's Metal1."""
     layout = db.Layout()
     layout.read(str(gds_path))
     cell = layout.cell(cell_name)
+    if cell is None:
+        raise AbstractError(f"{gds_path} has no cell {cell_name}")
 
     def region(name):
-        shapes = db.Region()
-        index = layout.find_layer(*LAYERS[name])
-        if index is not None:
-            shapes.insert(cell.begin_shapes_rec(index))
-        return shapes.merged()
+        return layer_region(layout, cell, name).merged()
 
     diffusion = region("Activ") - region("GatPoly")
     contacts = region("Cont") & net_metal
@@ -100,11 +107,7 @@ def read_cell(gds_path, cell_name):
         raise AbstractError(f"{gds_path} uses a database unit of {layout.dbu} um")
 
     def region(name):
-        index = layout.find_layer(*LAYERS[name])
-        shapes = db.Region()
-        if index is not None:
-            shapes.insert(cell.begin_shapes_rec(index))
-        return shapes
+        return layer_region(layout, cell, name)
 
     labels = []
     index = layout.find_layer(*LAYERS["Metal1.text"])

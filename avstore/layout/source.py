@@ -22,9 +22,7 @@ class Device:
     l: float
     fingers: int
     y_bottom: float
-    contact_length: float
-    contact_gap: float
-    contact_enclosure: float
+    template: row_template.Template
 
     @property
     def y_top(self):
@@ -36,12 +34,13 @@ class Device:
 
     @property
     def pitch(self):
-        return round(self.l + 2 * self.contact_gap + self.contact_length, 4)
+        t = self.template
+        return round(self.l + 2 * t.contact_gap + t.contact, 4)
 
     @property
     def half_span(self):
         """Half the device's Activ length, gate centre to Activ edge, for one finger."""
-        return round(self.l / 2 + self.contact_gap + self.contact_length + self.contact_enclosure, 4)
+        return self.template.half_span(self.l)
 
     def gates(self):
         """Gate centres, left to right."""
@@ -51,7 +50,7 @@ class Device:
     def diffusions(self):
         """Centres of the contacted diffusion columns, left to right."""
         gates = self.gates()
-        offset = self.l / 2 + self.contact_gap + self.contact_length / 2
+        offset = self.l / 2 + self.template.contact_gap + self.template.contact / 2
         return [round(gates[0] - offset, 4)] + [round(g + offset, 4) for g in gates]
 
     def activ(self):
@@ -103,9 +102,7 @@ class Cell:
             y_bottom = t.nmos_bottom
         else:
             y_bottom = round(t.pmos_top - w, 4)
-        device = Device(name, kind, x, w, l, fingers, y_bottom,
-                        contact_length=t.contact, contact_gap=t.contact_gap,
-                        contact_enclosure=t.contact_enclosure)
+        device = Device(name, kind, x, w, l, fingers, y_bottom, t)
         self._check_device(device)
         self.devices.append(device)
         return device
