@@ -9,10 +9,15 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/avstore.toml
 CELL ?=
+CORNER ?=
+CORNERS := $(foreach corner,$(CORNER),--corner $(corner))
+LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/avstore_$(corner).lib)
+# kit cells that the benches measure, extracted as avstore's own
+KIT_CELLS := sg13g2_inv_1
 
-.PHONY: all venv gds lef views extract signoff pytest pending test clean
+.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 characterisation signoff pytest pending test clean
 
-all: lef extract
+all: lef extract verilog datasheets
 
 venv: $(VENV)/.installed
 
@@ -27,11 +32,43 @@ gds: venv
 lef: gds
 	$(PYTHON) -m avstore.layout lef $(CELL)
 
-views: lef
+views: lef verilog
 	$(PYTHON) -m avstore.layout views
+	$(PYTHON) -m avstore.char views
 
 extract: gds
 	signoff extract $(CONFIG) $(CELL)
+	signoff extract $(CONFIG) $(KIT_CELLS)
+
+RUN_CHAR = $(PYTHON) -m avstore.char run $(CORNERS) $(CELL)
+RUN_LIBERTY = $(PYTHON) -m avstore.char liberty $(CORNERS)
+RUN_VERILOG = $(PYTHON) -m avstore.char verilog $(CELL)
+RUN_DATASHEETS = $(PYTHON) -m avstore.char.datasheet $(LIBRARIES) --gds-dir build/gds --out build/datasheets \
+	$(if $(CELL),$(CELL),$$($(PYTHON) -m avstore.layout cells))
+RUN_FO4 = $(PYTHON) -m avstore.char.fo4 $(CORNERS)
+
+char: lef extract
+	$(RUN_CHAR)
+
+liberty: char
+	$(RUN_LIBERTY)
+
+verilog: liberty
+	$(RUN_VERILOG)
+
+datasheets: verilog
+	$(RUN_DATASHEETS)
+
+fo4: extract
+	$(RUN_FO4)
+
+# every characterisation step on what lef and extract have built
+characterisation:
+	$(RUN_CHAR)
+	$(RUN_LIBERTY)
+	$(RUN_VERILOG)
+	$(RUN_DATASHEETS)
+	$(RUN_FO4)
 
 signoff: lef
 	signoff run $(CONFIG)
@@ -46,8 +83,13 @@ pending:
 test: venv
 	@status=0; \
 	start=$$(date +%s); \
-	$(MAKE) --no-print-directory lef || status=1; \
-	echo "stage layout and abstracts: $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory lef extract || status=1; \
+	echo "stage layout, abstracts and extraction: $$(( $$(date +%s) - start )) s"; \
+	if [ $$status = 0 ]; then \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory characterisation || status=1; \
+	  echo "stage characterisation: $$(( $$(date +%s) - start )) s"; \
+	fi; \
 	if [ $$status = 0 ]; then \
 	  start=$$(date +%s); \
 	  signoff run $(CONFIG) || status=1; \

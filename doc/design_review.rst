@@ -24,7 +24,7 @@ Findings
      - On two cores, the constraint runs of four flip-flops at two corners take about 36 CPU-minutes and a coarse study of 4,800 runs per corner takes 24 minutes in one session, so CI overruns 60 minutes.
      - serious
      - Bisections start from the neighbouring table point, setup is stepped at 20 ps and then 5 ps, the CI study grid holds at most 1,000 runs per corner, adder energy comes from OpenSTA with one ngspice cross-check, and every step has a run count set from a measured run time. Transients bound the maximum step.
-     - CI stage times, printed by ``make test`` and .ci/run. The test that a step over its count fails before it starts is not built yet (the characterisation engine and the study).
+     - CI stage times, printed by ``make test`` and .ci/run. The run counts of the characterisation steps are in avstore/char/budget.toml, and tests/test_char_run.py shows that a step one run over its count stops before any ngspice run and writes no run folder. The study's counts are not built yet.
    * - R3
      - A WPMS sizing that never flips at the slow corner gives no D-to-Q crossing and a tiny energy, and a failed measure leaves a stale value, so the point lands on the envelope. A setup window set at typical misses the minimum at slow.
      - serious
@@ -64,7 +64,7 @@ Findings
      - ngspice keeps every transient plot of a control loop (about 1.2 MB a run), so 4,800 runs hold about 6 GB in one session and a full grid dies.
      - serious
      - Each point saves only the vectors it measures and is followed by ``destroy all``. Each temperature of the sweep runs in its own session.
-     - Not built yet (the characterisation and study sessions, with a test that a 200-point loop keeps flat memory).
+     - tests/test_char_memory.py: a 200-point loop in the characterisation decks' pattern peaks at the same 23.6 MB as a 20-point loop, and the same loop without ``destroy all`` peaks 9.6 MB higher, which the test must see. The study sessions are not built yet.
    * - R11
      - A Via1 pad (0.21 um) on track 1 comes within 0.175 um of a 0.28 um rail, short of M1.b (0.18 um).
      - moderate
@@ -74,7 +74,7 @@ Findings
      - The environment sets PDK to another kit, so the kit's ngspice start-up file loads its OSDI models from the wrong place.
      - moderate
      - Every subprocess gets PDK=ihp-sg13g2, every path is built from $PDK_ROOT/ihp-sg13g2, and a missing kit stops the step with its name.
-     - tests/test_rules.py (kit name nokit and an empty PDK_ROOT).
+     - tests/test_rules.py (kit name nokit and an empty PDK_ROOT). The characterisation writes a .spiceinit into each run folder that loads the kit's OSDI models by absolute path, and every ngspice run gets the same environment.
    * - R13
      - Peak di/dt taken from raw ngspice points follows the solver's steps, where trapezoidal ringing gives false spikes.
      - moderate
@@ -93,8 +93,8 @@ Findings
    * - R16
      - ``make test`` takes most of an hour, so a three-hour task allows one full run.
      - moderate
-     - Each step has its own make target with CELL= (and CORNER= once there is characterisation), and ``signoff run --only`` serves while working.
-     - The Makefile's per-step targets. CORNER= is not built yet (the characterisation engine).
+     - Each step has its own make target with CELL= and CORNER=, and ``signoff run --only`` serves while working.
+     - The Makefile's per-step targets.
    * - R17
      - The mutex skew sweep with its mismatch samples is about 3,200 transients, and a 100 us hold at a 10 ps maximum step is 10\ :sup:`7` steps, so the benches alone could fill the 12-minute sign-off budget on two cores.
      - serious
@@ -155,6 +155,36 @@ These faults in the row template were found by running ``signoff run signoff/avs
      - INV_1 is extracted with ``parasitics = "c"`` in signoff/avstore.toml, and the item stands on signoff/pending with a reason that begins "tool:". The template is unchanged.
      - pex
 
+Characterisation findings
+-------------------------
+
+These faults were found while the characterisation engine was built, by comparing its runs with each other and with the arcs check, and by its tests. Each is fixed in avstore/char.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - With a 10 ps maximum step, INV_1's output slews at the typical corner differed from a 1 ps run by up to 1.4 ps (14 % at the smallest slews), close to the 2 ps that the arcs check allows. A 2 ps step stopped one table with "Timestep too small".
+     - The maximum step is 5 ps, which kept delays within 0.16 ps and slews within 0.5 ps of the 1 ps run. The parser fails a step on the convergence message, as it did here.
+     - arcs, and the parser tests in tests/test_char_run.py
+   * - C2
+     - Five time constants of settling left INV_1's output 1.2 % short of VDD at the slow corner with 300 fF, and subtracting the full C V\ :sup:`2` of the load then gave a negative rise energy of -0.7 fJ.
+     - Each edge settles for ten time constants, the output must end within 0.5 % of VDD of its rail or the step fails, and the load term uses the level the output reached.
+     - tests/test_char_tables.py and tests/test_char_energy.py
+   * - C3
+     - Leakage taken from the supply alone gave 54 pW for INV_1 with A high, while the arcs check counts every source (78.5 pW) and the kit's own inverter lists 82 pW. The input's gate current was left out.
+     - Leakage is the power of the supply and of every input source. The internal energy subtracts the supply's share alone, because it integrates the supply alone.
+     - arcs, and tests/test_char_tables.py
+   * - C4
+     - The engine's tests found three faults: a budget file set after import was ignored, the settle error printed a 0.5 % limit as 0 %, and the Verilog writer turned ``A'B`` into one name and left other postfix complements in place.
+     - The budget path is read at each call, the limit is printed to one decimal, and Verilog expressions are rendered from the parsed function.
+     - tests/test_char_run.py, tests/test_char_tables.py and tests/test_char_writers.py
+
 Review of the template changes
 ------------------------------
 
@@ -177,8 +207,8 @@ T1 to T5 change the plan's row template, so they were reviewed once more by a re
    * - V2
      - The kit's cells extract with resistance, while avstore's tapless logic cells extract with C only (T5), so a comparison of the two, or a delay divided by an FO4 taken from an RC netlist, favours avstore by the difference between the two extractions.
      - moderate
-     - FO4 and the kit comparison will use ``parasitics = "c"`` for the kit's cells too, and report the shift between the two extractions on the kit's cells as a stated bias.
-     - Not built yet (unbuilt:study:fo4 and unbuilt:report:kit_comparison carry the rule)
+     - ``signoff extract`` extracts the kit's cells with C only (its script sets ``extract no resistance``), the same as avstore's logic cells, so FO4 is measured on a C-only sg13g2_inv_1. The kit comparison must keep to the same rule.
+     - FO4 in the README. The kit comparison is not built yet (unbuilt:report:kit_comparison carries the rule).
    * - V3
      - The first tap-arithmetic test modelled tapcell as placing taps twice the distance apart from the distance on. OpenROAD rounds the pitch to whole TAP widths, starts interior rows at one pitch or half a pitch and uses another pitch in the top and bottom rows, and the well tie, narrower than the substrate tie, sets LU.a.
      - moderate

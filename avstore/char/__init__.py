@@ -1,0 +1,5 @@
+"""Characterisation with ngspice."""
+
+
+class CharError(RuntimeError):
+    pass

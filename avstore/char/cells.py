@@ -1,0 +1,95 @@
+"""Cell descriptions for characterisation."""
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from avstore.char import CharError
+from avstore.char.logic import Function
+
+ROOT = Path(__file__).resolve().parents[2]
+KINDS = ("combinational", "tap", "filler")
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    footprint: str
+    ports: list
+    directions: dict
+    drive: float = 1.0
+    functions: dict = field(default_factory=dict)
+
+    @property
+    def inputs(self):
+        return [port for port in self.ports if self.directions[port] == "input"]
+
+    @property
+    def outputs(self):
+        return [port for port in self.ports if self.directions[port] == "output"]
+
+
+def pin_info(cdl, name):
+    """Port order and directions from the subcircuit line and its *.PININFO line."""
+    text = Path(cdl).read_text()
+    subckt = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    info = re.search(r"^\*\.PININFO\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not subckt or not info:
+        raise CharError(f"{cdl}: no .SUBCKT {name} line with a *.PININFO line")
+    ports = subckt.group(1).split()
+    names = {"I": "input", "O": "output", "B": "inout"}
+    directions = {}
+    for item in info.group(1).split():
+        port, _, letter = item.partition(":")
+        if letter not in names:
+            raise CharError(f"{cdl}: pin {item!r} has no direction I, O or B")
+        directions[port] = names[letter]
+    if set(directions) != set(ports):
+        raise CharError(f"{cdl}: *.PININFO names {sorted(directions)}, the subcircuit {sorted(ports)}")
+    return ports, directions
+
+
+def load(name, root=ROOT):
+    folder = Path(root) / "cells" / name
+    path = folder / f"{name}.toml"
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharError(f"{name}: no cell description {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{name}: {path} is not readable: {error}") from None
+    kind = table.get("kind", "")
+    if kind not in KINDS:
+        raise CharError(f"{name}: kind {kind!r} in {path} is not one of {', '.join(KINDS)}")
+    ports, directions = pin_info(folder / f"{name}.cdl", name)
+    signals = [port for port in ports if port not in SUPPLIES]
+    cell = Cell(name, kind, str(table.get("footprint", name.lower())), signals,
+                {port: directions[port] for port in signals}, float(table.get("drive", 1.0)))
+    for output, text in table.get("function", {}).items():
+        if output not in cell.outputs:
+            raise CharError(f"{name}: function given for {output}, which is not an output")
+        function = Function(text)
+        unknown = [pin for pin in function.inputs if pin not in cell.inputs]
+        if unknown:
+            raise CharError(f"{name}: function of {output} reads {', '.join(unknown)}, which are not inputs")
+        cell.functions[output] = function
+    if kind == "combinational" and set(cell.functions) != set(cell.outputs):
+        raise CharError(f"{name}: every output needs a function in {path}")
+    if kind != "combinational" and signals:
+        raise CharError(f"{name}: a {kind} cell has no signal pins, but the schematic gives {signals}")
+    return cell
+
+
+def area(name, lef):
+    """Cell area in um2 from the SIZE line of its LEF macro."""
+    text = Path(lef).read_text() if Path(lef).is_file() else None
+    if text is None:
+        raise CharError(f"{name}: abstract {lef} not built; run make lef")
+    macro = re.search(rf"^MACRO {re.escape(name)}$(.*?)^END {re.escape(name)}$", text, re.MULTILINE | re.DOTALL)
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.MULTILINE) if macro else None
+    if not size:
+        raise CharError(f"{name}: {lef} has no SIZE for the macro")
+    return round(float(size.group(1)) * float(size.group(2)), 6)

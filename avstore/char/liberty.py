@@ -1,0 +1,118 @@
+"""Liberty writer."""
+
+import json
+import statistics
+from pathlib import Path
+
+import jinja2
+
+from avstore.char import CharError, corners, grid
+from avstore.char.search import worst
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+LIBRARY = "avstore"
+EDGES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
+         "fall": ("cell_fall", "fall_transition", "fall_power")}
+
+
+def value(number):
+    return f"{number:.6g}" if abs(number) >= 1e-12 else "0"
+
+
+def row_text(values):
+    return ", ".join(value(number) for number in values)
+
+
+def state_when(state):
+    return "&".join(pin if level else "!" + pin for pin, level in sorted(state.items()))
+
+
+def merged_arcs(figures):
+    """One arc per input and output, each table point taken from its slowest side state."""
+    groups = {}
+    for arc in figures["arcs"]:
+        groups.setdefault((arc["pin"], arc["output"]), []).append(arc)
+    merged = []
+    for (pin, output), arcs in groups.items():
+        senses = {arc["sense"] for arc in arcs}
+        if len(senses) != 1:
+            raise CharError(f"{figures['cell']}: arc {pin} to {output} has senses {sorted(senses)}")
+        entry = {"pin": pin, "output": output, "sense": senses.pop()}
+        by_state = {state_when(arc["state"]) or "-": arc for arc in arcs}
+        for delay, transition, power in EDGES.values():
+            entry[delay], chosen = worst({key: arc[delay] for key, arc in by_state.items()})
+            entry[transition] = [[by_state[key][transition][row][column] for column, key in enumerate(keys)]
+                                 for row, keys in enumerate(chosen)]
+            entry[power] = [[by_state[key][power][row][column] for column, key in enumerate(keys)]
+                            for row, keys in enumerate(chosen)]
+        merged.append(entry)
+    return merged
+
+
+def cell_view(figures):
+    drive = figures["drive"]
+    view = {"name": figures["cell"], "kind": figures["kind"], "footprint": figures["footprint"],
+            "area": value(figures["area"]), "inputs": [], "outputs": [], "leakage": []}
+    powers = [entry["power"] for entry in figures["leakage"]]
+    if not powers:
+        raise CharError(f"{figures['cell']}: no leakage figure at {figures['corner']}")
+    view["cell_leakage"] = value(statistics.fmean(powers))
+    if figures["kind"] == "combinational":
+        view["leakage"] = [{"when": state_when(entry["state"]), "value": value(entry["power"])}
+                           for entry in figures["leakage"]]
+    for pin, data in figures["pins"].items():
+        if data["direction"] == "input":
+            rise, fall = data["rise"], data["fall"]
+            if not rise or not fall:
+                raise CharError(f"{figures['cell']}: pin {pin} has no capacitance figure")
+            view["inputs"].append({
+                "name": pin, "capacitance": value((statistics.fmean(rise) + statistics.fmean(fall)) / 2),
+                "rise": value(statistics.fmean(rise)), "rise_range": (value(min(rise)), value(max(rise))),
+                "fall": value(statistics.fmean(fall)), "fall_range": (value(min(fall)), value(max(fall))),
+                "max_transition": value(grid.slews()[-1])})
+    loads = grid.loads(drive)
+    index_1, index_2 = row_text(grid.slews()), row_text(loads)
+    for pin, data in figures["pins"].items():
+        if data["direction"] != "output":
+            continue
+        output = {"name": pin, "function": data["function"], "max_capacitance": value(loads[-1]),
+                  "min_capacitance": value(loads[0]), "timing": [], "power": []}
+        for arc in merged_arcs(figures):
+            if arc["output"] != pin:
+                continue
+            tables = {name: [row_text(row) for row in arc[name]]
+                      for edge in EDGES.values() for name in edge}
+            output["timing"].append({"related": arc["pin"], "sense": arc["sense"], "tables": tables,
+                                     "index_1": index_1, "index_2": index_2})
+        view["outputs"].append(output)
+    return view
+
+
+def render(corner_name, results, template_dir=TEMPLATES):
+    corner = corners.get(corner_name)
+    slews, unit_loads = grid.slews(), grid.loads(1.0)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    cells = []
+    for path in results:
+        try:
+            figures = json.loads(Path(path).read_text())
+        except FileNotFoundError:
+            raise CharError(f"results {path} not found; run make char CORNER={corner_name}") from None
+        except json.JSONDecodeError as error:
+            raise CharError(f"results {path} are not readable: {error}") from None
+        if figures.get("corner") != corner_name:
+            raise CharError(f"results {path} are for corner {figures.get('corner')}, not {corner_name}")
+        cells.append(cell_view(figures))
+    return environment.get_template("library.lib.j2").render(
+        library=f"{LIBRARY}_{corner.name}", corner=corner, cells=sorted(cells, key=lambda cell: cell["name"]),
+        slews=row_text(slews), loads=row_text(unit_loads), max_transition=value(slews[-1]),
+        value=value)
+
+
+def write(corner_name, results, out):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(corner_name, results))
+    print(f"liberty: {out}", flush=True)
+    return out

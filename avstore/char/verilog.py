@@ -1,0 +1,119 @@
+"""Verilog models rendered from Liberty."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import jinja2
+from liberty.parser import parse_liberty
+
+from avstore.char import CharError
+from avstore.char.logic import Function
+from avstore.char.search import interpolate
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+REFERENCE_CELL = "INV_1"
+REFERENCE_FANOUT = 4
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"Liberty file {path} not found")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise CharError(f"Liberty file {path} is not readable: {error}") from None
+
+
+def cell_group(library, name, path):
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') == name:
+            return group
+    raise CharError(f"cell {name} is not in {path}")
+
+
+def text(attribute):
+    return str(attribute).strip().strip('"')
+
+
+def verilog_expression(function):
+    """A Liberty function as a Verilog expression."""
+    return Function(function).verilog()
+
+
+def table(group, name):
+    found = group.get_groups(name)
+    if len(found) != 1:
+        raise CharError(f"{len(found)} {name} tables where one is expected")
+    entry = found[0]
+    return ([float(x) for x in entry.get_array("index_1")[0]],
+            [float(x) for x in entry.get_array("index_2")[0]],
+            entry.get_array("values").tolist())
+
+
+def reference_point(library, path):
+    """Input slew and load at which specify delays are read: the smallest slew, four INV_1 inputs."""
+    inverter = cell_group(library, REFERENCE_CELL, path)
+    pins = {text(pin.args[0]): pin for pin in inverter.get_groups("pin")}
+    if "A" not in pins or pins["A"]["capacitance"] is None:
+        raise CharError(f"{REFERENCE_CELL} in {path} has no input capacitance on A")
+    return REFERENCE_FANOUT * float(pins["A"]["capacitance"])
+
+
+def cell_model(library, name, path, load):
+    group = cell_group(library, name, path)
+    inputs, outputs, paths = [], [], []
+    for pin in group.get_groups("pin"):
+        pin_name = text(pin.args[0])
+        direction = text(pin["direction"])
+        if direction == "input":
+            inputs.append(pin_name)
+            continue
+        if direction != "output":
+            raise CharError(f"{name}: pin {pin_name} has direction {direction}, which the writer does not model")
+        function = pin["function"]
+        if function is None:
+            raise CharError(f"{name}: output {pin_name} has no function in {path}")
+        outputs.append({"name": pin_name, "expression": verilog_expression(text(function))})
+        for timing in pin.get_groups("timing"):
+            delays = {}
+            for edge in ("rise", "fall"):
+                index_1, index_2, values = table(timing, f"cell_{edge}")
+                delays[edge] = interpolate(index_1, index_2, values, index_1[0], load)
+            paths.append({"from": text(timing["related_pin"]), "to": pin_name,
+                          "rise": f"{delays['rise']:.4f}", "fall": f"{delays['fall']:.4f}"})
+    return {"name": name, "inputs": inputs, "outputs": outputs, "paths": paths,
+            "ports": [output["name"] for output in outputs] + inputs}
+
+
+def render(name, liberty_path, template_dir=TEMPLATES):
+    library = read(liberty_path)
+    load = reference_point(library, liberty_path)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    model = cell_model(library, name, liberty_path, load)
+    return environment.get_template("cell.v.j2").render(
+        cell=model, source=Path(liberty_path).name, load_ff=f"{load * 1000:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m avstore.char.verilog")
+    parser.add_argument("--lib", required=True, help="Liberty file of the typical corner")
+    parser.add_argument("--out", required=True, help="folder for CELL.v")
+    parser.add_argument("cells", nargs="+")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        for name in arguments.cells:
+            (out / f"{name}.v").write_text(render(name, arguments.lib))
+            print(f"verilog: {name} -> {out / (name + '.v')}", flush=True)
+    except CharError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+# inverter whose function is given for its input
+kind = "combinational"
+footprint = "inv"
+
+[function]
+A = "!Y"

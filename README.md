@@ -4,7 +4,7 @@ avstore is a small standard-cell library for IHP SG13G2, on an 8-track row of it
 
 ## Cells
 
-Three cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py) and its LEF abstract (CELL.lef).
+Three cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
 
 | cell | function | ports | width (sites) | area (um2) |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ Three cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cd
 | TAP | well and substrate ties, also the row endcap | VDD, VSS | 3 | 4.84 |
 | FILL1 | filler that keeps wells and implants continuous | VDD, VSS | 1 | 1.61 |
 
-Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGMS_1, DFF_TGPL_1, DFF_IPP_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the Liberty files, Verilog models, datasheets, the routed block, the benches, the planted faults and the study, none of which is built yet.
+Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGMS_1, DFF_TGPL_1, DFF_IPP_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the routed block, the flip-flop, C-element and mutex benches, the planted faults and the study, none of which is built yet.
 
 ## Row template
 
@@ -36,12 +36,17 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 
 | command | what it does |
 |---|---|
-| `make` | builds the cell GDS, the LEF abstracts and the extracted netlists |
-| `make test` | rebuilds every cell from source, runs `signoff run signoff/avstore.toml` whole and pytest, and prints the pending list |
+| `make` | builds the cell GDS, the LEF abstracts, the extracted netlists, the Liberty files, the Verilog models and the datasheets |
+| `make test` | rebuilds every cell from source, characterises it at both corners, measures FO4, runs `signoff run signoff/avstore.toml` whole and pytest, and prints the pending list |
 | `make gds CELL=INV_1` | builds one cell's GDS in build/gds (every cell without CELL=) |
 | `make lef` | writes the abstracts and the library LEF to build/views |
 | `make views` | copies the generated views to their committed places |
-| `make extract` | writes the extracted netlists to build/extracted with `signoff extract` |
+| `make extract` | writes the extracted netlists of avstore's cells and of the kit's sg13g2_inv_1 to build/extracted with `signoff extract` |
+| `make char CORNER=typ_1p20V_25C CELL=INV_1` | characterises cells at a corner (every cell and both corners without CELL= and CORNER=) |
+| `make liberty` | writes build/views/avstore_CORNER.lib from the characterisation results |
+| `make verilog` | writes build/views/CELL.v from the typical Liberty file |
+| `make datasheets` | draws build/datasheets/CELL.pdf |
+| `make fo4` | measures FO4 at each corner |
 | `make signoff` | runs `signoff run signoff/avstore.toml` |
 
 The test command is `make test`. Both `make` and `make test` first install the Python environment they need in .venv, from requirements.txt with Python 3.11. CI runs .ci/run, which also installs Debian packages where they are missing, stops with a message naming any missing machine tool or kit, and then runs `make test`.
@@ -59,17 +64,53 @@ While you work on one area, `signoff run signoff/avstore.toml --only drc` runs a
 - Transistors are drawn by the kit's Magic device generators (`sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`), run in batch with `doports 0`, one GDS for each distinct device.
 - klayout.db places the devices on the template, draws poly, contacts, Metal1, rails, NWell, pSD, the boundary and the pin labels, and writes the LEF abstracts from the cell GDS.
 - The technology LEF is the kit's sg13g2_tech.lef, used as it is. The project adds only its SITE and macros.
-- Extracted netlists come from `signoff extract`, and characterisation will run on them.
+- Extracted netlists come from `signoff extract`, and characterisation runs on them.
+- Delays, slews, energies, capacitances and leakage come from ngspice with the kit's models (cornerMOSlv.lib and its OSDI models), run in batch by avstore.char.
 
 The findings of the design review and the template changes found by sign-off are kept in the Design review under doc/, in its sections Findings and Template changes found by sign-off.
+
+## Characterisation
+
+Every figure of the Liberty files comes from ngspice runs on the netlist that `signoff extract` writes, which is also the netlist that the arcs check simulates again. Logic cells are extracted with C only (see signoff/pending for the reason), and so is the kit's inverter that the FO4 bench uses.
+
+Each run has its own folder, build/char/CORNER/CELL/RUN, holding its deck, a .spiceinit that loads the kit's OSDI models by absolute path, and ngspice's output. One deck holds every point of a table in one control loop, so ngspice starts once per table. Each point saves only the vectors it measures and is followed by `destroy all`. Decks run with one thread each, in a pool as wide as the cores that the process may use. A run that exits with an error, writes to stderr, prints a failed measure, a convergence message or any line the parser does not know, or returns a wrong number of points fails the whole step, and the message names the deck.
+
+| quantity | method |
+|---|---|
+| delay | 50 % of VDD on the input to 50 % on the output |
+| slew | 20 % to 80 % of VDD on the output |
+| input edge | a straight ramp whose 20-80 % time is the slew index, the Liberty default driver |
+| slew index | the kit's, 18.6 ps to 2.5 ns, read from its Liberty file |
+| load index | the kit's drive-1 index, 1 fF to 300 fF, times the cell's drive |
+| internal energy | supply charge times VDD over each edge's window, less the supply's leakage over that window and, on a rising output, the charge taken by the load |
+| input capacitance | the input source's charge over each edge, divided by VDD, at every table point; Liberty gives the mean and the range |
+| leakage | the power of the supply and of every input source at an operating point, for every input state |
+
+The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typical corner, delays moved by at most 0.16 ps, slews by at most 0.5 ps and energies by at most 0.05 fJ. The output must end within 0.5 % of VDD of its rail before the next edge and at the end of the run, or the step fails.
+
+A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
+
+Each step has a maximum number of ngspice runs in avstore/char/budget.toml, set from a run time measured on two cores, and a step that plans more stops before the first run. A run is one table point, one leakage state or one FO4 transient.
+
+TAP and FILL1 have no logic. The bench benches/no_logic.sp stands in for the logic and arcs checks and holds the current from VDD to VSS through each extracted cell to at most 1 pA.
+
+FO4 is the delay of the kit's sg13g2_inv_1 driving four copies of itself, the last stage of a chain in which every stage carries the same load, measured with a 1 ps maximum step. The study gives its delays in this unit. `signoff run` measures it at both corners through the bench `fo4` and reports it as the figures spec.fo4_typ and spec.fo4_slow.
+
+| corner | FO4 | rise | fall |
+|---|---|---|---|
+| typ_1p20V_25C | 59.95 ps | 59.42 ps | 60.48 ps |
+| slow_1p08V_125C | 95.13 ps | 94.14 ps | 96.11 ps |
+
+tests/test_fo4.py checks each edge against a five-stage FO4 ring written independently, which agrees within 0.5 %, and against a hand estimate from the extracted capacitances and the device currents at VDD/2, which lies within a factor of 1.6.
 
 ## Writing a new cell
 
 1. Write cells/CELL/CELL.cdl by hand. The line after `.SUBCKT` is a `*.PININFO` line giving each port's direction (I, O or B). Never derive the schematic from the layout, because LVS compares the two.
 2. Write cells/CELL/CELL.py with a `draw(template)` function that returns an `avstore.layout.Cell`. Place transistors with `cell.nmos` and `cell.pmos` under their schematic names, and draw poly, contacts, Metal1 and pins on the same object. Pins go on a Metal2 column between two Metal1 tracks (`cell.pin_on_column`), so each has at least two Via1 access points on track crossings. `make lef` stops on a signal pin with fewer.
 3. Give coordinates by name (`t.track(k)`, `t.column(i)`, `t.activ_keepout`), so that the source survives a template change. Rails, NWell, pSD and the boundary are drawn by the assembler.
-4. Add the cell to `cells` and a `[[rebuilt]]` entry in signoff/avstore.toml, and remove its rows from signoff/pending (its `unbuilt:` rows and its area goal).
-5. Run `make gds CELL=NAME`, `make lef`, `make views` and `make signoff`.
+4. Write cells/CELL/CELL.toml with the cell's kind (combinational, tap or filler), its footprint, its drive relative to INV_1 and the Liberty function of each output.
+5. Add the cell to `cells` and `[[rebuilt]]` entries for its LEF and Verilog in signoff/avstore.toml, and remove its rows from signoff/pending (its `unbuilt:` rows and its area goal).
+6. Run `make gds CELL=NAME`, `make lef`, `make extract`, `make views` and `make signoff`.
 
 The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, and Activ keeps 0.105 um from the cell sides. A source that breaks either stops with an error naming the device. Use fingers for wider devices.
 
