@@ -116,14 +116,15 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-These times come from one run of .ci/run on commit 7874be6, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages.
+These times come from one run of .ci/run on commit cb16127, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages.
 
 | stage | time |
 |---|---|
-| install | 64 s |
-| layout and abstracts | 2 s |
-| signoff | 31 s |
-| pytest | 6 s |
-| whole run | 103 s |
+| install | 37 s |
+| layout, abstracts and extraction | 4 s |
+| characterisation, both corners, with Liberty, Verilog, datasheets and FO4 | 24 s |
+| signoff | 22 s |
+| pytest | 41 s |
+| whole run | 128 s |
 
-`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original and rebuilt passed, and routed, logic, liberty, arcs and goals were open with every item on signoff/pending.
+`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt passed, and routed and goals were open with every item on signoff/pending.
