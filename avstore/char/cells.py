@@ -7,6 +7,8 @@ from pathlib import Path
 
 from avstore.char import CharError
 from avstore.char.logic import Function
+from avstore.layout import abstract
+from avstore.layout.abstract import AbstractError
 
 ROOT = Path(__file__).resolve().parents[2]
 KINDS = ("combinational", "tap", "filler")
@@ -33,23 +35,12 @@ class Cell:
 
 
 def pin_info(cdl, name):
-    """Port order and directions from the subcircuit line and its *.PININFO line."""
-    text = Path(cdl).read_text()
-    subckt = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
-    info = re.search(r"^\*\.PININFO\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not subckt or not info:
-        raise CharError(f"{cdl}: no .SUBCKT {name} line with a *.PININFO line")
-    ports = subckt.group(1).split()
-    names = {"I": "input", "O": "output", "B": "inout"}
-    directions = {}
-    for item in info.group(1).split():
-        port, _, letter = item.partition(":")
-        if letter not in names:
-            raise CharError(f"{cdl}: pin {item!r} has no direction I, O or B")
-        directions[port] = names[letter]
-    if set(directions) != set(ports):
-        raise CharError(f"{cdl}: *.PININFO names {sorted(directions)}, the subcircuit {sorted(ports)}")
-    return ports, directions
+    """Port order and directions (input, output, inout) from the schematic."""
+    try:
+        ports, directions = abstract.pin_directions(cdl, name)
+    except (AbstractError, FileNotFoundError) as error:
+        raise CharError(f"{name}: {error}") from None
+    return ports, {port: direction.lower() for port, direction in directions.items()}
 
 
 def load(name, root=ROOT):

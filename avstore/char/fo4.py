@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from avstore.char import CharError, budget, corners, run
+from avstore.char.combinational import SLEW_HIGH, SLEW_LOW
 from avstore.char.deck import Deck, control_end, header, number, result_line
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,8 +22,6 @@ FIRST_EDGE = 100e-12
 INPUT_RAMP = 50e-12
 HALF_PERIOD = 1e-9
 MAX_STEP = 1e-12
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
 SETTLE_SHARE = 0.02
 FIELDS = ["fall", "rise", "fall_slew", "rise_slew", "low", "high"]
 

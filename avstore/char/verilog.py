@@ -1,7 +1,5 @@
 """Verilog models rendered from Liberty."""
 
-import argparse
-import sys
 from pathlib import Path
 
 import jinja2
@@ -95,25 +93,3 @@ def render(name, liberty_path, template_dir=TEMPLATES):
     model = cell_model(library, name, liberty_path, load)
     return environment.get_template("cell.v.j2").render(
         cell=model, source=Path(liberty_path).name, load_ff=f"{load * 1000:.2f}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m avstore.char.verilog")
-    parser.add_argument("--lib", required=True, help="Liberty file of the typical corner")
-    parser.add_argument("--out", required=True, help="folder for CELL.v")
-    parser.add_argument("cells", nargs="+")
-    arguments = parser.parse_args(argv)
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
-    try:
-        for name in arguments.cells:
-            (out / f"{name}.v").write_text(render(name, arguments.lib))
-            print(f"verilog: {name} -> {out / (name + '.v')}", flush=True)
-    except CharError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
