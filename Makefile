@@ -13,9 +13,10 @@ CORNER ?=
 CORNERS := $(foreach corner,$(CORNER),--corner $(corner))
 LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/avstore_$(corner).lib)
 # kit cells that the benches measure, extracted as avstore's own
-KIT_CELLS := sg13g2_inv_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
+FLIPFLOPS := DFF_TGMS_1
 
-.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 characterisation signoff pytest pending test clean
+.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 compare characterisation signoff pytest pending test clean
 
 all: lef extract verilog datasheets
 
@@ -46,6 +47,7 @@ RUN_VERILOG = $(PYTHON) -m avstore.char verilog $(CELL)
 RUN_DATASHEETS = $(PYTHON) -m avstore.char.datasheet $(LIBRARIES) --gds-dir build/gds --out build/datasheets \
 	$(if $(CELL),$(CELL),$$($(PYTHON) -m avstore.layout cells))
 RUN_FO4 = $(PYTHON) -m avstore.char.fo4 $(CORNERS)
+RUN_COMPARE = $(PYTHON) -m avstore.char.compare $(CORNERS) $(FLIPFLOPS) sg13g2_dfrbp_1 --report
 
 char: lef extract
 	$(RUN_CHAR)
@@ -62,6 +64,10 @@ datasheets: verilog
 fo4: extract
 	$(RUN_FO4)
 
+# the flip-flops beside the kit's sg13g2_dfrbp_1, written to the committed report
+compare: lef extract
+	$(RUN_COMPARE) doc/kit_comparison.rst
+
 # every characterisation step on what lef and extract have built
 characterisation:
 	$(RUN_CHAR)
@@ -69,6 +75,7 @@ characterisation:
 	$(RUN_VERILOG)
 	$(RUN_DATASHEETS)
 	$(RUN_FO4)
+	$(RUN_COMPARE) build/char/kit_comparison.rst
 
 signoff: lef
 	signoff run $(CONFIG)

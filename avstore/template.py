@@ -62,6 +62,7 @@ class Template:
     contact: float
     contact_gap: float
     contact_enclosure: float
+    via1: float
     poly_pad: float
     endcap: float
     contacted_pitch: float
@@ -187,6 +188,7 @@ def build(rules=None, tech_lef_text=None):
         contact=rules["Cnt.a"],
         contact_gap=rules["Cnt.f"],
         contact_enclosure=rules["Cnt.c"],
+        via1=rules["V1.a"],
         poly_pad=round(rules["Cnt.a"] + 2 * rules["Cnt.d"], 4),
         endcap=rules["M1.c1"],
         contacted_pitch=contacted_pitch,

@@ -39,7 +39,7 @@ Findings
      - The contacted poly pitch is 0.51 um, so two gates on adjacent 0.48 um columns that share a contact leave 0.095 um to it and break Cnt.f.
      - serious
      - Gates sit on a 5 nm grid at 0.51 um (contacted) and 0.31 um (stacked) pitch. Internal Metal1 may leave the track grid, and only pins and rails keep to it.
-     - drc. No multi-gate cell is drawn yet (the flip-flops are the first).
+     - drc on DFF_TGMS_1, whose two clock inverters share a contacted diffusion at the 0.51 um pitch. No cell uses the 0.31 um stacked pitch yet.
    * - R6
      - A substrate tie centred under the shared VSS rail reaches 0.15 um into the flipped row, where an INV_1 NMOS 0.27 um from the edge breaks Act.b, pSD.d and pSD.j.
      - serious
@@ -184,6 +184,22 @@ These faults were found while the characterisation engine was built, by comparin
      - The engine's tests found three faults: a budget file set after import was ignored, the settle error printed a 0.5 % limit as 0 %, and the Verilog writer turned ``A'B`` into one name and left other postfix complements in place.
      - The budget path is read at each call, the limit is printed to one decimal, and Verilog expressions are rendered from the parsed function.
      - tests/test_char_run.py, tests/test_char_tables.py and tests/test_char_writers.py
+   * - C5
+     - ngspice's ``compose ... values -4e-10 -3.8e-10`` reads a run of negative numbers as one difference, so a sweep of negative data offsets lost points and moved every later one.
+     - The deck writer puts every negative value in brackets.
+     - tests/test_char_deck.py, which reads a signed vector back from ngspice
+   * - C6
+     - At the slow corner, DFF_TGMS_1's first measured clock edge released before Q had switched, because the output allowance was an inverter's. The delay of the second edge was then not found and the step failed.
+     - Each measured clock edge of a flip-flop waits 1 ns more before the clock moves again.
+     - arcs at the slow corner
+   * - C7
+     - The operating point of the kit's sg13g2_dfrbp_1 with its reset held high needed gmin stepping, which the runner failed as a convergence message. Its supply current after a clock edge also took tens of ns to settle (22 nW at 13 ns, 1.6 nW at 38 ns), so a leakage figure taken 1 ns after the edge was far too high.
+     - The runner accepts a gmin stepping that reports its completion and fails one that does not. The comparison bench starts Q (and Q_N) at a level and takes leakage at the end of a 2 us hold with a coarse step.
+     - tests/test_char_run.py, and the leakage row of doc/kit_comparison.rst
+   * - C8
+     - The comparison bench's tests found that its energy per cycle counted the clock and data sources' net energy, which an ideal source takes back on the falling edge, so most of the CLK pin's C V\ :sup:`2` was missing. They also found sweeps in which capture was lost and found again that still gave a setup or hold figure, and a Q crossing before the clock ramp that was accepted.
+     - Each source is counted as a driver that takes the charge it delivers from VDD, and a sweep whose capture is not one block of points fails.
+     - tests/test_char_compare.py, with a hand calculation of the energy per cycle from the extracted node capacitances
 
 Review of the template changes
 ------------------------------

@@ -40,7 +40,7 @@ def replace_line(text, start, new):
     return "\n".join(lines)
 
 
-def expect_failure(deck, stdout, stderr="", status=0, says=""):
+def expect_failure(deck, stdout, stderr="", status=0, says=None):
     with pytest.raises(RunError, match=says) as error:
         run.parse(deck, stdout, stderr, status)
     print(f"error: {error.value}")
@@ -88,6 +88,23 @@ def test_failed_measure(deck, recorded):
 
 def test_stderr_text(deck, recorded):
     expect_failure(deck, recorded, stderr="\nError: &delay1: no such variable.\n", says="stderr")
+
+
+def test_completed_gmin_stepping(deck, recorded):
+    stderr = f"{run.GMIN_START}\n{run.GMIN_DONE}\n{run.GMIN_START}\n{run.GMIN_DONE}\n"
+    points, _ = run.parse(deck, recorded, stderr, 0)
+    print(f"two completed gmin steppings: {len(points)} points")
+    assert len(points) == 2
+
+
+@pytest.mark.parametrize("stderr", [
+    f"{run.GMIN_START}\n",
+    f"{run.GMIN_DONE}\n",
+    f"{run.GMIN_START}\n{run.GMIN_START}\n{run.GMIN_DONE}\n",
+    f"{run.GMIN_START}\nNote: Starting source stepping\n",
+])
+def test_unfinished_gmin_stepping(deck, recorded, stderr):
+    expect_failure(deck, recorded, stderr=stderr)
 
 
 def test_nonzero_status(deck, recorded):

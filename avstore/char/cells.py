@@ -11,7 +11,7 @@ from avstore.layout import abstract
 from avstore.layout.abstract import AbstractError
 
 ROOT = Path(__file__).resolve().parents[2]
-KINDS = ("combinational", "tap", "filler")
+KINDS = ("combinational", "flipflop", "tap", "filler")
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -24,6 +24,9 @@ class Cell:
     directions: dict
     drive: float = 1.0
     functions: dict = field(default_factory=dict)
+    clock: str = ""
+    data: str = ""
+    next_state: dict = field(default_factory=dict)
 
     @property
     def inputs(self):
@@ -69,9 +72,32 @@ def load(name, root=ROOT):
         cell.functions[output] = function
     if kind == "combinational" and set(cell.functions) != set(cell.outputs):
         raise CharError(f"{name}: every output needs a function in {path}")
-    if kind != "combinational" and signals:
+    if kind == "flipflop":
+        flipflop(cell, table, path)
+    if kind in ("tap", "filler") and signals:
         raise CharError(f"{name}: a {kind} cell has no signal pins, but the schematic gives {signals}")
     return cell
+
+
+def flipflop(cell, table, path):
+    """Clock, data and next state of a rising-edge flip-flop with one output."""
+    cell.clock, cell.data = str(table.get("clock", "")), str(table.get("data", ""))
+    for role, pin in (("clock", cell.clock), ("data", cell.data)):
+        if pin not in cell.inputs:
+            raise CharError(f"{cell.name}: {role} pin {pin!r} in {path} is not an input")
+    if cell.clock == cell.data or len(cell.inputs) != 2 or len(cell.outputs) != 1:
+        raise CharError(f"{cell.name}: a flip-flop needs a clock, a data input and one output, "
+                        f"the schematic gives inputs {cell.inputs} and outputs {cell.outputs}")
+    if cell.functions:
+        raise CharError(f"{cell.name}: a flip-flop output takes next_state in {path}, not function")
+    for output, text in table.get("next_state", {}).items():
+        if output not in cell.outputs:
+            raise CharError(f"{cell.name}: next state given for {output}, which is not an output")
+        if str(text).strip() != cell.data:
+            raise CharError(f"{cell.name}: next state {text!r} of {output} must be the data pin {cell.data}")
+        cell.next_state[output] = cell.data
+    if set(cell.next_state) != set(cell.outputs):
+        raise CharError(f"{cell.name}: every output needs a next_state in {path}")
 
 
 def area(name, lef):

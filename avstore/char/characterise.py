@@ -4,7 +4,7 @@ import json
 import re
 from pathlib import Path
 
-from avstore.char import CharError, budget, cells, combinational, corners, run
+from avstore.char import CharError, budget, cells, combinational, corners, run, sequential
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -32,6 +32,8 @@ def plan(names, corner, build):
                                             f"{combinational.state_label(arc[2])}")
                      for arc in combinational.arcs(cell)]
             decks.append(combinational.leakage_deck(cell, corner, netlist, ports, folder / "leakage"))
+        elif cell.kind == "flipflop":
+            decks = sequential.plan(cell, corner, netlist, ports, folder)
         else:
             decks = [combinational.leakage_deck(cell, corner, netlist, ports, folder / "leakage")]
         for deck in decks:
@@ -67,16 +69,34 @@ def results(cell, corner, decks, runs, area):
     return figures
 
 
+def step(cell, deck):
+    """Budget step of a deck: flip-flop searches and other flip-flop runs are counted apart."""
+    if cell.kind != "flipflop":
+        return "combinational"
+    return "constraint" if hasattr(deck, "search") else "flipflop"
+
+
 def characterise(names, corner_name, build, jobs=None):
     corner = corners.get(corner_name)
     planned = plan(names, corner, build)
     decks = [deck for _, cell_decks in planned.values() for deck in cell_decks]
-    budget.check("combinational", corner.name, sum(deck.analyses for deck in decks))
+    counts = {}
+    for cell, cell_decks in planned.values():
+        for deck in cell_decks:
+            name = step(cell, deck)
+            counts[name] = counts.get(name, 0) + (deck.runs if cell.kind == "flipflop" else deck.analyses)
+    budget.check("combinational", corner.name, counts.get("combinational", 0))
+    for name in ("flipflop", "constraint"):
+        if name in counts:
+            budget.check(name, corner.name, counts[name])
     runs = run.run_all(decks, jobs)
     written = []
     for name, (cell, cell_decks) in planned.items():
         area = cells.area(name, Path(build) / "views" / f"{name}.lef")
-        figures = results(cell, corner, cell_decks, runs, area)
+        if cell.kind == "flipflop":
+            figures = sequential.results(cell, corner, cell_decks, runs, area)
+        else:
+            figures = results(cell, corner, cell_decks, runs, area)
         path = Path(build) / "char" / corner.name / name / "results.json"
         path.write_text(json.dumps(figures, indent=1) + "\n")
         written.append(path)

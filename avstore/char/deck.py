@@ -37,7 +37,9 @@ def number(value):
 
 
 def vector(name, values):
-    return f"compose {name} values " + " ".join(number(value) for value in values)
+    # compose reads "-1 -2" as one difference, so negative values go in brackets
+    texts = [number(value) for value in values]
+    return f"compose {name} values " + " ".join(f"({text})" if text.startswith("-") else text for text in texts)
 
 
 def result_line(fields):

@@ -57,7 +57,7 @@ def cell_view(figures):
     if not powers:
         raise CharError(f"{figures['cell']}: no leakage figure at {figures['corner']}")
     view["cell_leakage"] = value(statistics.fmean(powers))
-    if figures["kind"] == "combinational":
+    if figures["kind"] in ("combinational", "flipflop"):
         view["leakage"] = [{"when": state_when(entry["state"]), "value": value(entry["power"])}
                            for entry in figures["leakage"]]
     for pin, data in figures["pins"].items():
@@ -70,6 +70,8 @@ def cell_view(figures):
                 "rise": value(statistics.fmean(rise)), "rise_range": (value(min(rise)), value(max(rise))),
                 "fall": value(statistics.fmean(fall)), "fall_range": (value(min(fall)), value(max(fall))),
                 "max_transition": value(grid.slews()[-1])})
+            if figures["kind"] == "flipflop":
+                view["inputs"][-1].update(flipflop_input(figures, pin, data))
     loads = grid.loads(drive)
     index_1, index_2 = row_text(grid.slews()), row_text(loads)
     for pin, data in figures["pins"].items():
@@ -77,15 +79,50 @@ def cell_view(figures):
             continue
         output = {"name": pin, "function": data["function"], "max_capacitance": value(loads[-1]),
                   "min_capacitance": value(loads[0]), "timing": [], "power": []}
-        for arc in merged_arcs(figures):
+        arcs = figures["arcs"] if figures["kind"] == "flipflop" else merged_arcs(figures)
+        for arc in arcs:
             if arc["output"] != pin:
                 continue
             tables = {name: [row_text(row) for row in arc[name]]
                       for edge in EDGES.values() for name in edge}
-            output["timing"].append({"related": arc["pin"], "sense": arc["sense"], "tables": tables,
+            output["timing"].append({"related": arc["pin"], "sense": arc.get("sense", "non_unate"),
+                                     "type": arc.get("type", "combinational"), "tables": tables,
                                      "index_1": index_1, "index_2": index_2})
         view["outputs"].append(output)
+    if figures["kind"] == "flipflop":
+        next_state = [data["next_state"] for data in figures["pins"].values() if data["direction"] == "output"]
+        view["ff"] = {"clocked_on": figures["clock"], "next_state": next_state[0]}
     return view
+
+
+def flipflop_input(figures, pin, data):
+    """Clock flag, constraint and pulse width groups and internal power of one flip-flop input."""
+    constraint = row_text(grid.constraint_slews())
+    extra = {"clock": bool(data.get("clock")), "nextstate": pin == figures["data"], "timing": [], "power": []}
+    for entry in figures["constraints"]:
+        if entry["pin"] == pin:
+            extra["timing"].append({"related": entry["related"], "type": entry["type"], "index_1": constraint,
+                                    "index_2": constraint, "template": "CONSTRAINT_4x4",
+                                    "rise": [row_text(row) for row in entry["rise"]],
+                                    "fall": [row_text(row) for row in entry["fall"]]})
+    width = figures.get("pulse_width")
+    if width and width["pin"] == pin:
+        extra["timing"].append({"related": pin, "type": "min_pulse_width", "index_1": constraint, "index_2": None,
+                                "template": "mpw_CONSTRAINT_4x4", "rise": [row_text(width["rise"])],
+                                "fall": [row_text(width["fall"])]})
+    entries = [entry for entry in figures["pin_power"] if entry["pin"] == pin]
+    for entry in entries:
+        extra["power"].append({"when": state_when(entry["state"]), "rise": row_text(entry["rise_power"]),
+                               "fall": row_text(entry["fall_power"])})
+    # a group without a condition takes the larger energy of the measured states at each slew
+    if entries:
+        by_state = {state_when(entry["state"]): entry for entry in entries}
+        default = {}
+        for direction in ("rise", "fall"):
+            rows, _ = worst({key: [entry[f"{direction}_power"]] for key, entry in by_state.items()})
+            default[direction] = row_text(rows[0])
+        extra["power"].append({"when": None, **default})
+    return extra
 
 
 def render(corner_name, results, template_dir=TEMPLATES):
@@ -107,7 +144,8 @@ def render(corner_name, results, template_dir=TEMPLATES):
     return environment.get_template("library.lib.j2").render(
         library=f"{LIBRARY}_{corner.name}", corner=corner, cells=sorted(cells, key=lambda cell: cell["name"]),
         slews=row_text(slews), loads=row_text(unit_loads), max_transition=value(slews[-1]),
-        value=value)
+        constraint_slews=row_text(grid.constraint_slews()),
+        sequential=any(cell["kind"] == "flipflop" for cell in cells), value=value)
 
 
 def write(corner_name, results, out):

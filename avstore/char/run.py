@@ -27,6 +27,8 @@ KNOWN = [re.compile(pattern) for pattern in (
     rf"Shared ngspice pages|Text \(code\) pages|Library pages) = +{NUMBER} MB\.",
     rf"Stack = +{NUMBER} bytes\.",
 )]
+GMIN_START = "Note: Starting dynamic gmin stepping"
+GMIN_DONE = "Note: Dynamic gmin stepping completed"
 PEAK = re.compile(rf"Maximum ngspice program size = +({NUMBER}) MB\.")
 FAILURE = re.compile(r"failed!|error|timestep too small|singular matrix|no convergence|"
                      r"not converge|gmin stepping|source stepping", re.IGNORECASE)
@@ -49,9 +51,18 @@ def parse(deck, stdout, stderr, status):
     where = f"deck {deck.path}"
     if status != 0:
         raise RunError(f"{where}: ngspice exited with status {status}")
+    # a bistable cell's operating point may need gmin stepping; only a completed one is accepted
+    stepping = 0
     for line in stderr.splitlines():
-        if line.strip():
-            raise RunError(f"{where}: ngspice wrote to stderr: {line.strip()}")
+        text = line.strip()
+        if text == GMIN_START and stepping == 0:
+            stepping = 1
+        elif text == GMIN_DONE and stepping == 1:
+            stepping = 0
+        elif text:
+            raise RunError(f"{where}: ngspice wrote to stderr: {text}")
+    if stepping:
+        raise RunError(f"{where}: gmin stepping did not complete")
     points = []
     peak = None
     for number, line in enumerate(stdout.splitlines(), 1):

@@ -59,8 +59,46 @@ def reference_point(library, path):
     return REFERENCE_FANOUT * float(pins["A"]["capacitance"])
 
 
+def constraint_value(timing, name, cell, path):
+    """First value of a constraint table, at the smallest slew of its pins."""
+    found = timing.get_groups(name)
+    if len(found) != 1:
+        raise CharError(f"{cell}: {len(found)} {name} tables in a {text(timing['timing_type'])} group of {path}")
+    return float(found[0].get_array("values").tolist()[0][0])
+
+
+def flipflop(group, name, path):
+    """Clocked state, timing checks and the pin that the register feeds, from the ff group."""
+    found = group.get_groups("ff")
+    if not found:
+        return None
+    if len(found) != 1 or found[0]["clocked_on"] is None or found[0]["next_state"] is None:
+        raise CharError(f"{name}: the ff group in {path} needs one clocked_on and one next_state")
+    register = {"state": str(found[0].args[0]).strip('"'), "clock": text(found[0]["clocked_on"]),
+                "next_state": verilog_expression(text(found[0]["next_state"])), "setuphold": [], "width": []}
+    for pin in group.get_groups("pin"):
+        pin_name = text(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            kind = text(timing["timing_type"])
+            if kind == "setup_rising":
+                hold = [entry for entry in pin.get_groups("timing") if text(entry["timing_type"]) == "hold_rising"]
+                if len(hold) != 1:
+                    raise CharError(f"{name}: pin {pin_name} has {len(hold)} hold_rising groups in {path}")
+                for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+                    register["setuphold"].append({
+                        "clock": text(timing["related_pin"]), "edge": edge, "pin": pin_name,
+                        "setup": f"{constraint_value(timing, table, name, path):.4f}",
+                        "hold": f"{constraint_value(hold[0], table, name, path):.4f}"})
+            elif kind == "min_pulse_width":
+                for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+                    register["width"].append({"edge": edge, "pin": pin_name,
+                                              "limit": f"{constraint_value(timing, table, name, path):.4f}"})
+    return register
+
+
 def cell_model(library, name, path, load):
     group = cell_group(library, name, path)
+    register = flipflop(group, name, path)
     inputs, outputs, paths = [], [], []
     for pin in group.get_groups("pin"):
         pin_name = text(pin.args[0])
@@ -73,15 +111,23 @@ def cell_model(library, name, path, load):
         function = pin["function"]
         if function is None:
             raise CharError(f"{name}: output {pin_name} has no function in {path}")
-        outputs.append({"name": pin_name, "expression": verilog_expression(text(function))})
+        if register and text(function) == register["state"]:
+            expression = "state"
+        else:
+            expression = verilog_expression(text(function))
+        outputs.append({"name": pin_name, "expression": expression})
         for timing in pin.get_groups("timing"):
             delays = {}
             for edge in ("rise", "fall"):
                 index_1, index_2, values = table(timing, f"cell_{edge}")
                 delays[edge] = interpolate(index_1, index_2, values, index_1[0], load)
-            paths.append({"from": text(timing["related_pin"]), "to": pin_name,
+            kind = text(timing["timing_type"]) if timing["timing_type"] is not None else "combinational"
+            if kind not in ("combinational", "rising_edge"):
+                raise CharError(f"{name}: timing type {kind} of {pin_name} is not modelled")
+            paths.append({"from": text(timing["related_pin"]), "to": pin_name, "edge": kind == "rising_edge",
+                          "data": register["next_state"] if register else "",
                           "rise": f"{delays['rise']:.4f}", "fall": f"{delays['fall']:.4f}"})
-    return {"name": name, "inputs": inputs, "outputs": outputs, "paths": paths,
+    return {"name": name, "inputs": inputs, "outputs": outputs, "paths": paths, "register": register,
             "ports": [output["name"] for output in outputs] + inputs}
 
 

@@ -121,6 +121,16 @@ def read_cell(gds_path, cell_name):
     return region("Metal1").merged(), labels, boundary
 
 
+def upper_metal(gds_path, cell_name):
+    """Metal2 of a cell, which is obstruction in full."""
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise AbstractError(f"{gds_path} has no cell {cell_name}")
+    return layer_region(layout, cell, "Metal2").merged()
+
+
 def split_nets(metal1, labels, gds_path):
     """Each label's Metal1 polygon, by net; the rest is obstruction."""
     polygons = list(metal1.each())
@@ -235,12 +245,16 @@ def macro(cell_name, gds_path, cdl_path):
                          f"{number(box.right)} {number(box.top)} ;")
         lines.append("    END")
         lines.append(f"  END {port}")
-    if not obstruction.is_empty():
+    metal2 = upper_metal(gds_path, cell_name)
+    if not obstruction.is_empty() or not metal2.is_empty():
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        for box in rects(obstruction):
-            lines.append(f"      RECT {number(box.left)} {number(box.bottom)} "
-                         f"{number(box.right)} {number(box.top)} ;")
+        for layer, shapes in (("Metal1", obstruction), ("Metal2", metal2)):
+            if shapes.is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for box in rects(shapes):
+                lines.append(f"      RECT {number(box.left)} {number(box.bottom)} "
+                             f"{number(box.right)} {number(box.top)} ;")
         lines.append("  END")
     lines.append(f"END {cell_name}")
     return "\n".join(lines) + "\n"

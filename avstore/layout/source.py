@@ -135,6 +135,10 @@ class Cell:
     def metal1(self, x1, y1, x2, y2):
         self.rect("Metal1", x1, y1, x2, y2)
 
+    def metal2(self, x1, y1, x2, y2):
+        """Metal2 inside the cell; the abstract writer makes it an obstruction."""
+        self.rect("Metal2", x1, y1, x2, y2)
+
     def activ(self, x1, y1, x2, y2):
         self.rect("Activ", x1, y1, x2, y2)
 
@@ -144,6 +148,10 @@ class Cell:
     def contact(self, x, y):
         half = self.template.contact / 2
         self.rect("Cont", x - half, y - half, x + half, y + half)
+
+    def via1(self, x, y):
+        half = self.template.via1 / 2
+        self.rect("Via1", x - half, y - half, x + half, y + half)
 
     def poly_contact(self, x, y):
         """Contact on poly with its poly pad."""

@@ -1,0 +1,650 @@
+"""Timing, constraints, power and leakage of flip-flops."""
+
+import itertools
+import math
+
+from avstore.char import CharError, grid
+from avstore.char.combinational import FIRST_EDGE, MAX_STEP, SETTLE_SHARE, SLEW_HIGH, SLEW_LOW, instance, ramp, \
+    settle, supplies
+from avstore.char.deck import Deck, control_end, header, number, result_line, vector
+
+# clock pulse that loads the first state, on the fastest ramp of the index
+INIT_HIGH = 300e-12
+INIT_SETTLE = 300e-12
+# data set up this long before a clock edge counts as far from it
+SETUP_FAR = 1e-9
+HOLD_GAP = 200e-12
+# Q must settle after each measured clock edge before the clock moves again; the
+# output allowance of an inverter is not enough, because CLK-to-Q comes first
+CLOCK_TO_Q_WAIT = 1e-9
+REFERENCE_WINDOW = 2e-9
+LEAKAGE_SETTLE = 3e-9
+LEAKAGE_WINDOW = 1e-9
+
+# constraint searches
+RESOLUTION = 1e-12
+PUSHOUT = 0.10
+CORRECT_SHARE = 0.1
+FIRST_MARGIN = 200e-12
+MARGIN_FLOOR = 20e-12
+MARGIN_SHARE = 0.3
+MAX_WIDEN = 4
+# PWL corners of a clipped pulse need distinct times
+TINY = 1e-14
+
+SEARCHES = {("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
+            ("pulse", "high"), ("pulse", "low")}
+STATUS = {1: "did not close to 1 ps within its step count", 2: "bracket did not hold after widening",
+          3: "reference run with the data far from the edge did not switch Q"}
+TABLE_FIELDS = ("delay", "slew", "charge", "level")
+PIN_FIELDS = ("charge", "input", "level")
+SEARCH_FIELDS = ["point", "value", "low", "reference", "steps", "runs", "status"]
+
+
+def fast_ramp():
+    return ramp(grid.slews()[0])
+
+
+def init_end():
+    """End of the loading clock pulse, which starts at FIRST_EDGE."""
+    return FIRST_EDGE + 2 * fast_ramp() + INIT_HIGH
+
+
+def init_clock(vdd, end_level="0"):
+    """PWL points of the loading clock pulse; end_level 'vdd' keeps the clock high after it."""
+    fast = fast_ramp()
+    rise = FIRST_EDGE + fast
+    fall = rise + INIT_HIGH
+    return (f"0 0 {number(FIRST_EDGE)} 0 {number(rise)} {number(vdd)} {number(fall)} {number(vdd)} "
+            f"{number(fall + fast)} {end_level}")
+
+
+def flipflop_state(cell, clock, data, stored):
+    return {cell.clock: clock, cell.data: data, cell.outputs[0]: stored}
+
+
+def label(state):
+    return "".join(f"_{pin}{value}" for pin, value in sorted(state.items()))
+
+
+def lines_out(deck_lines):
+    return "\n".join(deck_lines) + "\n"
+
+
+def clock_deck(cell, corner, netlist, netlist_ports, folder):
+    """CLK-to-Q delay, slew and energy, Q rising on the first measured clock edge and falling on the second."""
+    vdd, half = corner.vdd, corner.vdd / 2
+    output = cell.outputs[0]
+    fast = fast_ramp()
+    grid_points = list(itertools.product(grid.slews(), grid.loads(cell.drive)))
+    timing = {name: [] for name in ("ramps", "loads", "data1", "first", "release", "data2", "second", "stops")}
+    for slew, load in grid_points:
+        ramp_time, load_f, wait = ramp(slew), load * 1e-12, settle(cell, load) + CLOCK_TO_Q_WAIT
+        data1 = init_end() + HOLD_GAP
+        first = max(FIRST_EDGE + fast + wait, data1 + fast + SETUP_FAR)
+        release = first + ramp_time + wait
+        data2 = release + fast + HOLD_GAP
+        second = data2 + fast + SETUP_FAR
+        for name, value in zip(timing, (ramp_time, load_f, data1, first, release, data2, second,
+                                        second + ramp_time + wait)):
+            timing[name].append(value)
+
+    lines = header(f"{cell.name} {cell.clock} to {output}, {corner.name}", corner, [netlist])
+    lines += [".param ramp=1e-10 load=1e-15 data1=1e-9 first=2e-9 release=3e-9 data2=4e-9 second=5e-9"]
+    lines += supplies(corner)
+    lines.append(f"V{cell.clock} {cell.clock} 0 PWL({init_clock(vdd)} 'first' 0 'first+ramp' {number(vdd)} "
+                 f"'release' {number(vdd)} 'release+{number(fast)}' 0 'second' 0 'second+ramp' {number(vdd)})")
+    lines.append(f"V{cell.data} {cell.data} 0 PWL(0 0 'data1' 0 'data1+{number(fast)}' {number(vdd)} "
+                 f"'data2' {number(vdd)} 'data2+{number(fast)}' 0)")
+    lines.append(instance(cell, netlist_ports))
+    lines.append(f"Cload {output} 0 {{load}}")
+
+    fields = ["point"] + [f"{name}{edge}" for edge in (1, 2) for name in TABLE_FIELDS]
+    lines += [".control", "set num_threads=1"] + [vector(name, values) for name, values in timing.items()]
+    lines += ["let point = 0", "while point lt length(loads)"]
+    for name in timing:
+        lines.append(f"  let {name}_now = {name}[point]")
+    for name in ("ramp", "load", "data1", "first", "release", "data2", "second"):
+        source = "ramps" if name == "ramp" else "loads" if name == "load" else name
+        lines.append(f"  alterparam {name} = $&{source}_now")
+    lines += ["  let settled1 = release_now - 1e-12", "  let settled2 = stops_now - 1e-12", "  reset",
+              f"  save v({cell.clock}) v({output}) i(Vvdd)",
+              f"  tran 1p $&stops_now 0 {number(MAX_STEP)}"]
+    windows = {1: ("$&first_now", "$&release_now", "$&settled1", "rise"),
+               2: ("$&second_now", "$&stops_now", "$&settled2", "fall")}
+    for edge, (start, end, settled, direction) in windows.items():
+        low, high = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if direction == "rise" else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
+        lines += [
+            f"  meas tran delay{edge} trig v({cell.clock}) val={number(half)} td={start} rise=1 "
+            f"targ v({output}) val={number(half)} td={start} {direction}=1",
+            f"  meas tran slew{edge} trig v({output}) val={number(low)} td={start} {direction}=1 "
+            f"targ v({output}) val={number(high)} td={start} {direction}=1",
+            f"  meas tran charge{edge} integ i(Vvdd) from={start} to={end}",
+            f"  meas tran level{edge} find v({output}) at={settled}"]
+    lines += ["  " + result_line(fields), "  destroy all", "  let point = point + 1", "end"] + control_end()
+    deck = Deck(f"{cell.name}.{cell.clock}_{output}", folder, lines_out(lines), len(grid_points), fields)
+    deck.timing = timing
+    deck.runs = len(grid_points)
+    return deck
+
+
+def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
+    """Energy and charge of one input's edges while Q holds, for each state of the other input."""
+    vdd = corner.vdd
+    output = cell.outputs[0]
+    load = grid.loads(cell.drive)[0]
+    wait = settle(cell, load)
+    # the clock toggles with D steady at Q; D toggles with the clock steady and Q at 0
+    others = (0, 1)
+    grid_points = list(itertools.product(others, grid.slews()))
+    timing = {name: [] for name in ("levels", "ramps", "first", "second", "stops")}
+    states = []
+    for other, slew in grid_points:
+        ramp_time = ramp(slew)
+        first = init_end() + INIT_SETTLE
+        second = first + ramp_time + wait
+        for name, value in zip(timing, (other * vdd, ramp_time, first, second, second + ramp_time + wait)):
+            timing[name].append(value)
+        if pin == cell.clock:
+            states.append({"after": (flipflop_state(cell, 1, other, other), flipflop_state(cell, 0, other, other)),
+                           "when": {cell.data: other, output: other}, "stored": other})
+        else:
+            states.append({"after": (flipflop_state(cell, other, 1, 0), flipflop_state(cell, other, 0, 0)),
+                           "when": {cell.clock: other, output: 0}, "stored": 0})
+
+    lines = header(f"{cell.name} {pin} with {output} steady, {corner.name}", corner, [netlist])
+    lines += [".param ramp=1e-10 first=1e-9 second=2e-9 level=0"] + supplies(corner)
+    pulse = f"'first' 0 'first+ramp' {number(vdd)} 'second' {number(vdd)} 'second+ramp' 0"
+    if pin == cell.clock:
+        lines.append(f"V{cell.clock} {cell.clock} 0 PWL({init_clock(vdd)} {pulse})")
+        lines.append(f"V{cell.data} {cell.data} 0 dc {{level}}")
+    else:
+        lines.append(f"V{cell.clock} {cell.clock} 0 PWL({init_clock(vdd, 'level')})")
+        lines.append(f"V{cell.data} {cell.data} 0 PWL(0 0 {pulse})")
+    lines.append(instance(cell, netlist_ports))
+    lines.append(f"Cload {output} 0 {number(load * 1e-12)}")
+
+    fields = ["point"] + [f"{name}{edge}" for edge in (1, 2) for name in PIN_FIELDS]
+    lines += [".control", "set num_threads=1"] + [vector(name, values) for name, values in timing.items()]
+    lines += ["let point = 0", "while point lt length(stops)"]
+    for name in timing:
+        lines.append(f"  let {name}_now = {name}[point]")
+    lines += ["  alterparam level = $&levels_now", "  alterparam ramp = $&ramps_now",
+              "  alterparam first = $&first_now", "  alterparam second = $&second_now",
+              "  let settled1 = second_now - 1e-12", "  let settled2 = stops_now - 1e-12", "  reset",
+              f"  save v({output}) i(Vvdd) i(V{pin})", f"  tran 1p $&stops_now 0 {number(MAX_STEP)}"]
+    windows = {1: ("$&first_now", "$&second_now", "$&settled1"), 2: ("$&second_now", "$&stops_now", "$&settled2")}
+    for edge, (start, end, settled) in windows.items():
+        lines += [f"  meas tran charge{edge} integ i(Vvdd) from={start} to={end}",
+                  f"  meas tran input{edge} integ i(V{pin}) from={start} to={end}",
+                  f"  meas tran level{edge} find v({output}) at={settled}"]
+    lines += ["  " + result_line(fields), "  destroy all", "  let point = point + 1", "end"] + control_end()
+    deck = Deck(f"{cell.name}.{pin}_power", folder, lines_out(lines), len(grid_points), fields)
+    deck.timing, deck.states, deck.pin = timing, states, pin
+    deck.runs = len(grid_points)
+    return deck
+
+
+def leakage_deck(cell, corner, netlist, netlist_ports, folder):
+    """Supply and input currents in every state of clock, data and stored Q, each loaded by a transient.
+
+    An operating point cannot tell the stored state, so the clock first loads Q, D then moves to its
+    level, and the currents are averaged over the last LEAKAGE_WINDOW of a long settle.
+    """
+    vdd = corner.vdd
+    output = cell.outputs[0]
+    fast = fast_ramp()
+    states = [flipflop_state(cell, clock, data, stored)
+              for clock, data, stored in itertools.product((0, 1), repeat=3)]
+    change = init_end() + HOLD_GAP
+    stop = change + fast + LEAKAGE_SETTLE
+    fields = ["state", "supply", f"input_{cell.clock}", f"input_{cell.data}", "level"]
+    lines = header(f"{cell.name} leakage, {corner.name}", corner, [netlist])
+    # trapezoidal integration rings in the input currents for nanoseconds; gear does not
+    lines += [".options method=gear", ".param clock=0 stored=0 data=0"] + supplies(corner)
+    lines.append(f"V{cell.clock} {cell.clock} 0 PWL({init_clock(vdd, 'clock')})")
+    lines.append(f"V{cell.data} {cell.data} 0 PWL(0 'stored' {number(change)} 'stored' "
+                 f"{number(change + fast)} 'data')")
+    lines.append(instance(cell, netlist_ports))
+    lines.append(f"Cload {output} 0 {number(grid.loads(cell.drive)[0] * 1e-12)}")
+    lines += [".control", "set num_threads=1"]
+    for name, pin in (("clock", cell.clock), ("data", cell.data), ("stored", output)):
+        lines.append(vector(f"level_{name}", [vdd * state[pin] for state in states]))
+    lines += ["let state = 0", f"while state lt {len(states)}"]
+    for name in ("clock", "data", "stored"):
+        lines += [f"  let level = level_{name}[state]", f"  alterparam {name} = $&level"]
+    start = number(stop - LEAKAGE_WINDOW)
+    lines += ["  reset", f"  save v({output}) i(Vvdd) i(V{cell.clock}) i(V{cell.data})",
+              f"  tran 1p {number(stop)} 0 {number(MAX_STEP * 10)}",
+              f"  meas tran supply avg i(Vvdd) from={start} to={number(stop)}",
+              f"  meas tran input_{cell.clock} avg i(V{cell.clock}) from={start} to={number(stop)}",
+              f"  meas tran input_{cell.data} avg i(V{cell.data}) from={start} to={number(stop)}",
+              f"  meas tran level find v({output}) at={number(stop)}",
+              "  " + result_line(fields), "  destroy all", "  let state = state + 1", "end"] + control_end()
+    deck = Deck(f"{cell.name}.leakage", folder, lines_out(lines), len(states), fields)
+    deck.states = states
+    deck.runs = len(states)
+    return deck
+
+
+def snake(rows, columns):
+    """Table cells in an order where each follows a neighbour: rows alternate direction."""
+    order = []
+    for row in range(rows):
+        span = range(columns) if row % 2 == 0 else reversed(range(columns))
+        order += [(row, column) for column in span]
+    return order
+
+
+def margins(slews):
+    """Half width of each search's bracket around the result of the point before it, in s."""
+    found = [FIRST_MARGIN]
+    for before, now in zip(slews, slews[1:]):
+        change = sum(abs(a - b) for a, b in zip(before, now)) * 1e-9
+        found.append(MARGIN_FLOOR + MARGIN_SHARE * change)
+    return found
+
+
+def step_limit(margin):
+    """Bisection steps from a bracket widened MAX_WIDEN times down to RESOLUTION."""
+    return math.ceil(math.log2(2 * margin * 2 ** MAX_WIDEN / RESOLUTION))
+
+
+def search_points(kind):
+    """(data slew, clock slew) per point, in search order, with its table position."""
+    slews = grid.constraint_slews()
+    if kind == "pulse":
+        return [((None, slew), (0, column)) for column, slew in enumerate(slews)]
+    return [((slews[row], slews[column]), (row, column)) for row, column in snake(len(slews), len(slews))]
+
+
+def waveform(kind, edge, vdd):
+    """Sources, the control lines that place them for a trial value x, the edge of Q and its final level.
+
+    The control lines set clock50 (the 50 % time of the clock edge that Q follows) and last (the end of
+    the last source edge). A larger x always passes: more setup, more hold, a wider pulse.
+    """
+    fast = fast_ramp()
+    ready = init_end() + INIT_SETTLE
+    high = number(vdd)
+    if kind == "setup":
+        new = 1 if edge == "rise" else 0
+        clock = f"PWL({init_clock(vdd)} 'cstart' 0 'cstart+rclock' {high})"
+        data = f"PWL(0 {number(vdd * (1 - new))} 'dstart' {number(vdd * (1 - new))} 'dstart+rdata' {number(vdd * new)})"
+        place = [f"let clock50 = {number(ready)} + rclock / 2 + (rdata / 2 + x - rclock / 2) * "
+                 f"((rdata / 2 + x) gt (rclock / 2))",
+                 "let cstart = clock50 - rclock / 2", "let dstart = clock50 - x - rdata / 2"]
+        final = new
+    elif kind == "hold":
+        final = 1 if edge == "rise" else 0
+        start_level, between = number(vdd * final), number(vdd * (1 - final))
+        clock = f"PWL({init_clock(vdd)} 'cstart' 0 'cstart+rclock' {high})"
+        data = (f"PWL(0 {start_level} {number(ready)} {start_level} {number(ready + fast)} {between} "
+                f"'dstart' {between} 'dstart+rdata' {start_level})")
+        early = number(ready + fast + SETUP_FAR)
+        gap = number(ready + fast + HOLD_GAP)
+        place = [f"let clock50 = {early} + rclock / 2",
+                 f"let other = {gap} + rdata / 2 - x",
+                 "let clock50 = clock50 + (other - clock50) * (other gt clock50)",
+                 "let cstart = clock50 - rclock / 2", "let dstart = clock50 + x - rdata / 2"]
+        final = 1 - final
+    else:
+        # a pulse narrower than its ramp is a clipped triangle with the same 50 % width
+        start = number(ready + fast + SETUP_FAR)
+        base, peak = ("0", "'vpeak'") if edge == "high" else (high, f"'{high}-vpeak'")
+        clock = (f"PWL({init_clock(vdd, high if edge == 'low' else '0')} {start} {base} "
+                 f"'{start}+atop' {peak} '{start}+btop' {peak} '{start}+pend' {base})")
+        data = f"PWL(0 0 {number(ready)} 0 {number(ready + fast)} {high})"
+        place = ["let share = (rclock + x) / (2 * rclock)",
+                 "let share = share + (1 - share) * (share gt 1)",
+                 f"let vpeak = {high} * share",
+                 "let atop = rclock * share",
+                 f"let btop = x + (rclock - x) / 2 * (x lt rclock) + {number(TINY)}",
+                 f"let clock50 = {start} + rclock / 2" + (" + x" if edge == "low" else ""),
+                 "let pend = rclock + x", "alterparam vpeak = $&vpeak", "alterparam atop = $&atop",
+                 "alterparam btop = $&btop", "alterparam pend = $&pend"]
+        final = 1
+    return clock, data, place, final
+
+
+def far_value(kind):
+    """Trial value that puts the data (or the pulse end) far from the clock edge."""
+    if kind == "setup":
+        return f"rdata + {number(SETUP_FAR)}"
+    if kind == "hold":
+        return f"rclock + rdata + {number(REFERENCE_WINDOW + SETUP_FAR)}"
+    return f"rclock + {number(SETUP_FAR)}"
+
+
+def last_edge(kind, phase_reference):
+    """End of the last source edge of a trial; the reference run of a hold search ignores its far data edge."""
+    if kind == "pulse":
+        return "cstart_end"
+    if kind == "hold" and phase_reference:
+        return "cstart + rclock"
+    return "dend"
+
+
+def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_guess=0.0, count=None,
+                margin_list=None, limits=None, trial=None):
+    """One constraint table searched by bisection inside the ngspice control loop, one search per point.
+
+    count keeps the first points only, margin_list and limits replace the brackets and step counts, and
+    trial replaces the transient with control lines that set delay and qend from x.
+    """
+    if (kind, edge) not in SEARCHES:
+        raise CharError(f"{cell.name}: no search {kind} {edge}")
+    vdd, half = corner.vdd, corner.vdd / 2
+    output = cell.outputs[0]
+    load = grid.loads(cell.drive)[0] * 1e-12
+    points = search_points(kind)[:count]
+    slews = [slew for slew, _ in points]
+    margin_list = margin_list or margins([(data or 0.0, clock) for data, clock in slews])
+    limits = limits or [step_limit(margin) for margin in margin_list]
+    clock, data, place, final = waveform(kind, edge, vdd)
+    direction = "rise" if final else "fall"
+    extreme = "max" if final else "min"
+    crossed = f"qpeak gt {number(half)}" if final else f"qpeak lt {number(half)}"
+    target = number(vdd * final)
+    tolerance = number(CORRECT_SHARE * vdd)
+    floor = RESOLUTION if kind == "pulse" else None
+
+    title = f"{cell.name} {kind} {edge} search, {corner.name}"
+    lines = header(title, corner, [netlist])
+    lines += [".param rclock=1e-10 rdata=1e-10 cstart=2e-9 dstart=2e-9 vpeak=1 atop=1e-10 btop=2e-10 pend=3e-10"]
+    lines += supplies(corner)
+    lines += [f"V{cell.clock} {cell.clock} 0 {clock}", f"V{cell.data} {cell.data} 0 {data}",
+              instance(cell, netlist_ports), f"Cload {output} 0 {number(load)}"]
+    fields = SEARCH_FIELDS
+    # ngspice reads a one-value vector as a scalar that cannot be indexed, so each vector gets a spare end
+    columns = {"ramps_clock": [ramp(clock_slew) for _, clock_slew in slews],
+               "ramps_data": [ramp(data_slew) if data_slew else 0.0 for data_slew, _ in slews],
+               "margins": margin_list, "limits": limits}
+    lines += [".control", "set num_threads=1"]
+    lines += [vector(name, list(values) + [values[-1]]) for name, values in columns.items()]
+    lines += [f"let previous = {number(first_guess)}",
+              "let point = 0",
+              f"while point lt {len(points)}",
+              "  let rclock = ramps_clock[point]",
+              "  let rdata = ramps_data[point]",
+              "  let margin = margins[point]",
+              "  let max_steps = limits[point]",
+              "  alterparam rclock = $&rclock",
+              "  alterparam rdata = $&rdata",
+              "  let width = 2 * margin",
+              "  let low = previous - margin",
+              "  let high = previous + margin"]
+    if floor is not None:
+        lines.append(f"  let low = low + ({number(floor)} - low) * (low lt {number(floor)})")
+    lines += ["  let trial = low", "  let phase = 0", "  let steps = 0", "  let runs = 0", "  let widened = 0",
+              "  let status = 0", "  let reference = 1",
+              "  while phase lt 4",
+              "    if phase eq 0",
+              f"      let x = {far_value(kind)}",
+              "    else",
+              "      let x = trial",
+              "    end"]
+    lines += ["    " + line for line in place]
+    if kind == "pulse":
+        lines.append("    let cstart_end = clock50 - rclock / 2 + rclock + x" if edge == "high"
+                     else "    let cstart_end = clock50 + rclock / 2")
+    else:
+        lines += ["    let dend = dstart + rdata",
+                  "    let dend = dend + (cstart + rclock - dend) * ((cstart + rclock) gt dend)",
+                  "    alterparam cstart = $&cstart", "    alterparam dstart = $&dstart"]
+    lines += ["    if phase eq 0",
+              f"      let stop_now = {last_edge(kind, True)} + {number(REFERENCE_WINDOW)}",
+              "    else",
+              f"      let stop_now = {last_edge(kind, False)} + 2 * reference + 200e-12",
+              "    end",
+              "    let edge_start = clock50 - rclock / 2",
+              "    let settled = stop_now - 1e-12"]
+    if trial is None:
+        # measures live in the transient's plot, so they leave it as text before destroy all
+        trial = ["reset",
+                 f"save v({output})",
+                 f"tran 1p $&stop_now 0 {number(MAX_STEP)}",
+                 f"meas tran qpeak {extreme} v({output}) from=$&edge_start to=$&settled",
+                 f"meas tran qend find v({output}) at=$&settled",
+                 "let delay_now = 1",
+                 f"if {crossed}",
+                 f"  meas tran tq when v({output})={number(half)} {direction}=1 td=$&edge_start",
+                 "  let delay_now = tq - clock50",
+                 "end",
+                 "set delay_text = \"$&delay_now\"",
+                 "set level_text = \"$&qend\"",
+                 "destroy all",
+                 "let delay = $delay_text",
+                 "let qend = $level_text"]
+    lines += ["    " + line for line in trial]
+    lines += ["    let runs = runs + 1",
+              f"    let correct = abs(qend - {target}) le {tolerance}",
+              f"    let pass = correct and (delay le {number(1 + PUSHOUT)} * reference)",
+              "    if phase eq 0",
+              "      if correct and (delay lt 1)",
+              "        let reference = delay",
+              "        let phase = 1",
+              "      else",
+              "        let status = 3",
+              "        let phase = 4",
+              "      end",
+              "    else",
+              "      if phase eq 1",
+              "        if pass",
+              f"          if widened ge {MAX_WIDEN}",
+              "            let status = 2",
+              "            let phase = 4",
+              "          else",
+              "            let high = low",
+              "            let width = 2 * width",
+              "            let low = low - width"]
+    if floor is not None:
+        lines.append(f"            let low = low + ({number(floor)} - low) * (low lt {number(floor)})")
+    lines += ["            let widened = widened + 1",
+              "            let trial = low",
+              "          end",
+              "        else",
+              "          let phase = 2",
+              "          let trial = high",
+              "        end",
+              "      else",
+              "        if phase eq 2",
+              "          if pass",
+              "            let phase = 3",
+              "          else",
+              f"            if widened ge {MAX_WIDEN}",
+              "              let status = 2",
+              "              let phase = 4",
+              "            else",
+              "              let low = high",
+              "              let width = 2 * width",
+              "              let high = high + width",
+              "              let widened = widened + 1",
+              "              let trial = high",
+              "            end",
+              "          end",
+              "        else",
+              "          if pass",
+              "            let high = trial",
+              "          else",
+              "            let low = trial",
+              "          end",
+              "        end",
+              "      end",
+              "      if phase eq 3",
+              f"        if high - low le {number(RESOLUTION * 1.0001)}",
+              "          let phase = 4",
+              "        else",
+              "          if steps ge max_steps",
+              "            let status = 1",
+              "            let phase = 4",
+              "          else",
+              "            let trial = (low + high) / 2",
+              "            let steps = steps + 1",
+              "          end",
+              "        end",
+              "      end",
+              "    end",
+              "  end",
+              "  let value = high",
+              "  " + result_line(fields),
+              "  let previous = high",
+              "  let point = point + 1",
+              "end"] + control_end()
+    deck = Deck(f"{cell.name}.{kind}_{edge}", folder, lines_out(lines), len(points), fields)
+    deck.search = (kind, edge)
+    deck.positions = [position for _, position in points]
+    deck.limits = limits
+    deck.runs = sum(3 + MAX_WIDEN + limit for limit in limits)
+    return deck
+
+
+def plan(cell, corner, netlist, netlist_ports, folder):
+    decks = [clock_deck(cell, corner, netlist, netlist_ports, folder / f"{cell.clock}_{cell.outputs[0]}"),
+             pin_deck(cell, corner, netlist, netlist_ports, cell.clock, folder / f"{cell.clock}_power"),
+             pin_deck(cell, corner, netlist, netlist_ports, cell.data, folder / f"{cell.data}_power"),
+             leakage_deck(cell, corner, netlist, netlist_ports, folder / "leakage")]
+    for kind, edge in sorted(SEARCHES):
+        decks.append(search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder / f"{kind}_{edge}"))
+    return decks
+
+
+def searched(deck, run_points):
+    """Search results in ns, placed in their table; any search that failed fails the deck."""
+    kind, _ = deck.search
+    size = len(grid.constraint_slews())
+    table = [[None] * size for _ in range(1 if kind == "pulse" else size)]
+    if len(run_points) != len(deck.positions):
+        raise CharError(f"deck {deck.path}: {len(run_points)} searches returned, {len(deck.positions)} expected")
+    for index, (values, (row, column)) in enumerate(zip(run_points, deck.positions)):
+        if int(values["point"]) != index:
+            raise CharError(f"deck {deck.path}: point {values['point']:g} returned in place of {index}")
+        status = int(values["status"])
+        where = f"deck {deck.path}: point {index} (table {row}, {column})"
+        if status:
+            raise CharError(f"{where}: search {STATUS.get(status, f'status {status}')}, "
+                            f"{values['steps']:g} steps of {deck.limits[index]} in {values['runs']:g} runs, "
+                            f"bracket [{values['low']:.4g}, {values['value']:.4g}] s")
+        if values["value"] - values["low"] > RESOLUTION * 1.0001:
+            raise CharError(f"{where}: bracket [{values['low']:.4g}, {values['value']:.4g}] s is wider than 1 ps")
+        table[row][column] = values["value"] * 1e9
+    return table
+
+
+def clock_tables(cell, corner, deck, run_points, leakage_after):
+    """CLK-to-Q delay, slew and energy tables; leakage_after gives the supply power in W after each edge."""
+    vdd = corner.vdd
+    shape = (len(grid.slews()), len(grid.loads(cell.drive)))
+    result = {name: [[None] * shape[1] for _ in range(shape[0])]
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    if len(run_points) != shape[0] * shape[1]:
+        raise CharError(f"deck {deck.path}: {len(run_points)} points for a {shape[0]} x {shape[1]} table")
+    timing = deck.timing
+    for index, values in enumerate(run_points):
+        if int(values["point"]) != index:
+            raise CharError(f"deck {deck.path}: point {values['point']:g} returned in place of {index}")
+        row, column = divmod(index, shape[1])
+        windows = {1: timing["release"][index] - timing["first"][index],
+                   2: timing["stops"][index] - timing["second"][index]}
+        for direction, edge in (("rise", 1), ("fall", 2)):
+            level = values[f"level{edge}"]
+            rail = vdd if direction == "rise" else 0.0
+            if abs(level - rail) > SETTLE_SHARE * vdd:
+                raise CharError(f"deck {deck.path}: point {index}: Q at {level:.4g} V after its "
+                                f"{direction} edge, not within {SETTLE_SHARE:.1%} of {rail:g} V")
+            supplied = -values[f"charge{edge}"] * vdd
+            leaking = leakage_after[edge] * windows[edge]
+            load_energy = timing["loads"][index] * vdd * level if direction == "rise" else 0.0
+            result[f"cell_{direction}"][row][column] = values[f"delay{edge}"] * 1e9
+            result[f"{direction}_transition"][row][column] = values[f"slew{edge}"] * 1e9
+            result[f"{direction}_power"][row][column] = (supplied - leaking - load_energy) * 1e12
+    return result
+
+
+def pin_tables(cell, corner, deck, run_points, supply_leakage):
+    """Energy per input edge for each state of the other input, and the input charge of each edge.
+
+    supply_leakage maps a state key (label) to the supply's own leakage power in W.
+    """
+    vdd = corner.vdd
+    slews = grid.slews()
+    if len(run_points) != len(deck.states):
+        raise CharError(f"deck {deck.path}: {len(run_points)} points, {len(deck.states)} expected")
+    by_state = {}
+    capacitance = {"rise": [], "fall": []}
+    for index, (values, state) in enumerate(zip(run_points, deck.states)):
+        if int(values["point"]) != index:
+            raise CharError(f"deck {deck.path}: point {values['point']:g} returned in place of {index}")
+        rail = vdd * state["stored"]
+        for edge in (1, 2):
+            if abs(values[f"level{edge}"] - rail) > SETTLE_SHARE * vdd:
+                raise CharError(f"deck {deck.path}: point {index}: Q moved to {values[f'level{edge}']:.4g} V "
+                                f"while {deck.pin} switched, it must stay at {rail:g} V")
+        key = label(state["when"])
+        entry = by_state.setdefault(key, {"state": state["when"], "rise_power": [], "fall_power": []})
+        windows = {1: deck.timing["second"][index] - deck.timing["first"][index],
+                   2: deck.timing["stops"][index] - deck.timing["second"][index]}
+        for direction, edge in (("rise", 1), ("fall", 2)):
+            supplied = -values[f"charge{edge}"] * vdd
+            leaking = supply_leakage[label(state["after"][edge - 1])] * windows[edge]
+            entry[f"{direction}_power"].append((supplied - leaking) * 1e12)
+        capacitance["rise"].append(-values["input1"] / vdd * 1e12)
+        capacitance["fall"].append(values["input2"] / vdd * 1e12)
+    for entry in by_state.values():
+        if len(entry["rise_power"]) != len(slews):
+            raise CharError(f"deck {deck.path}: state {entry['state']} has {len(entry['rise_power'])} points")
+    for direction, values in capacitance.items():
+        if min(values) <= 0:
+            raise CharError(f"deck {deck.path}: {direction} input capacitance {min(values):.3g} pF is not positive")
+    return list(by_state.values()), capacitance
+
+
+def leakage(cell, corner, deck, run_points):
+    """Leakage in pW per state of clock, data and Q, with the supply's own share in W."""
+    found = []
+    vdd = corner.vdd
+    for index, (state, values) in enumerate(zip(deck.states, run_points)):
+        if int(values["state"]) != index:
+            raise CharError(f"deck {deck.path}: state {values['state']:g} returned in place of {index}")
+        stored = state[cell.outputs[0]]
+        if abs(values["level"] - vdd * stored) > SETTLE_SHARE * vdd:
+            raise CharError(f"deck {deck.path}: state {index}: Q at {values['level']:.4g} V, "
+                            f"it must hold {vdd * stored:g} V")
+        supply = -values["supply"] * vdd
+        inputs = -(values[f"input_{cell.clock}"] * vdd * state[cell.clock]
+                   + values[f"input_{cell.data}"] * vdd * state[cell.data])
+        found.append((state, (supply + inputs) * 1e12 + 0.0, supply))
+    return found
+
+
+def results(cell, corner, decks, runs, area):
+    """One flip-flop's figures at one corner, as the Liberty writer reads them."""
+    output = cell.outputs[0]
+    by_name = {deck.name.split(".", 1)[1]: deck for deck in decks}
+    states = leakage(cell, corner, by_name["leakage"], runs[by_name["leakage"].label].points)
+    supply = {label(state): power for state, _, power in states}
+    clock_deck_now = by_name[f"{cell.clock}_{output}"]
+    after = {1: supply[label(flipflop_state(cell, 1, 1, 1))], 2: supply[label(flipflop_state(cell, 1, 0, 0))]}
+    arc = clock_tables(cell, corner, clock_deck_now, runs[clock_deck_now.label].points, after)
+    figures = {"cell": cell.name, "corner": corner.name, "kind": cell.kind, "footprint": cell.footprint,
+               "area": area, "drive": cell.drive, "clock": cell.clock, "data": cell.data,
+               "pins": {}, "arcs": [{"pin": cell.clock, "output": output, "type": "rising_edge", **arc}],
+               "leakage": [{"state": state, "power": power} for state, power, _ in states],
+               "pin_power": [], "constraints": []}
+    for pin in cell.inputs:
+        deck = by_name[f"{pin}_power"]
+        entries, capacitance = pin_tables(cell, corner, deck, runs[deck.label].points, supply)
+        figures["pins"][pin] = {"direction": "input", **capacitance}
+        figures["pin_power"] += [{"pin": pin, **entry} for entry in entries]
+    figures["pins"][cell.clock]["clock"] = True
+    figures["pins"][output] = {"direction": "output", "function": "IQ", "next_state": cell.next_state[output]}
+    tables = {}
+    for deck in decks:
+        if hasattr(deck, "search"):
+            tables[deck.search] = searched(deck, runs[deck.label].points)
+    for kind in ("hold", "setup"):
+        figures["constraints"].append({"pin": cell.data, "related": cell.clock, "type": f"{kind}_rising",
+                                       "rise": tables[(kind, "rise")], "fall": tables[(kind, "fall")]})
+    figures["pulse_width"] = {"pin": cell.clock, "rise": tables[("pulse", "high")][0],
+                              "fall": tables[("pulse", "low")][0]}
+    return figures

@@ -1,0 +1,272 @@
+"""Flip-flop searches, decks, run counts and views."""
+
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from avstore.char import CharError, budget, cells, characterise, corners, grid, liberty, run, sequential, verilog
+from avstore.char.budget import BudgetError
+from avstore.char.deck import Deck, number
+from avstore.char.run import RunError
+
+CASES = Path(__file__).resolve().parent / "cases" / "char" / "sequential"
+STAND_IN = CASES / "DFF_TGMS_1.spice"
+RECORDED = CASES / "DFF_TGMS_1.pulse_high.ngspice.out"
+TYPICAL = "typ_1p20V_25C"
+NAME = "DFF_TGMS_1"
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return cells.load(NAME)
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return corners.get(TYPICAL)
+
+
+def final_level(kind, edge, corner):
+    """Level that Q must reach in a search: the data's new value for setup, its old one for hold."""
+    rising = (kind, edge) in (("setup", "rise"), ("hold", "fall"))
+    return corner.vdd if rising else 0.0
+
+
+def synthetic_search(cell, corner, folder, kind, edge, boundary, guess, margin, limit=None):
+    """One search whose trial passes exactly when x >= boundary, run in ngspice without a transient.
+
+    Each trial makes an operating point, because a batch run that makes no analysis fails.
+    """
+    trial = ["op", "destroy all", f"let delay = 1e-10 + 2e-11 * (x lt {number(boundary)})",
+             f"let qend = {number(final_level(kind, edge, corner))}"]
+    ports = characterise.netlist_ports(STAND_IN, NAME)
+    limits = [limit] if limit else None
+    deck = sequential.search_deck(cell, corner, STAND_IN, ports, kind, edge, folder, first_guess=guess, count=1,
+                                  margin_list=[margin], limits=limits, trial=trial)
+    return deck, run.run_one(deck).points
+
+
+@pytest.mark.parametrize("kind, edge, guess, boundary, widened", [
+    ("setup", "rise", 50e-12, 69.5e-12, 0),
+    ("setup", "rise", 50e-12, 70.5e-12, 1),
+    ("hold", "rise", -50e-12, -69.5e-12, 0),
+    ("hold", "rise", -50e-12, -70.5e-12, 1),
+], ids=["positive_inside", "positive_outside", "negative_inside", "negative_outside"])
+def test_search_near_bracket_end(tmp_path, cell, corner, kind, edge, guess, boundary, widened):
+    margin = 20e-12
+    deck, points = synthetic_search(cell, corner, tmp_path / "search", kind, edge, boundary, guess, margin)
+    values = points[0]
+    table = sequential.searched(deck, points)
+    runs_expected = 1 + 2 + widened + int(values["steps"])
+    print(f"{kind} {edge}: bracket [{(guess - margin) * 1e12:g}, {(guess + margin) * 1e12:g}] ps, "
+          f"boundary {boundary * 1e12:g} ps, found [{values['low'] * 1e12:.3f}, {values['value'] * 1e12:.3f}] ps "
+          f"<= 1 ps wide, {values['runs']:g} runs ({runs_expected} expected with {widened} widening), "
+          f"table {table[0][0]:.6f} ns")
+    assert values["status"] == 0
+    assert values["low"] < boundary <= values["value"]
+    assert values["value"] - values["low"] <= 1e-12 * 1.0001
+    assert values["runs"] == runs_expected
+    assert table[0][0] == pytest.approx(values["value"] * 1e9)
+
+
+def test_search_out_of_steps(tmp_path, cell, corner):
+    # 40 ps bracket, 1 ps resolution: six steps are needed, two are allowed
+    deck, points = synthetic_search(cell, corner, tmp_path / "search", "setup", "fall", 55.3e-12, 50e-12,
+                                    20e-12, limit=2)
+    print(f"two steps allowed: status {points[0]['status']:g}, {points[0]['steps']:g} steps, "
+          f"bracket [{points[0]['low'] * 1e12:.2f}, {points[0]['value'] * 1e12:.2f}] ps")
+    with pytest.raises(CharError, match="within its step count") as error:
+        sequential.searched(deck, points)
+    print(f"error: {error.value}")
+    assert str(deck.path) in str(error.value)
+
+
+def test_search_on_stand_in(tmp_path, cell, corner):
+    """First setup point of the schematic, found to 1 ps within its run count."""
+    ports = characterise.netlist_ports(STAND_IN, NAME)
+    deck = sequential.search_deck(cell, corner, STAND_IN, ports, "setup", "rise", tmp_path / "setup", count=1,
+                                  margin_list=[30e-12])
+    points = run.run_one(deck).points
+    setup = sequential.searched(deck, points)[0][0]
+    values = points[0]
+    print(f"setup rise at 18.6 ps slews on the stand-in: {setup * 1e3:.2f} ps, bracket "
+          f"[{values['low'] * 1e12:.2f}, {values['value'] * 1e12:.2f}] ps, reference CLK-to-Q "
+          f"{values['reference'] * 1e12:.1f} ps, {values['runs']:g} runs of at most {deck.runs}")
+    assert values["runs"] <= deck.runs
+    assert 0 < setup < 0.3
+
+
+def recorded_text():
+    # drop the title line, which says the file is a recording
+    return RECORDED.read_text().split("\n", 1)[1]
+
+
+def recorded_deck(tmp_path):
+    return Deck(f"{NAME}.pulse_high", tmp_path / "pulse_high", "", 1, sequential.SEARCH_FIELDS)
+
+
+def test_recorded_search_output(tmp_path):
+    points, peak = run.parse(recorded_deck(tmp_path), recorded_text(), "", 0)
+    print(f"recorded pulse search: {points}, peak {peak} MB")
+    assert points[0]["status"] == 0
+    assert points[0]["value"] == pytest.approx(8.72852e-11)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda line: re.sub(r"value=\S+", "value=8.7285Z-11", line), "not a number"),
+    (lambda line: re.sub(r" status=\S+", "", line), "fields"),
+    (lambda line: line.replace("steps=", "steps "), "garbled"),
+    (lambda line: "", "0 points returned, 1 expected"),
+], ids=["letter", "missing_field", "no_equals", "missing_line"])
+def test_garbled_search_output(tmp_path, change, says):
+    lines = recorded_text().split("\n")
+    index = next(number for number, line in enumerate(lines) if line.startswith("avstore "))
+    lines[index] = change(lines[index])
+    deck = recorded_deck(tmp_path)
+    with pytest.raises(RunError, match=says) as error:
+        run.parse(deck, "\n".join(lines), "", 0)
+    print(f"error: {error.value}")
+    assert str(deck.path) in str(error.value)
+
+
+def test_constraint_step_over_budget(tmp_path, monkeypatch):
+    (tmp_path / "extracted").mkdir()
+    shutil.copyfile(STAND_IN, tmp_path / "extracted" / f"{NAME}.spice")
+    table = tmp_path / "budget.toml"
+    table.write_text("[combinational]\nmax_runs = 600\n[flipflop]\nmax_runs = 120\n[constraint]\nmax_runs = 100\n")
+    monkeypatch.setattr(budget, "BUDGET", table)
+
+    def no_runs(decks, jobs=None):
+        raise AssertionError("ngspice was started")
+    monkeypatch.setattr(run, "run_all", no_runs)
+    with pytest.raises(BudgetError, match="step constraint") as error:
+        characterise.characterise([NAME], TYPICAL, tmp_path)
+    print(f"error: {error.value}")
+    assert not (tmp_path / "char").exists()
+
+
+def table(rows, columns, offset, step=0.01):
+    return [[offset + step * (row + column) for column in range(columns)] for row in range(rows)]
+
+
+def flipflop_results(clock_states):
+    """Figures of a flip-flop; clock_states lists (state, energy offset) of the CLK power entries in order."""
+    slews, loads, size = grid.slews(), grid.loads(1.0), len(grid.constraint_slews())
+    arc = {"pin": "CLK", "output": "Q", "type": "rising_edge"}
+    for name, offset in (("cell_rise", 0.15), ("cell_fall", 0.14), ("rise_transition", 0.05),
+                         ("fall_transition", 0.04), ("rise_power", 0.01), ("fall_power", 0.012)):
+        arc[name] = table(len(slews), len(loads), offset)
+    pin_power = [{"pin": "CLK", "state": state, "rise_power": [offset + 0.001 * index for index in range(7)],
+                  "fall_power": [offset * 2 for _ in range(7)]} for state, offset in clock_states]
+    pin_power += [{"pin": "D", "state": {"CLK": level, "Q": 0}, "rise_power": [0.002] * 7,
+                   "fall_power": [0.001] * 7} for level in (0, 1)]
+    return {"cell": NAME, "corner": TYPICAL, "kind": "flipflop", "footprint": "dff", "area": 20.0, "drive": 1.0,
+            "clock": "CLK", "data": "D", "arcs": [arc],
+            "pins": {"CLK": {"direction": "input", "clock": True, "rise": [0.002] * 14, "fall": [0.0021] * 14},
+                     "D": {"direction": "input", "rise": [0.0015] * 14, "fall": [0.0016] * 14},
+                     "Q": {"direction": "output", "function": "IQ", "next_state": "D"}},
+            "leakage": [{"state": {"CLK": 0, "D": 0, "Q": 0}, "power": 250.0},
+                        {"state": {"CLK": 1, "D": 1, "Q": 1}, "power": 270.0}],
+            "pin_power": pin_power,
+            "constraints": [{"pin": "D", "related": "CLK", "type": "hold_rising",
+                             "rise": table(size, size, -0.031), "fall": table(size, size, -0.022)},
+                            {"pin": "D", "related": "CLK", "type": "setup_rising",
+                             "rise": table(size, size, 0.052), "fall": table(size, size, 0.061)}],
+            "pulse_width": {"pin": "CLK", "rise": [0.087, 0.3, 0.47, 0.63], "fall": [0.095, 0.31, 0.48, 0.64]}}
+
+
+def inverter_results():
+    """INV_1 figures, which the Verilog writer needs for its reference load."""
+    slews, loads = grid.slews(), grid.loads(1.0)
+    arc = {"pin": "A", "output": "Y", "state": {}, "sense": "negative_unate"}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        arc[name] = table(len(slews), len(loads), 0.02)
+    return {"cell": "INV_1", "corner": TYPICAL, "kind": "combinational", "footprint": "inv", "area": 4.8384,
+            "drive": 1.0, "arcs": [arc],
+            "pins": {"A": {"direction": "input", "rise": [0.003] * 49, "fall": [0.003] * 49},
+                     "Y": {"direction": "output", "function": "!A"}},
+            "leakage": [{"state": {"A": 0}, "power": 37.5}, {"state": {"A": 1}, "power": 78.5}]}
+
+
+def write_liberty(folder, figures):
+    paths = []
+    for entry in (figures, inverter_results()):
+        paths.append(Path(folder) / f"{entry['cell']}.json")
+        paths[-1].write_text(json.dumps(entry))
+    path = Path(folder) / f"{NAME}.lib"
+    path.write_text(liberty.render(TYPICAL, paths))
+    return path
+
+
+def cell_group(path):
+    library = parse_liberty(path.read_text())
+    return next(group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == NAME)
+
+
+def pins(group):
+    return {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+
+
+def values(group, name):
+    return group.get_groups(name)[0].get_array("values").tolist()
+
+
+def test_liberty_ff_group(tmp_path):
+    path = write_liberty(tmp_path, flipflop_results([({"D": 0, "Q": 0}, 0.01), ({"D": 1, "Q": 1}, 0.02)]))
+    group = cell_group(path)
+    ff = group.get_groups("ff")
+    found = {name: str(ff[0][name]).strip('"') for name in ("clocked_on", "next_state")} if ff else {}
+    by_pin = pins(group)
+    print(f"ff groups {len(ff)}, args {[str(arg) for arg in ff[0].args] if ff else []}, {found}; "
+          f"Q function {by_pin['Q']['function']}, CLK clock {by_pin['CLK']['clock']}")
+    assert len(ff) == 1
+    assert [str(arg).strip('"') for arg in ff[0].args] == ["IQ", "IQN"]
+    assert found == {"clocked_on": "CLK", "next_state": "D"}
+    assert str(by_pin["Q"]["function"]).strip('"') == "IQ"
+    assert str(by_pin["CLK"]["clock"]) == "true"
+    kinds = sorted(str(timing["timing_type"]) for timing in by_pin["D"].get_groups("timing"))
+    print(f"D timing groups: {kinds}")
+    assert kinds == ["hold_rising", "setup_rising"]
+
+
+@pytest.mark.parametrize("order", [(0.01, 0.02), (0.02, 0.01)], ids=["larger_second", "larger_first"])
+def test_liberty_default_power_takes_larger_state(tmp_path, order):
+    states = [({"D": 0, "Q": 0}, order[0]), ({"D": 1, "Q": 1}, order[1])]
+    path = write_liberty(tmp_path, flipflop_results(states))
+    groups = pins(cell_group(path))["CLK"].get_groups("internal_power")
+    default = [group for group in groups if group["when"] is None]
+    rise = values(default[0], "rise_power")[0]
+    expected = [max(order) + 0.001 * index for index in range(7)]
+    print(f"CLK energies {order[0]:g} then {order[1]:g}: {len(groups)} groups, default rise {rise}, "
+          f"expected {expected}")
+    assert len(default) == 1
+    assert rise == pytest.approx(expected)
+    assert values(default[0], "fall_power")[0] == pytest.approx([2 * max(order)] * 7)
+
+
+def test_verilog_checks_equal_liberty(tmp_path):
+    path = write_liberty(tmp_path, flipflop_results([({"D": 0, "Q": 0}, 0.01), ({"D": 1, "Q": 1}, 0.02)]))
+    group = cell_group(path)
+    by_pin = pins(group)
+    timing = {str(entry["timing_type"]): entry for entry in by_pin["D"].get_groups("timing")}
+    width = by_pin["CLK"].get_groups("timing")[0]
+    model = verilog.render(NAME, path)
+    setuphold = re.findall(r"\$setuphold\(posedge CLK, (posedge|negedge) D, ([-\d.]+), ([-\d.]+), notifier\);",
+                           model)
+    widths = re.findall(r"\$width\((posedge|negedge) CLK, ([-\d.]+), 0, notifier\);", model)
+    print(f"Verilog: setuphold {setuphold}, width {widths}")
+    tables = {"posedge": "rise_constraint", "negedge": "fall_constraint"}
+    assert len(setuphold) == 2 and len(widths) == 2
+    for edge, setup, hold in setuphold:
+        expected = (values(timing["setup_rising"], tables[edge])[0][0], values(timing["hold_rising"], tables[edge])[0][0])
+        print(f"{edge} D: setup {setup}, hold {hold}; Liberty {expected[0]:g}, {expected[1]:g}")
+        assert (float(setup), float(hold)) == pytest.approx(expected, abs=5e-5)
+    for edge, limit in widths:
+        expected = values(width, tables[edge])[0][0]
+        print(f"{edge} CLK width {limit}; Liberty {expected:g}")
+        assert float(limit) == pytest.approx(expected, abs=5e-5)
+    assert "(posedge CLK => (Q : D)) = (" in model

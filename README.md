@@ -4,15 +4,18 @@ avstore is a small standard-cell library for IHP SG13G2, on an 8-track row of it
 
 ## Cells
 
-Three cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
+Four cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
 
 | cell | function | ports | width (sites) | area (um2) |
 |---|---|---|---|---|
 | INV_1 | Y = !A | A, Y, VDD, VSS | 3 | 4.84 |
 | TAP | well and substrate ties, also the row endcap | VDD, VSS | 3 | 4.84 |
 | FILL1 | filler that keeps wells and implants continuous | VDD, VSS | 1 | 1.61 |
+| DFF_TGMS_1 | Q = D at the rising edge of CLK | CLK, D, Q, VDD, VSS | 27 | 43.55 |
 
-Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGMS_1, DFF_TGPL_1, DFF_IPP_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the routed block, the flip-flop, C-element and mutex benches, the planted faults and the study, none of which is built yet.
+Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGPL_1, DFF_IPP_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the routed block, the flip-flop, C-element and mutex benches, three of the four planted faults and the study, none of which is built yet.
+
+DFF_TGMS_1 is the transmission-gate master-slave flip-flop of the reference paper's Section III.D, sized for 1.2 V devices. Two inverters make the clock phases clkn and clkp inside the cell, an inverter takes D, each latch holds its state with an inverter and a transmission gate, and an inverter of INV_1's size drives Q. The master is transparent while CLK is low and the slave while CLK is high. It is 27 sites wide, over its target of 20 (see signoff/pending) and within the area of the kit's sg13g2_dfrbp_1. Nine short Metal2 links close its routing, and the LEF gives all of its Metal2 as an obstruction. doc/kit_comparison.rst sets it beside sg13g2_dfrbp_1.
 
 ## Row template
 
@@ -47,6 +50,7 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | `make verilog` | writes build/views/CELL.v from the typical Liberty file |
 | `make datasheets` | draws build/datasheets/CELL.pdf |
 | `make fo4` | measures FO4 at each corner |
+| `make compare` | measures every flip-flop and the kit's sg13g2_dfrbp_1 with one bench and writes doc/kit_comparison.rst |
 | `make signoff` | runs `signoff run signoff/avstore.toml` |
 
 The test command is `make test`. Both `make` and `make test` first install the Python environment they need in .venv, from requirements.txt with Python 3.11. CI runs .ci/run, which also installs Debian packages where they are missing, stops with a message naming any missing machine tool or kit, and then runs `make test`.
@@ -90,7 +94,13 @@ The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typic
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
-Each step has a maximum number of ngspice runs in avstore/char/budget.toml, set from a run time measured on two cores, and a step that plans more stops before the first run. A run is one table point, one leakage state or one FO4 transient.
+A flip-flop gets CLK-to-Q delay and slew tables (7 x 7), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a bracket around the result of the point before it, which is widened up to four times if it does not hold. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
+
+Each step has a maximum number of ngspice runs in avstore/char/budget.toml, set from a run time measured on two cores, and a step that plans more stops before the first run. A run is one table point, one leakage state, one search step or one FO4 transient.
+
+ngspice may reach the operating point of a bistable cell only by gmin stepping. The runner accepts a gmin stepping that reports its completion and fails a run on any other message.
+
+The planted fault tests/faults/tgms_slave_phases.patch gives DFF_TGMS_1's slave latch the master's clock phases, in the schematic and the layout source alike, so LVS still matches. It is a `[[fault]]` entry of signoff/avstore.toml, and `signoff run` must see the logic check fail on it.
 
 TAP and FILL1 have no logic. The bench benches/no_logic.sp stands in for the logic and arcs checks and holds the current from VDD to VSS through each extracted cell to at most 1 pA.
 
@@ -107,10 +117,11 @@ tests/test_fo4.py checks each edge against a five-stage FO4 ring written indepen
 
 1. Write cells/CELL/CELL.cdl by hand. The line after `.SUBCKT` is a `*.PININFO` line giving each port's direction (I, O or B). Never derive the schematic from the layout, because LVS compares the two.
 2. Write cells/CELL/CELL.py with a `draw(template)` function that returns an `avstore.layout.Cell`. Place transistors with `cell.nmos` and `cell.pmos` under their schematic names, and draw poly, contacts, Metal1 and pins on the same object. Pins go on a Metal2 column between two Metal1 tracks (`cell.pin_on_column`), so each has at least two Via1 access points on track crossings. `make lef` stops on a signal pin with fewer.
-3. Give coordinates by name (`t.track(k)`, `t.column(i)`, `t.activ_keepout`), so that the source survives a template change. Rails, NWell, pSD and the boundary are drawn by the assembler.
-4. Write cells/CELL/CELL.toml with the cell's kind (combinational, tap or filler), its footprint, its drive relative to INV_1 and the Liberty function of each output.
-5. Add the cell to `cells` and `[[rebuilt]]` entries for its LEF and Verilog in signoff/avstore.toml, and remove its rows from signoff/pending (its `unbuilt:` rows and its area goal).
-6. Run `make gds CELL=NAME`, `make lef`, `make extract`, `make views` and `make signoff`.
+3. Metal2 and Via1 (`cell.metal2`, `cell.via1`) are for a flip-flop that cannot close on Metal1 alone. The LEF gives all Metal2 as an obstruction, so keep it short and off the pin columns.
+4. Give coordinates by name (`t.track(k)`, `t.column(i)`, `t.activ_keepout`), so that the source survives a template change. Rails, NWell, pSD and the boundary are drawn by the assembler.
+5. Write cells/CELL/CELL.toml with the cell's kind (combinational, flipflop, tap or filler), its footprint, its drive relative to INV_1 and the Liberty function of each output, or for a flip-flop its clock and data pins and the next state of each output.
+6. Add the cell to `cells` and `[[rebuilt]]` entries for its LEF and Verilog in signoff/avstore.toml, and remove its rows from signoff/pending (its `unbuilt:` rows and its area goal).
+7. Run `make gds CELL=NAME`, `make lef`, `make extract`, `make views` and `make signoff`.
 
 The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, and Activ keeps 0.105 um from the cell sides. A source that breaks either stops with an error naming the device. Use fingers for wider devices.
 
