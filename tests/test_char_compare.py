@@ -470,8 +470,9 @@ def hand(extracted):
 
     # charges per cycle: clock nodes every cycle, data nodes once in CYCLES, since D changes twice
     data_charges = len(compare.DATA_CYCLES) / 2 / compare.CYCLES
+    # the loads' outputs are charged from a supply of their own, which the bench does not count
     charges = {**{node: 1.0 for node in CLOCK_NODES + ("CLK",)},
-               **{node: data_charges for node in DATA_NODES + ("D",) + LOAD_NODES}}
+               **{node: data_charges for node in DATA_NODES + ("D",)}}
     sources = {"CLK": "clock", "D": "data"}
     parameters = {name: model_parameters(model, corner.section) for name, model in MODELS.items()}
     for name, values in parameters.items():

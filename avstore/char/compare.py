@@ -57,10 +57,11 @@ def circuit(name, corner, build, title):
     if unknown:
         raise CharError(f"{name}: ports {', '.join(unknown)} have no net in the comparison bench")
     lines = header(title, corner, [netlist, load])
-    lines += [f"Vvdd VDD 0 {number(corner.vdd)}", "Vvss VSS 0 0",
+    # the loads have a supply of their own, so energy and leakage are the flip-flop's alone
+    lines += [f"Vvdd VDD 0 {number(corner.vdd)}", f"Vload load_vdd 0 {number(corner.vdd)}", "Vvss VSS 0 0",
               f"XDUT {' '.join(nets[port] for port in order)} {name}"]
     for index in range(FANOUT):
-        load_nets = {"A": "q", "Y": f"load{index}", "VDD": "VDD", "VSS": "VSS"}
+        load_nets = {"A": "q", "Y": f"load{index}", "VDD": "load_vdd", "VSS": "VSS"}
         lines.append(f"XLOAD{index} {' '.join(load_nets[port] for port in load_order)} {LOAD_CELL}")
 
     # start the operating point with Q low; a bistable cell otherwise needs gmin stepping
@@ -365,15 +366,17 @@ def report(figures, build, commit):
         "Each flip-flop of the library is measured here by the same bench as the kit's sg13g2_dfrbp_1, "
         "on the netlists that ``signoff extract`` writes, which carry wiring capacitance and no resistance "
         "for both. The kit cell's RESET_B is tied to VDD and its Q_N is left open. Q drives the inputs of "
-        f"{FANOUT} INV_1, and CLK and D are driven by straight ramps of {EDGE * 1e12:.0f} ps (20-80 %).",
+        f"{FANOUT} INV_1, which have a supply of their own, and CLK and D are driven by straight ramps of "
+        f"{EDGE * 1e12:.0f} ps (20-80 %).",
         "",
         f"Setup is the earliest data arrival at which CLK-to-Q is no more than {PUSHOUT:.0%} later than with "
         "data far ahead of the edge, and hold is the earliest return of the data after the edge that "
         f"keeps that bound. The data edge is stepped by {COARSE * 1e12:.0f} ps and then by {FINE * 1e12:.0f} ps "
         "around what the coarse steps found, and the least D-to-Q is taken over the same steps. Energy per "
-        f"cycle is the energy from the supply, the clock source and the data source over {CYCLES} cycles of "
-        f"{PERIOD * 1e9:.0f} ns in which D changes twice, divided by {CYCLES}. Leakage is the mean power of the "
-        "supply and the data source at the end of a 2 us hold with the clock low, with Q low and with Q high.",
+        f"cycle is the energy from the cell's supply and from the clock and data drivers over {CYCLES} cycles of "
+        f"{PERIOD * 1e9:.0f} ns in which D changes twice, divided by {CYCLES}, where each driver takes the charge "
+        "it delivers from VDD. Leakage is the mean power of the cell's supply and the data source at the end of "
+        "a 2 us hold with the clock low, with Q low and with Q high.",
         "",
         f"The figures were made by ``make compare`` from commit {commit}. The run column names the run folders "
         "under build/char/CORNER/compare/CELL/ that each figure comes from.",
