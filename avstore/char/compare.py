@@ -2,13 +2,13 @@
 
 import argparse
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from avstore import rules as kit_rules
 from avstore.char import CharError, budget, cells, corners, run
+from avstore.char.characterise import netlist_ports
 from avstore.char.deck import Deck, control_end, header, number, result_line, vector
 
 LOAD_CELL = "INV_1"
@@ -36,22 +36,12 @@ LEAKAGE_STEP = 2e-9
 FIELDS = ["point", "qend", "tq"]
 
 
-def ports(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise CharError(f"extracted netlist {path} not found; run `signoff extract signoff/avstore.toml {name}`")
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise CharError(f"{path} holds no .subckt {name}")
-    return match.group(1).split()
-
-
 def circuit(name, corner, build, title):
     """Header, supplies, the flip-flop and four INV_1 inputs on Q."""
     netlist = Path(build) / "extracted" / f"{name}.spice"
     load = Path(build) / "extracted" / f"{LOAD_CELL}.spice"
-    order = ports(netlist, name)
-    load_order = ports(load, LOAD_CELL)
+    order = netlist_ports(netlist, name)
+    load_order = netlist_ports(load, LOAD_CELL)
     nets = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "VDD", "VSS": "VSS", **TIES.get(name, {})}
     unknown = [port for port in order if port not in nets]
     if unknown:
