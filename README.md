@@ -127,15 +127,15 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-These times come from one run of .ci/run on commit cb16127, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages.
+These times come from one run of .ci/run on commit ed79922, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages. Most of the characterisation time is DFF_TGMS_1's setup, hold and pulse-width searches (about 75 to 100 s of CPU each, six a corner) and the comparison bench (two cells at two corners).
 
 | stage | time |
 |---|---|
-| install | 37 s |
-| layout, abstracts and extraction | 4 s |
-| characterisation, both corners, with Liberty, Verilog, datasheets and FO4 | 24 s |
-| signoff | 22 s |
-| pytest | 41 s |
-| whole run | 128 s |
+| install | 39 s |
+| layout, abstracts and extraction | 6 s |
+| characterisation, both corners, with Liberty, Verilog, datasheets, FO4 and the comparison bench | 625 s |
+| signoff, with the planted fault | 53 s |
+| pytest | 50 s |
+| whole run | 773 s |
 
-`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt passed, and routed and goals were open with every item on signoff/pending.
+`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults passed, and routed and goals were open with every item on signoff/pending.
