@@ -231,6 +231,51 @@ T1 to T5 change the plan's row template, so they were reviewed once more by a re
      - The model was replaced by OpenROAD's own tapcell, run on an empty core with the committed LEF, and both ties are measured (avstore/taps.py). The worst points are 17.465 um from a substrate tie and 17.795 um from a well tie, and the design review's ``-distance 38.4`` gives 37.6 um, which the same measurement fails.
      - tests/test_tap_arithmetic.py
 
+Review of the characterisation and DFF_TGMS_1 changes
+-----------------------------------------------------
+
+The characterisation engine, DFF_TGMS_1, the comparison bench, FO4 and the TAP and FILL1 bench were reviewed by a reviewer given only the statement of work, the plan and a list of these changes, who could read the files the list named and run decks of its own. It reported two serious faults and four moderate ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - DFF_TGMS_1's six setup, hold and pulse-width searches made 894 runs at typical and 916 at slow, at 0.4 to 0.5 s a run. With DFF_IPP_1 added, the searches alone take about 13.6 min of the 15-minute characterisation stage on two cores, and the constraint step's count of 1500 a corner is spent by the first flip-flop.
+     - serious
+     - Not fixed yet. With one flip-flop the stage took 625 s in CI. The runs per point must be cut (a shared reference run per clock slew, a narrower predicted bracket, or a 10 ps maximum step) before a second flip-flop lands, and the count given per cell.
+     - CI stage times; the constraint count in avstore/char/budget.toml
+   * - W2
+     - OpenSTA, given one DFF_TGMS_1 with four INV_1 loads under the comparison bench's conditions, reported 47.7 uW of internal power where the bench gives about 31 uW. The Liberty file held a CLK and a D group without a condition beside the state groups, and OpenSTA adds such a group at every toggle.
+     - serious
+     - The groups without a condition are gone, and D's groups now cover all four states of CLK and Q. OpenSTA now reports 22.3 uW (internal and switching) against 33.0 uW from the bench's supply. The rest comes from OpenSTA weighing the CLK groups, whose condition is D equal to Q, by independent state probabilities (0.5), where D differs from Q at 2 of 8 rising clock edges in the bench.
+     - arcs (energy per pin); tests/test_char_compare.py, whose OpenSTA comparison stays as a listed miss
+   * - W3
+     - The comparison bench counted the D source's rectified current, so the kicks that the clock couples onto D while it is held were counted as data energy, 1.66 fJ in a window where D's net charge was -0.013 fC. That reversed the energy order of the two cells.
+     - moderate
+     - Each driver is counted as VDD times the net charge it delivers while its output is high.
+     - tests/test_char_compare.py (driver energy against the clock pin's charge, and the hand calculation)
+   * - W4
+     - benches/no_logic.sp printed 0 pA for a TAP with no ties (FILL1's extraction under TAP's name), because an extracted TAP holds only capacitance either way.
+     - moderate
+     - The bench is kept for what it can see, a DC path from VDD to VSS, and its reason says so. tests/test_tap_ties.py checks that the extracted TAP holds no untied well or substrate net, and that FILL1's does.
+     - tests/test_no_logic_bench.py and tests/test_tap_ties.py
+   * - W5
+     - The comparison report's hold rows named the data edge opposite to Liberty's and to its own setup rows.
+     - moderate
+     - Sweeps and rows are named by the data edge that moves, as Liberty names them.
+     - doc/kit_comparison.rst beside the Liberty tables
+   * - W6
+     - The comparison bench's leakage took the four load inverters' gate current through Q from the cell's supply, 16 % of DFF_TGMS_1's figure and 9 % of sg13g2_dfrbp_1's.
+     - moderate
+     - The leakage runs leave the loads out.
+     - doc/kit_comparison.rst
+
 Cases from the second review of the plan
 ----------------------------------------
 

@@ -561,3 +561,51 @@ def test_clock_source_energy_is_pin_charge(energy_run):
     print(f"clock source energy per cycle {simulated * 1e15:.2f} fJ, pin charge times VDD {pin * 1e15:.2f} fJ, "
           f"limit {PIN_ENERGY_SHARE:.0%}")
     assert abs(simulated - pin) <= PIN_ENERGY_SHARE * pin
+
+
+# OpenSTA's power from the committed Liberty against the bench
+
+STA_SCRIPT = """read_liberty {liberty}
+read_verilog {netlist}
+link_design top
+create_clock -name clk -period {period} [get_ports CLK]
+set_input_transition {slew} [all_inputs]
+set_power_activity -input_port D -activity {activity}
+report_power -instances [get_cells ff] -digits 6
+exit
+"""
+STA_NETLIST = """module top (CLK, D, Q);
+  input CLK, D;
+  output Q;
+  DFF_TGMS_1 ff (.CLK(CLK), .D(D), .Q(Q));
+  INV_1 l0 (.A(Q), .Y());
+  INV_1 l1 (.A(Q), .Y());
+  INV_1 l2 (.A(Q), .Y());
+  INV_1 l3 (.A(Q), .Y());
+endmodule
+"""
+STA_SHARE = 0.15
+
+
+@pytest.mark.xfail(strict=True, reason="miss: OpenSTA weighs the CLK pin's when groups (D equal to Q) by "
+                   "independent state probabilities, 0.5, where in the bench D differs from Q at only 2 of "
+                   "8 rising clock edges, so it reports about a third less power than the bench")
+def test_opensta_power_near_bench(energy_run, tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("sta is not on PATH")
+    values, _ = energy_run
+    (tmp_path / "top.v").write_text(STA_NETLIST)
+    activity = len(compare.DATA_CYCLES) / compare.CYCLES
+    (tmp_path / "power.tcl").write_text(STA_SCRIPT.format(
+        liberty=ROOT / "lib" / f"avstore_{TYPICAL}.lib", netlist=tmp_path / "top.v",
+        period=compare.PERIOD * 1e9, slew=compare.EDGE * 1e9, activity=activity))
+    result = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "power.tcl")], capture_output=True,
+                            text=True, cwd=tmp_path)
+    row = re.search(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+ff\s*$", result.stdout, re.MULTILINE)
+    assert row, f"no power row for ff in OpenSTA's report:\n{result.stdout}{result.stderr}"
+    internal, switching = float(row.group(1)), float(row.group(2))
+    reported = internal + switching
+    simulated = values["supply"] / compare.CYCLES / compare.PERIOD
+    print(f"OpenSTA: internal {internal * 1e6:.2f} uW, switching {switching * 1e6:.2f} uW, "
+          f"together {reported * 1e6:.2f} uW; bench supply {simulated * 1e6:.2f} uW; limit {STA_SHARE:.0%}")
+    assert abs(reported / simulated - 1) <= STA_SHARE

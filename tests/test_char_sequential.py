@@ -234,18 +234,16 @@ def test_liberty_ff_group(tmp_path):
 
 
 @pytest.mark.parametrize("order", [(0.01, 0.02), (0.02, 0.01)], ids=["larger_second", "larger_first"])
-def test_liberty_default_power_takes_larger_state(tmp_path, order):
+def test_liberty_power_only_in_state_groups(tmp_path, order):
     states = [({"D": 0, "Q": 0}, order[0]), ({"D": 1, "Q": 1}, order[1])]
     path = write_liberty(tmp_path, flipflop_results(states))
     groups = pins(cell_group(path))["CLK"].get_groups("internal_power")
-    default = [group for group in groups if group["when"] is None]
-    rise = values(default[0], "rise_power")[0]
-    expected = [max(order) + 0.001 * index for index in range(7)]
-    print(f"CLK energies {order[0]:g} then {order[1]:g}: {len(groups)} groups, default rise {rise}, "
-          f"expected {expected}")
-    assert len(default) == 1
-    assert rise == pytest.approx(expected)
-    assert values(default[0], "fall_power")[0] == pytest.approx([2 * max(order)] * 7)
+    conditions = [None if group["when"] is None else str(group["when"]).strip('"') for group in groups]
+    rises = {condition: values(group, "rise_power")[0][0] for condition, group in zip(conditions, groups)}
+    print(f"CLK energies {order[0]:g} then {order[1]:g}: groups {conditions}, first rise values {rises}")
+    # OpenSTA adds a group without a condition at every toggle, on top of the state groups
+    assert None not in conditions
+    assert rises == pytest.approx({"!D&!Q": order[0], "D&Q": order[1]})
 
 
 def test_verilog_checks_equal_liberty(tmp_path):

@@ -36,8 +36,8 @@ LEAKAGE_STEP = 2e-9
 FIELDS = ["point", "qend", "tq"]
 
 
-def circuit(name, corner, build, title):
-    """Header, supplies, the flip-flop and four INV_1 inputs on Q."""
+def circuit(name, corner, build, title, loads=True):
+    """Header, supplies, the flip-flop and, unless loads is false, four INV_1 inputs on Q."""
     netlist = Path(build) / "extracted" / f"{name}.spice"
     load = Path(build) / "extracted" / f"{LOAD_CELL}.spice"
     order = netlist_ports(netlist, name)
@@ -50,7 +50,7 @@ def circuit(name, corner, build, title):
     # the loads have a supply of their own, so energy and leakage are the flip-flop's alone
     lines += [f"Vvdd VDD 0 {number(corner.vdd)}", f"Vload load_vdd 0 {number(corner.vdd)}", "Vvss VSS 0 0",
               f"XDUT {' '.join(nets[port] for port in order)} {name}"]
-    for index in range(FANOUT):
+    for index in range(FANOUT if loads else 0):
         load_nets = {"A": "q", "Y": f"load{index}", "VDD": "load_vdd", "VSS": "VSS"}
         lines.append(f"XLOAD{index} {' '.join(load_nets[port] for port in load_order)} {LOAD_CELL}")
 
@@ -70,9 +70,10 @@ def offsets(start, end, step):
 
 
 def sweep_deck(name, corner, build, kind, rising, points, folder):
-    """Data edge stepped across the capturing clock edge, for setup or hold, D rising or falling.
+    """Data edge stepped across the capturing clock edge, for setup or hold.
 
-    An offset is the time from the clock's 50 % point to the data's 50 % point.
+    rising says that the value Q must take is high. An offset is the time from the clock's
+    50 % point to the 50 % point of the data edge that moves.
     """
     vdd = corner.vdd
     half = vdd / 2
@@ -112,7 +113,7 @@ def sweep_deck(name, corner, build, kind, rising, points, folder):
               "  destroy all",
               "  let point = point + 1",
               "end"] + control_end()
-    deck = Deck(f"{kind}_{crossing}", folder, "\n".join(lines) + "\n", len(points), FIELDS)
+    deck = Deck(Path(folder).name, folder, "\n".join(lines) + "\n", len(points), FIELDS)
     deck.timing = {"offsets": list(points), "clock": centre, "rising": rising, "kind": kind}
     return deck
 
@@ -197,21 +198,29 @@ def energy_deck(name, corner, build, folder):
     clock_rise = (rises[1] - RAMP, rises[1] + PERIOD / 2 - RAMP)
     clock_fall = (rises[1] + PERIOD / 2 - RAMP, rises[2] - RAMP)
 
+    # A driver takes from VDD the net charge it delivers while its output is high. Counting
+    # only that charge leaves out the kicks that the other input couples onto it, which
+    # cancel over a high half.
+    highs = {"clock": [(rise - RAMP, rise + PERIOD / 2 - RAMP) for rise in rises[1:]]}
+    changes = [start + cycle * PERIOD + 3 * PERIOD / 4 for cycle in DATA_CYCLES]
+    highs["data"] = [(changes[index] - RAMP, changes[index + 1] - RAMP) for index in range(0, len(changes), 2)]
+
     lines = circuit(name, corner, build, f"{name} energy per cycle, {corner.name}")
     lines += [f"VCLK clk 0 PWL({' '.join(clock)})", f"VD d 0 PWL({' '.join(data)})"]
     fields = ["supply", "clock", "data", "clock_rise", "clock_fall"]
     lines += [".control", "set num_threads=1", "save v(clk) v(d) i(Vvdd) i(VCLK) i(VD)",
               f"tran 1p {number(window[1] + PERIOD / 4)} 0 {number(MAX_STEP)}",
               f"let supply_power = -{number(vdd)} * i(Vvdd)",
-              # a driver takes the charge it delivers from VDD and returns none, unlike an ideal source
-              f"let clock_power = {number(vdd)} * (abs(i(VCLK)) - i(VCLK)) / 2",
-              f"let data_power = {number(vdd)} * (abs(i(VD)) - i(VD)) / 2",
               f"meas tran supply integ supply_power from={number(window[0])} to={number(window[1])}",
-              f"meas tran clock integ clock_power from={number(window[0])} to={number(window[1])}",
-              f"meas tran data integ data_power from={number(window[0])} to={number(window[1])}",
               f"meas tran clock_rise integ i(VCLK) from={number(clock_rise[0])} to={number(clock_rise[1])}",
-              f"meas tran clock_fall integ i(VCLK) from={number(clock_fall[0])} to={number(clock_fall[1])}",
-              result_line(fields)] + control_end()
+              f"meas tran clock_fall integ i(VCLK) from={number(clock_fall[0])} to={number(clock_fall[1])}"]
+    for driver, source in (("clock", "VCLK"), ("data", "VD")):
+        names = []
+        for index, (begin, end) in enumerate(highs[driver]):
+            names.append(f"{driver}_high{index}")
+            lines.append(f"meas tran {names[-1]} integ i({source}) from={number(begin)} to={number(end)}")
+        lines.append(f"let {driver} = -{number(vdd)} * ({' + '.join(names)})")
+    lines += [result_line(fields)] + control_end()
     return Deck("energy", folder, "\n".join(lines) + "\n", 1, fields)
 
 
@@ -223,7 +232,8 @@ def leakage_deck(name, corner, build, stored, folder):
     """
     vdd = corner.vdd
     level = stored * vdd
-    lines = circuit(name, corner, build, f"{name} leakage with {stored} stored, {corner.name}")
+    # the loads' gate current would flow from the cell's supply through Q, so they are left out
+    lines = circuit(name, corner, build, f"{name} leakage with {stored} stored, {corner.name}", loads=False)
     lines += [f"VCLK clk 0 PWL(0 0 {edge(0.5e-9, 0, vdd)} {edge(1e-9, vdd, 0)})", f"VD d 0 {number(level)}"]
     fields = ["q", "supply", "data"]
     lines += [".control", "set num_threads=1", "save v(q) i(Vvdd) i(VD)",
@@ -246,6 +256,9 @@ def energy_figures(deck, values, vdd):
     fall = values["clock_fall"] / vdd
     if rise <= 0 or fall <= 0:
         raise CharError(f"{deck.path}: clock pin charge has the wrong sign ({rise:.3g} F, {fall:.3g} F)")
+    for driver in ("clock", "data"):
+        if values[driver] <= 0:
+            raise CharError(f"{deck.path}: the {driver} driver delivers {values[driver]:.3g} J, not a positive energy")
     return {"energy": (values["supply"] + values["clock"] + values["data"]) / CYCLES,
             "clock_capacitance": (rise + fall) / 2}
 
@@ -267,9 +280,14 @@ def measure(name, corner_name, build, jobs=None):
     sweeps = [(kind, rising) for kind in ("setup", "hold") for rising in (True, False)]
     ranges = {"setup": SETUP_RANGE, "hold": HOLD_RANGE}
 
+    # a sweep is named by its late data edge, as Liberty names constraints: a hold sweep
+    # whose Q rises is upset by D falling
+    names = {(kind, rising): f"{kind}_{'rise' if rising == (kind == 'setup') else 'fall'}"
+             for kind, rising in sweeps}
+
     # coarse sweeps and the energy run, then fine sweeps around what the coarse ones found
     coarse = {sweep: sweep_deck(name, corner, build, sweep[0], sweep[1], offsets(*ranges[sweep[0]], COARSE),
-                                folder / f"{sweep[0]}_{'rise' if sweep[1] else 'fall'}_coarse")
+                                folder / f"{names[sweep]}_coarse")
               for sweep in sweeps}
     energy = energy_deck(name, corner, build, folder / "energy")
     leakage = [leakage_deck(name, corner, build, stored, folder / f"leakage_{stored}") for stored in (0, 1)]
@@ -284,7 +302,7 @@ def measure(name, corner_name, build, jobs=None):
         points = sweep_points(deck, runs[deck.label].points, corner.vdd)
         figures = setup_figures(points, deck.path) if sweep[0] == "setup" else hold_figures(points, deck.path)
         fine[sweep] = sweep_deck(name, corner, build, sweep[0], sweep[1], refine(points, figures, sweep[0]),
-                                 folder / f"{sweep[0]}_{'rise' if sweep[1] else 'fall'}_fine")
+                                 folder / f"{names[sweep]}_fine")
         fine[sweep].label = f"{corner.name}/{name}/{fine[sweep].folder.name}"
         fine[sweep].coarse = points
     fine_runs = run.run_all(list(fine.values()), jobs)
@@ -297,7 +315,7 @@ def measure(name, corner_name, build, jobs=None):
         figures = setup_figures(merged, deck.path) if kind == "setup" else hold_figures(merged, deck.path)
         figures.pop("data_to_q_offset", None)
         for key, value in figures.items():
-            found[f"{key}_{'rise' if rising else 'fall'}"] = value
+            found[f"{key}_{names[(kind, rising)].split('_')[1]}"] = value
     found.update(energy_figures(energy, runs[energy.label].points[0], corner.vdd))
     found.update(leakage_figure(leakage, [runs[deck.label].points[0] for deck in leakage], corner.vdd))
     (folder / "figures.json").write_text(json.dumps(found, indent=1) + "\n")
@@ -364,9 +382,10 @@ def report(figures, build, commit):
         f"keeps that bound. The data edge is stepped by {COARSE * 1e12:.0f} ps and then by {FINE * 1e12:.0f} ps "
         "around what the coarse steps found, and the least D-to-Q is taken over the same steps. Energy per "
         f"cycle is the energy from the cell's supply and from the clock and data drivers over {CYCLES} cycles of "
-        f"{PERIOD * 1e9:.0f} ns in which D changes twice, divided by {CYCLES}, where each driver takes the charge "
-        "it delivers from VDD. Leakage is the mean power of the cell's supply and the data source at the end of "
-        "a 2 us hold with the clock low, with Q low and with Q high.",
+        f"{PERIOD * 1e9:.0f} ns in which D changes twice, divided by {CYCLES}, where each driver takes from VDD the "
+        "net charge it delivers while its output is high. Leakage is the mean power of the cell's supply and the "
+        "data source at the end of a 2 us hold with the clock low, with Q low and with Q high, and without the "
+        "load inverters. Setup and hold rows are named by the data edge that moves, as Liberty names them.",
         "",
         f"The figures were made by ``make compare`` from commit {commit}. The run column names the run folders "
         "under build/char/CORNER/compare/CELL/ that each figure comes from.",

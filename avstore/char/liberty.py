@@ -114,14 +114,7 @@ def flipflop_input(figures, pin, data):
     for entry in entries:
         extra["power"].append({"when": state_when(entry["state"]), "rise": row_text(entry["rise_power"]),
                                "fall": row_text(entry["fall_power"])})
-    # a group without a condition takes the larger energy of the measured states at each slew
-    if entries:
-        by_state = {state_when(entry["state"]): entry for entry in entries}
-        default = {}
-        for direction in ("rise", "fall"):
-            rows, _ = worst({key: [entry[f"{direction}_power"]] for key, entry in by_state.items()})
-            default[direction] = row_text(rows[0])
-        extra["power"].append({"when": None, **default})
+    # no group without a condition: OpenSTA would add it to the when groups at every toggle
     return extra
 
 

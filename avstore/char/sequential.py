@@ -129,38 +129,50 @@ def clock_deck(cell, corner, netlist, netlist_ports, folder):
 
 
 def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
-    """Energy and charge of one input's edges while Q holds, for each state of the other input."""
+    """Energy and charge of one input's edges while Q holds, in every state that Liberty's when groups name.
+
+    The clock toggles with D steady at Q, because with D unequal to Q its rising edge is the CLK-to-Q
+    arc. D toggles with the clock steady, at both levels of Q, so that the D groups cover every state.
+    """
     vdd = corner.vdd
     output = cell.outputs[0]
     load = grid.loads(cell.drive)[0]
     wait = settle(cell, load)
-    # the clock toggles with D steady at Q; D toggles with the clock steady and Q at 0
-    others = (0, 1)
-    grid_points = list(itertools.product(others, grid.slews()))
-    timing = {name: [] for name in ("levels", "ramps", "first", "second", "stops")}
+    if pin == cell.clock:
+        combinations = [(other, other) for other in (0, 1)]
+    else:
+        combinations = [(other, stored) for other in (0, 1) for stored in (0, 1)]
+    grid_points = [(other, stored, slew) for other, stored in combinations for slew in grid.slews()]
+    timing = {name: [] for name in ("levels", "starts", "ramps", "first", "second", "stops")}
     states = []
-    for other, slew in grid_points:
+    for other, stored, slew in grid_points:
         ramp_time = ramp(slew)
         first = init_end() + INIT_SETTLE
         second = first + ramp_time + wait
-        for name, value in zip(timing, (other * vdd, ramp_time, first, second, second + ramp_time + wait)):
+        for name, value in zip(timing, (other * vdd, stored * vdd, ramp_time, first, second,
+                                        second + ramp_time + wait)):
             timing[name].append(value)
         if pin == cell.clock:
             states.append({"after": (flipflop_state(cell, 1, other, other), flipflop_state(cell, 0, other, other)),
-                           "when": {cell.data: other, output: other}, "stored": other})
+                           "when": {cell.data: other, output: other}, "stored": other, "edges": ("rise", "fall")})
         else:
-            states.append({"after": (flipflop_state(cell, other, 1, 0), flipflop_state(cell, other, 0, 0)),
-                           "when": {cell.clock: other, output: 0}, "stored": 0})
+            states.append({"after": (flipflop_state(cell, other, 1 - stored, stored),
+                                     flipflop_state(cell, other, stored, stored)),
+                           "when": {cell.clock: other, output: stored}, "stored": stored,
+                           "edges": ("fall", "rise") if stored else ("rise", "fall")})
 
     lines = header(f"{cell.name} {pin} with {output} steady, {corner.name}", corner, [netlist])
-    lines += [".param ramp=1e-10 first=1e-9 second=2e-9 level=0"] + supplies(corner)
-    pulse = f"'first' 0 'first+ramp' {number(vdd)} 'second' {number(vdd)} 'second+ramp' 0"
+    lines += [".param ramp=1e-10 first=1e-9 second=2e-9 level=0 start=0"] + supplies(corner)
     if pin == cell.clock:
+        pulse = f"'first' 0 'first+ramp' {number(vdd)} 'second' {number(vdd)} 'second+ramp' 0"
         lines.append(f"V{cell.clock} {cell.clock} 0 PWL({init_clock(vdd)} {pulse})")
         lines.append(f"V{cell.data} {cell.data} 0 dc {{level}}")
     else:
+        # D holds the stored value through the loading clock pulse, then leaves it and comes back
+        other_level = f"'{number(vdd)}-start'"
         lines.append(f"V{cell.clock} {cell.clock} 0 PWL({init_clock(vdd, 'level')})")
-        lines.append(f"V{cell.data} {cell.data} 0 PWL(0 0 {pulse})")
+        lines.append(f"V{cell.data} {cell.data} 0 PWL(0 'start' 'first' 'start' 'first+ramp' {other_level} "
+                     f"'second' {other_level} 'second+ramp' 'start')")
     lines.append(instance(cell, netlist_ports))
     lines.append(f"Cload {output} 0 {number(load * 1e-12)}")
 
@@ -169,7 +181,7 @@ def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
     lines += ["let point = 0", "while point lt length(stops)"]
     for name in timing:
         lines.append(f"  let {name}_now = {name}[point]")
-    lines += ["  alterparam level = $&levels_now", "  alterparam ramp = $&ramps_now",
+    lines += ["  alterparam level = $&levels_now", "  alterparam start = $&starts_now", "  alterparam ramp = $&ramps_now",
               "  alterparam first = $&first_now", "  alterparam second = $&second_now",
               "  let settled1 = second_now - 1e-12", "  let settled2 = stops_now - 1e-12", "  reset",
               f"  save v({output}) i(Vvdd) i(V{pin})", f"  tran 1p $&stops_now 0 {number(MAX_STEP)}"]
@@ -584,12 +596,13 @@ def pin_tables(cell, corner, deck, run_points, supply_leakage):
         entry = by_state.setdefault(key, {"state": state["when"], "rise_power": [], "fall_power": []})
         windows = {1: deck.timing["second"][index] - deck.timing["first"][index],
                    2: deck.timing["stops"][index] - deck.timing["second"][index]}
-        for direction, edge in (("rise", 1), ("fall", 2)):
+        for edge, direction in enumerate(state["edges"], 1):
             supplied = -values[f"charge{edge}"] * vdd
             leaking = supply_leakage[label(state["after"][edge - 1])] * windows[edge]
             entry[f"{direction}_power"].append((supplied - leaking) * 1e12)
-        capacitance["rise"].append(-values["input1"] / vdd * 1e12)
-        capacitance["fall"].append(values["input2"] / vdd * 1e12)
+            # the input source delivers charge on a rising edge and takes it back on a falling one
+            sign = -1 if direction == "rise" else 1
+            capacitance[direction].append(sign * values[f"input{edge}"] / vdd * 1e12)
     for entry in by_state.values():
         if len(entry["rise_power"]) != len(slews):
             raise CharError(f"deck {deck.path}: state {entry['state']} has {len(entry['rise_power'])} points")

@@ -102,7 +102,7 @@ ngspice may reach the operating point of a bistable cell only by gmin stepping. 
 
 The planted fault tests/faults/tgms_slave_phases.patch gives DFF_TGMS_1's slave latch the master's clock phases, in the schematic and the layout source alike, so LVS still matches. It is a `[[fault]]` entry of signoff/avstore.toml, and `signoff run` must see the logic check fail on it.
 
-TAP and FILL1 have no logic. The bench benches/no_logic.sp stands in for the logic and arcs checks and holds the current from VDD to VSS through each extracted cell to at most 1 pA.
+TAP and FILL1 have no logic. The bench benches/no_logic.sp stands in for the logic and arcs checks and holds the current from VDD to VSS through each extracted cell to at most 1 pA, which a short or a stray device would break. It cannot see a missing tie, because an extracted TAP holds only capacitance either way. tests/test_tap_ties.py checks the ties instead: the extracted TAP must hold no net that Magic names as an untied well or substrate, as the extracted FILL1 does.
 
 FO4 is the delay of the kit's sg13g2_inv_1 driving four copies of itself, the last stage of a chain in which every stage carries the same load, measured with a 1 ps maximum step. The study gives its delays in this unit. `signoff run` measures it at both corners through the bench `fo4` and reports it as the figures spec.fo4_typ and spec.fo4_slow.
 
