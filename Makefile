@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
@@ -16,7 +18,7 @@ LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/av
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 FLIPFLOPS := DFF_TGMS_1
 
-.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 compare characterisation signoff pytest pending test clean
+.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 compare characterisation platform block block-report signoff pytest pending test clean
 
 all: lef extract verilog datasheets
 
@@ -33,9 +35,10 @@ gds: venv
 lef: gds
 	$(PYTHON) -m avstore.layout lef $(CELL)
 
-views: lef verilog
+views: lef verilog platform
 	$(PYTHON) -m avstore.layout views
 	$(PYTHON) -m avstore.char views
+	mkdir -p platform/avstore && cp build/views/platform/* platform/avstore/
 
 extract: gds
 	signoff extract $(CONFIG) $(CELL)
@@ -63,6 +66,28 @@ datasheets: verilog
 
 fo4: extract
 	$(RUN_FO4)
+
+# the routed block of every row cell, by OpenROAD-flow-scripts on platform/avstore
+BLOCK := build/block
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	AVSTORE_ROOT=$(CURDIR) BLOCK_NETLIST=$(CURDIR)/$(BLOCK)/avstore_block.v WORK_HOME=$(CURDIR)/$(BLOCK)/work \
+	NUM_CORES=$(shell nproc)
+RUN_BLOCK = rm -rf $(BLOCK) && mkdir -p $(BLOCK) \
+	&& $(PYTHON) -m avstore.block --out $(BLOCK)/avstore_block.v \
+	&& $(ORFS) finish > $(BLOCK)/orfs.out 2>&1 || { tail -40 $(BLOCK)/orfs.out; exit 1; }; \
+	cp $(BLOCK)/work/results/avstore/avstore_block/base/6_final.odb $(BLOCK)/work/results/avstore/avstore_block/base/6_final.gds $(BLOCK)/ \
+	&& echo "block: $(BLOCK)/6_final.odb and $(BLOCK)/6_final.gds"
+
+block: lef
+	$(RUN_BLOCK)
+
+# timing and power of the routed block at every corner, written to the committed report
+block-report:
+	$(PYTHON) -m avstore.block --report doc/block.rst
+
+# the platform files, written from the row template to build/views/platform
+platform: venv
+	$(PYTHON) -m avstore.platform --out build/views/platform $$($(PYTHON) -m avstore.layout cells)
 
 # the flip-flops beside the kit's sg13g2_dfrbp_1, written to the committed report
 compare: lef extract
@@ -96,6 +121,11 @@ test: venv
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory characterisation || status=1; \
 	  echo "stage characterisation: $$(( $$(date +%s) - start )) s"; \
+	fi; \
+	if [ $$status = 0 ]; then \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory platform && ( $(RUN_BLOCK) ) || status=1; \
+	  echo "stage block: $$(( $$(date +%s) - start )) s"; \
 	fi; \
 	if [ $$status = 0 ]; then \
 	  start=$$(date +%s); \

@@ -63,6 +63,7 @@ class Template:
     contact_gap: float
     contact_enclosure: float
     via1: float
+    metal2_keepout: float
     poly_pad: float
     endcap: float
     contacted_pitch: float
@@ -189,6 +190,9 @@ def build(rules=None, tech_lef_text=None):
         contact_gap=rules["Cnt.f"],
         contact_enclosure=rules["Cnt.c"],
         via1=rules["V1.a"],
+        # the power grid lands a Via1 pad on each rail where a strap crosses it, so in-cell
+        # Metal2 keeps Mn.b from a pad of V1.a with a V1.c1 end cap on the rail's centre line
+        metal2_keepout=round(rules["V1.a"] / 2 + rules["V1.c1"] + rules["Mn.b"], 4),
         poly_pad=round(rules["Cnt.a"] + 2 * rules["Cnt.d"], 4),
         endcap=rules["M1.c1"],
         contacted_pitch=contacted_pitch,

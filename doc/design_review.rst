@@ -19,7 +19,7 @@ Findings
      - With ``tapcell -distance 38.4``, OpenROAD places interior taps 76.8 um apart and starts each row 38.4 um in, so an NMOS at the row end is about 38 um from a substrate tie and LU.b (20 um) fails.
      - serious
      - avstore/template.py exports the tapcell distance, so that the distance plus one TAP stays within 20 um, and TAP is also the endcap. The distance is now 18.24 um (38 sites), see T2.
-     - tests/test_tap_arithmetic.py, which runs OpenROAD's tapcell with the template's distance (see V3). The routed check is not built yet (the ORFS platform and block).
+     - tests/test_tap_arithmetic.py, which runs OpenROAD's tapcell with the template's distance (see V3), and the routed check, whose block takes the same distance from platform/avstore/tapcell.tcl and passes the kit's DRC.
    * - R2
      - On two cores, the constraint runs of four flip-flops at two corners take about 36 CPU-minutes and a coarse study of 4,800 runs per corner takes 24 minutes in one session, so CI overruns 60 minutes.
      - serious
@@ -59,7 +59,7 @@ Findings
      - Without a fill cell, a one-site gap leaves a 0.48 um NWell notch (NW.b 0.62 um), and a block netlist that names all twelve cells cannot be routed until the end.
      - serious
      - FILL1 is built with the central set, the block netlist is generated from the row cells built so far, and CTS is skipped until BUF_2 exists.
-     - routed. The routed block is not built yet (the ORFS platform and block).
+     - routed, on a block whose rows FILL1 fills, and tests/test_block.py.
    * - R10
      - ngspice keeps every transient plot of a control loop (about 1.2 MB a run), so 4,800 runs hold about 6 GB in one session and a full grid dies.
      - serious
@@ -69,7 +69,7 @@ Findings
      - A Via1 pad (0.21 um) on track 1 comes within 0.175 um of a 0.28 um rail, short of M1.b (0.18 um).
      - moderate
      - Rails are 0.26 um wide.
-     - tests/test_rails.py. The routed check is not built yet.
+     - tests/test_rails.py, and the routed check.
    * - R12
      - The environment sets PDK to another kit, so the kit's ngspice start-up file loads its OSDI models from the wrong place.
      - moderate
@@ -84,7 +84,7 @@ Findings
      - An OBS over a pin's own metal makes the router treat a via pad on the pin as foreign metal.
      - moderate
      - Each pin is all the Metal1 connected to its label, and OBS holds only other nets.
-     - lef. tests/test_abstract.py. The routed check is not built yet.
+     - lef. tests/test_abstract.py, and the routed check.
    * - R15
      - The study's schematics carry no wiring, so a drawn cell sits above its own envelope.
      - moderate
@@ -124,7 +124,7 @@ Findings
 Template changes found by sign-off
 ----------------------------------
 
-These faults in the row template were found by running ``signoff run signoff/avstore.toml`` on INV_1, TAP and FILL1. T1 to T4 are fixed in avstore/template.py.
+These faults in the row template were found by running ``signoff run signoff/avstore.toml``, T1 to T5 on INV_1, TAP and FILL1 and T6 on the routed block. T1 to T4 and T6 are fixed in avstore/template.py.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,10 @@ These faults in the row template were found by running ``signoff run signoff/avs
      - Resistance extraction (``parasitics = "rc"``) fails in the pex check for INV_1, because a tapless cell has no tie inside it for its wells.
      - INV_1 is extracted with ``parasitics = "c"`` in signoff/avstore.toml, and the item stands on signoff/pending with a reason that begins "tool:". The template is unchanged.
      - pex
+   * - T6
+     - In the first routed block, the power grid's Via1 and Via2 pads on the rails, where a Metal4 strap crosses them, came 0.195 um from DFF_TGMS_1's own Metal2, short of Mn.b (0.21 um). The cell's Metal2 reached 0.34 um from its edge.
+     - In-cell Metal2 keeps 0.355 um from the top and bottom edges (half of V1.a, V1.c1 and Mn.b), and the layout API refuses Metal2 closer than that.
+     - routed; tests/test_layout_metal2.py
 
 Characterisation findings
 -------------------------
@@ -224,7 +228,7 @@ T1 to T5 change the plan's row template, so they were reviewed once more by a re
      - The kit's cells extract with resistance, while avstore's tapless logic cells extract with C only (T5), so a comparison of the two, or a delay divided by an FO4 taken from an RC netlist, favours avstore by the difference between the two extractions.
      - moderate
      - ``signoff extract`` extracts the kit's cells with C only (its script sets ``extract no resistance``), the same as avstore's logic cells, so FO4 is measured on a C-only sg13g2_inv_1. The kit comparison must keep to the same rule.
-     - FO4 in the README. The kit comparison is not built yet (unbuilt:report:kit_comparison carries the rule).
+     - FO4 in the README, and doc/kit_comparison.rst, whose bench reads C-only netlists of both cells.
    * - V3
      - The first tap-arithmetic test modelled tapcell as placing taps twice the distance apart from the distance on. OpenROAD rounds the pitch to whole TAP widths, starts interior rows at one pitch or half a pitch and uses another pitch in the top and bottom rows, and the well tie, narrower than the substrate tie, sets LU.a.
      - moderate

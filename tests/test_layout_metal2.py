@@ -95,3 +95,18 @@ def test_no_metal2_no_metal2_obstruction(row, tmp_path):
     print(text)
     assert "Metal2" not in text, f"a cell without Metal2 names it in\n{text}"
     assert "OBS" not in text, f"a cell without inner metal has an OBS in\n{text}"
+
+
+def test_metal2_keeps_off_the_rails(row):
+    keepout = row.metal2_keepout
+    top = row.row_height - keepout
+    print(f"Metal2 keep-out from each rail: {keepout} um")
+    cell = source.Cell(CELL, sites=4, template=row)
+    cell.metal2(0.6, keepout, 0.8, top)
+    for y1, y2 in ((keepout - 0.005, 1.0), (2.0, top + 0.005)):
+        try:
+            cell.metal2(0.6, y1, 0.8, y2)
+        except source.SourceError as error:
+            print(f"Metal2 from {y1:g} to {y2:g} um: {error}")
+        else:
+            raise AssertionError(f"Metal2 from {y1:g} to {y2:g} um was accepted")

@@ -137,6 +137,10 @@ class Cell:
 
     def metal2(self, x1, y1, x2, y2):
         """Metal2 inside the cell; the abstract writer makes it an obstruction."""
+        keepout = self.template.metal2_keepout
+        if min(y1, y2) < keepout - 1e-6 or max(y1, y2) > self.template.row_height - keepout + 1e-6:
+            raise SourceError(f"{self.name}: Metal2 from y = {min(y1, y2):g} to {max(y1, y2):g} um comes within "
+                              f"{keepout:g} um of a rail, where the power grid lands its Via1 pads")
         self.rect("Metal2", x1, y1, x2, y2)
 
     def activ(self, x1, y1, x2, y2):

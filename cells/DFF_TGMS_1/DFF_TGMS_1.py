@@ -27,7 +27,7 @@ def draw(t):
 
     # set the Via1 levels over the device rows
     via = t.via1
-    low = 0.485
+    low = round(t.metal2_keepout + via / 2 + cap, 4)
     high_wide = 2.585
     high_narrow = 2.78
     high_link = 2.34
