@@ -50,6 +50,9 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | `make verilog` | writes build/views/CELL.v from the typical Liberty file |
 | `make datasheets` | draws build/datasheets/CELL.pdf |
 | `make fo4` | measures FO4 at each corner |
+| `make block` | places and routes the block of every row cell with OpenROAD-flow-scripts into build/block |
+| `make block-report` | times the routed block and estimates its power at both corners, written to doc/block.rst |
+| `make platform` | writes the ORFS platform files from the row template to build/views/platform |
 | `make compare` | measures every flip-flop and the kit's sg13g2_dfrbp_1 with one bench and writes doc/kit_comparison.rst |
 | `make signoff` | runs `signoff run signoff/avstore.toml` |
 
@@ -69,6 +72,7 @@ While you work on one area, `signoff run signoff/avstore.toml --only drc` runs a
 - klayout.db places the devices on the template, draws poly, contacts, Metal1, rails, NWell, pSD, the boundary and the pin labels, and writes the LEF abstracts from the cell GDS.
 - The technology LEF is the kit's sg13g2_tech.lef, used as it is. The project adds only its SITE and macros.
 - Extracted netlists come from `signoff extract`, and characterisation runs on them.
+- OpenROAD-flow-scripts places and routes the block on platform/avstore, from the installation in $FLOW_HOME (the Makefile takes /opt/orfs/flow when it is not set).
 - Delays, slews, energies, capacitances and leakage come from ngspice with the kit's models (cornerMOSlv.lib and its OSDI models), run in batch by avstore.char.
 
 The findings of the design review and the template changes found by sign-off are kept in the Design review under doc/, in its sections Findings and Template changes found by sign-off.
@@ -112,6 +116,14 @@ FO4 is the delay of the kit's sg13g2_inv_1 driving four copies of itself, the la
 | slow_1p08V_125C | 95.13 ps | 94.14 ps | 96.11 ps |
 
 tests/test_fo4.py checks each edge against a five-stage FO4 ring written independently, which agrees within 0.5 %, and against a hand estimate from the extracted capacitances and the device currents at VDD/2, which lies within a factor of 1.6.
+
+## Using the library in a block
+
+platform/avstore is a platform for OpenROAD-flow-scripts. Its config.mk uses the kit's technology LEF as it is, lef/avstore.lef, the Liberty files of lib/ and the cell GDS of build/gds (run `make gds` first). make_tracks.tcl puts Metal1 and Metal2 on the row template's grid and the upper layers at the technology LEF's pitches, tapcell.tcl places TAP as tap and endcap at the template's tap distance, pdn.tcl draws Metal1 followpins as wide as the rails with Metal4 and Metal5 straps, and setRC.tcl gives wire parasitics from the technology LEF's sheet values. `make platform` writes these files from avstore/template.py, so no template number is typed twice, and `make views` copies them to platform/avstore.
+
+To use it for a block of your own, write a design config.mk that sets `PLATFORM = avstore` and `PLATFORM_DIR` to this folder's platform/avstore, and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=your/config.mk` with PDK_ROOT set. Until BUF_2 and TIEHL exist, the library has no buffer and no tie cells. So synthesis must leave no constants and your netlist must hold only library cells (`SYNTH_NETLIST_FILES` skips Yosys), the resizer step and the clock tree are passed over as block/config.mk does with block/skip_resize.tcl and block/skip_cts.tcl, and `GPL_TIMING_DRIVEN = 0`.
+
+The block of the library itself (block/) is a chain of eight of each flip-flop type on one clock, with an INV_1 before every flip-flop and after the last, written by avstore.block from the cells that are built. `make block` places and routes it with a fixed seed, and `signoff run` checks its GDS with the kit's DRC and with LVS, and that it uses every row cell as now drawn. doc/block.rst gives its timing and power.
 
 ## Writing a new cell
 
