@@ -100,7 +100,6 @@ characterisation:
 	$(RUN_VERILOG)
 	$(RUN_DATASHEETS)
 	$(RUN_FO4)
-	$(RUN_COMPARE) build/char/kit_comparison.rst
 
 signoff: lef
 	signoff run $(CONFIG)

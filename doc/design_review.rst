@@ -252,8 +252,8 @@ The characterisation engine, DFF_TGMS_1, the comparison bench, FO4 and the TAP a
    * - W1
      - DFF_TGMS_1's six setup, hold and pulse-width searches made 894 runs at typical and 916 at slow, at 0.4 to 0.5 s a run. With DFF_IPP_1 added, the searches alone take about 13.6 min of the 15-minute characterisation stage on two cores, and the constraint step's count of 1500 a corner is spent by the first flip-flop.
      - serious
-     - Not fixed yet. With one flip-flop the stage took 625 s in CI. The runs per point must be cut (a shared reference run per clock slew, a narrower predicted bracket, or a 10 ps maximum step) before a second flip-flop lands, and the count given per cell.
-     - CI stage times; the constraint count in avstore/char/budget.toml
+     - The searches run at a 10 ps maximum step, which moved no constraint by more than 1.7 ps against the 5 ps runs. A point with three searched neighbours starts from the plane through them with a 10 ps bracket. DFF_TGMS_1's searches now make 756 runs at typical and take about 45 s of CPU a table. Counts are kept for each flip-flop and corner, and the comparison bench left CI for ``make compare``. Four flip-flops will still need about 18 minutes of searches on two cores, so the stage budget must be watched as they land.
+     - CI stage times; the constraint count in avstore/char/budget.toml; tests/test_char_prediction.py
    * - W2
      - OpenSTA, given one DFF_TGMS_1 with four INV_1 loads under the comparison bench's conditions, reported 47.7 uW of internal power where the bench gives about 31 uW. The Liberty file held a CLK and a D group without a condition beside the state groups, and OpenSTA adds such a group at every toggle.
      - serious

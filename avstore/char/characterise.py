@@ -80,15 +80,16 @@ def characterise(names, corner_name, build, jobs=None):
     corner = corners.get(corner_name)
     planned = plan(names, corner, build)
     decks = [deck for _, cell_decks in planned.values() for deck in cell_decks]
+    # combinational runs are counted for the corner, flip-flop runs for each flip-flop at the corner
     counts = {}
-    for cell, cell_decks in planned.values():
+    for name, (cell, cell_decks) in planned.items():
         for deck in cell_decks:
-            name = step(cell, deck)
-            counts[name] = counts.get(name, 0) + (deck.runs if cell.kind == "flipflop" else deck.analyses)
-    budget.check("combinational", corner.name, counts.get("combinational", 0))
-    for name in ("flipflop", "constraint"):
-        if name in counts:
-            budget.check(name, corner.name, counts[name])
+            key = ("combinational", corner.name) if cell.kind != "flipflop" else (step(cell, deck),
+                                                                                  f"{corner.name} {name}")
+            counts[key] = counts.get(key, 0) + (deck.runs if cell.kind == "flipflop" else deck.analyses)
+    budget.check("combinational", corner.name, counts.pop(("combinational", corner.name), 0))
+    for (name, where), runs in sorted(counts.items()):
+        budget.check(name, where, runs)
     runs = run.run_all(decks, jobs)
     written = []
     for name, (cell, cell_decks) in planned.items():

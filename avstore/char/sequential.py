@@ -22,11 +22,13 @@ LEAKAGE_SETTLE = 3e-9
 LEAKAGE_WINDOW = 1e-9
 
 # constraint searches
+SEARCH_STEP = 10e-12
 RESOLUTION = 1e-12
 PUSHOUT = 0.10
 CORRECT_SHARE = 0.1
 FIRST_MARGIN = 200e-12
 MARGIN_FLOOR = 20e-12
+PREDICTED_MARGIN = 10e-12
 MARGIN_SHARE = 0.3
 MAX_WIDEN = 4
 # PWL corners of a clipped pulse need distinct times
@@ -257,6 +259,24 @@ def margins(slews):
     return found
 
 
+def neighbours(positions):
+    """For each point in search order, the earlier points above, beside and diagonal to it, or None.
+
+    A point with all three is predicted from them as a plane through the table, so its bracket can
+    start narrow; the others start from the point before.
+    """
+    index = {position: order for order, position in enumerate(positions)}
+    found = []
+    for order, (row, column) in enumerate(positions):
+        beside = positions[order - 1] if order and positions[order - 1][0] == row else None
+        if row == 0 or beside is None:
+            found.append(None)
+            continue
+        up, corner = (row - 1, column), (row - 1, beside[1])
+        found.append((index[up], index[beside], index[corner]))
+    return found
+
+
 def step_limit(margin):
     """Bisection steps from a bracket widened MAX_WIDEN times down to RESOLUTION."""
     return math.ceil(math.log2(2 * margin * 2 ** MAX_WIDEN / RESOLUTION))
@@ -351,7 +371,10 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     load = grid.loads(cell.drive)[0] * 1e-12
     points = search_points(kind)[:count]
     slews = [slew for slew, _ in points]
-    margin_list = margin_list or margins([(data or 0.0, clock) for data, clock in slews])
+    predictions = neighbours([position for _, position in points])
+    if margin_list is None:
+        margin_list = margins([(data or 0.0, clock) for data, clock in slews])
+        margin_list = [PREDICTED_MARGIN if known else margin for margin, known in zip(margin_list, predictions)]
     limits = limits or [step_limit(margin) for margin in margin_list]
     clock, data, place, final = waveform(kind, edge, vdd)
     direction = "rise" if final else "fall"
@@ -371,10 +394,14 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     # ngspice reads a one-value vector as a scalar that cannot be indexed, so each vector gets a spare end
     columns = {"ramps_clock": [ramp(clock_slew) for _, clock_slew in slews],
                "ramps_data": [ramp(data_slew) if data_slew else 0.0 for data_slew, _ in slews],
-               "margins": margin_list, "limits": limits}
+               "margins": margin_list, "limits": limits,
+               "predicted": [1 if known else 0 for known in predictions]}
+    for slot, name in enumerate(("above", "beside", "diagonal")):
+        columns[name] = [known[slot] if known else 0 for known in predictions]
     lines += [".control", "set num_threads=1"]
     lines += [vector(name, list(values) + [values[-1]]) for name, values in columns.items()]
-    lines += [f"let previous = {number(first_guess)}",
+    lines += [f"let found = vector({len(points) + 1}) * 0",
+              f"let previous = {number(first_guess)}",
               "let point = 0",
               f"while point lt {len(points)}",
               "  let rclock = ramps_clock[point]",
@@ -384,8 +411,15 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
               "  alterparam rclock = $&rclock",
               "  alterparam rdata = $&rdata",
               "  let width = 2 * margin",
-              "  let low = previous - margin",
-              "  let high = previous + margin"]
+              "  let guess = previous",
+              "  if predicted[point] gt 0",
+              "    let above_now = above[point]",
+              "    let beside_now = beside[point]",
+              "    let diagonal_now = diagonal[point]",
+              "    let guess = found[above_now] + found[beside_now] - found[diagonal_now]",
+              "  end",
+              "  let low = guess - margin",
+              "  let high = guess + margin"]
     if floor is not None:
         lines.append(f"  let low = low + ({number(floor)} - low) * (low lt {number(floor)})")
     lines += ["  let trial = low", "  let phase = 0", "  let steps = 0", "  let runs = 0", "  let widened = 0",
@@ -415,7 +449,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
         # measures live in the transient's plot, so they leave it as text before destroy all
         trial = ["reset",
                  f"save v({output})",
-                 f"tran 1p $&stop_now 0 {number(MAX_STEP)}",
+                 f"tran 1p $&stop_now 0 {number(SEARCH_STEP)}",
                  f"meas tran qpeak {extreme} v({output}) from=$&edge_start to=$&settled",
                  f"meas tran qend find v({output}) at=$&settled",
                  "let delay_now = 1",
@@ -501,6 +535,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
               "  let value = high",
               "  " + result_line(fields),
               "  let previous = high",
+              "  let found[point] = high",
               "  let point = point + 1",
               "end"] + control_end()
     deck = Deck(f"{cell.name}.{kind}_{edge}", folder, lines_out(lines), len(points), fields)
