@@ -63,6 +63,7 @@ class Template:
     contact_gap: float
     contact_enclosure: float
     via1: float
+    flare_gap: float
     metal2_keepout: float
     poly_pad: float
     endcap: float
@@ -91,6 +92,11 @@ class Template:
     def strap(self):
         """Metal1 width over a contact column, with end caps on both sides."""
         return round(self.contact + 2 * self.endcap, 4)
+
+    @property
+    def flare_width(self):
+        """Activ height at a narrow device's contacts: a contact with its enclosure."""
+        return round(self.contact + 2 * self.contact_enclosure, 4)
 
     def half_span(self, length):
         """Gate centre to the end of a contacted diffusion."""
@@ -190,6 +196,9 @@ def build(rules=None, tech_lef_text=None):
         contact_gap=rules["Cnt.f"],
         contact_enclosure=rules["Cnt.c"],
         via1=rules["V1.a"],
+        # the kit's generator flares the diffusion of a narrow device to hold its contact,
+        # and keeps the flare Gat.d from the gate
+        flare_gap=rules["Gat.d"],
         # the power grid lands a Via1 pad on each rail where a strap crosses it, so in-cell
         # Metal2 keeps Mn.b from a pad of V1.a with a V1.c1 end cap on the rail's centre line
         metal2_keepout=round(rules["V1.a"] / 2 + rules["V1.c1"] + rules["Mn.b"], 4),

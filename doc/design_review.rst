@@ -99,7 +99,7 @@ Findings
      - The mutex skew sweep with its mismatch samples is about 3,200 transients, and a 100 us hold at a 10 ps maximum step is 10\ :sup:`7` steps, so the benches alone could fill the 12-minute sign-off budget on two cores.
      - serious
      - The mutex is stepped at 5 ps and at 1 ps only near the balance point, quiet phases bound the maximum step to 1 us, and every bench gets a run count in the budget.
-     - Not built yet (the benches' run counts and their CI stage time).
+     - benches/ff_retention.sp, whose 100 us holds run at a 1 us maximum step while every PWL corner keeps a fine step at the edges; each flip-flop bench runs once per corner inside ``signoff run``, in 1 to 2.5 s. The mutex benches are not built yet.
    * - R18
      - A time from the later request to its own grant never triggers while the earlier request holds the grant, and a failed measure voids the whole run.
      - serious
@@ -109,7 +109,7 @@ Findings
      - A grant time triggered on the wrong request, or a droop taken as start minus end, passes every run because signoff judges only the printed number.
      - serious
      - Each bench's measure lines get a short test on a stand-in netlist with a known answer, just past the limit and in both orders where a least or greatest value is picked, and one hand calculation per figure.
-     - Not built yet (a test in tests/ written with each bench).
+     - tests/test_ff_benches.py for ff_retention and ff_q_glitch: stand-ins that droop 119 and 121 mV, glitches on the first and on the last edge in both orders, a run that prints no figure, and a hand calculation per figure (a leaking RC node, and a coupling capacitor). The C-element and mutex benches are not built yet.
    * - R20
      - The C-element reset time depends on a load and an input state that the limit did not state, and the TGPL pulse ratio depends on when D arrives.
      - moderate
@@ -119,7 +119,7 @@ Findings
      - A droop or overlap that is ideally zero prints as a tiny signed number, which fails a lone maximum or reads like a missing unit prefix.
      - moderate
      - Figures are the largest distance from the stored rail, printed in mV.
-     - Not built yet (the output of the flip-flop, CEL2_1 and MUTEX2_1 benches).
+     - benches/ff_retention.sp and benches/ff_q_glitch.sp print the largest distance from the rail in mV, never a signed difference; their sub-mV figures are listed in ``as_printed``. The CEL2_1 and MUTEX2_1 benches are not built yet.
 
 Template changes found by sign-off
 ----------------------------------
@@ -205,6 +205,16 @@ These faults were found while the characterisation engine was built, by comparin
      - Each source is counted as a driver that takes the charge it delivers from VDD, and a sweep whose capture is not one block of points fails.
      - tests/test_char_compare.py, with a hand calculation of the energy per cycle from the extracted node capacitances
 
+   * - C9
+     - DFF_IPP_1's first schematic took CLK straight into its pulse generator and its evaluation stack. From a clock slew of 0.64 ns up, the pulse generator's NAND fired before the three-high stack had discharged sn, the window closed and the latch was reset, so Q never took a 1 (the CLK-to-Q deck stopped on a failed measure at every such point).
+     - The cell buffers its clock through two inverters (clkb, clki), so every edge inside it is sharp. The schematic then captured at 30 ps, 1 ns and 4.2 ns clock ramps at both corners. The fix costs four devices and two sites.
+     - arcs and logic for DFF_IPP_1 at both corners
+
+   * - C10
+     - DFF_IPP_1's leakage, averaged over 1 ns after a 3 ns settle, read 12.2 nW with the clock high and D unlike Q, where the arcs check found 406 pW. Some of its nodes settle through leakage alone for far longer, as the kit's sg13g2_dfrbp_1 does in the comparison bench.
+     - Each leakage state is held for 2 us at a 10 ns step and averaged over the last 0.2 us. DFF_TGMS_1's figures did not move.
+     - arcs (leakage per state) for both flip-flops
+
 Review of the template changes
 ------------------------------
 
@@ -283,7 +293,7 @@ The characterisation engine, DFF_TGMS_1, the comparison bench, FO4 and the TAP a
 Cases from the second review of the plan
 ----------------------------------------
 
-A second review of the plan found four cases that no limit or study step catches. Each has a rule and a row on signoff/pending, and none is built yet.
+A second review of the plan found four cases that no limit or study step catches. Each has a rule. The first two are now benches of ``signoff run``, and the other two stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -292,15 +302,15 @@ A second review of the plan found four cases that no limit or study step catches
    * - failing case
      - rule
      - status
-     - pending key
+     - pending key or check
    * - A flip-flop can glitch Q at a clock edge that stores the value it already holds, and no limit catches it.
      - The largest departure of Q from its rail across clock edges that store an unchanged 0 or 1 is at most 10 % of VDD, at both corners, over the load range.
-     - not built yet, on the pending list
-     - unbuilt:bench:ff_q_glitch
+     - built: the ff_q_glitch bench, with a row for each flip-flop at both corners
+     - the spec rows q_glitch_DFF_TGMS_1 and q_glitch_DFF_IPP_1
    * - The retention limit passes a cell with no working keeper, because D stays at the stored value during the hold.
      - After capture, D is driven to the opposite value for the whole 100 us, at both clock levels and for both stored values.
-     - not built yet, on the pending list
-     - unbuilt:bench:ff_retention
+     - built: the ff_retention bench, with a row for each flip-flop at both corners
+     - the spec rows retention_DFF_TGMS_1 and retention_DFF_IPP_1
    * - The composite curve leaves out the load that the flip-flop's D input puts on the adder.
      - In OpenSTA each adder output is loaded by the D capacitance of the chosen input size, only matching points are combined, and the energy of that net is counted once.
      - not built yet, on the pending list

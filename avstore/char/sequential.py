@@ -18,8 +18,11 @@ HOLD_GAP = 200e-12
 # output allowance of an inverter is not enough, because CLK-to-Q comes first
 CLOCK_TO_Q_WAIT = 1e-9
 REFERENCE_WINDOW = 2e-9
-LEAKAGE_SETTLE = 3e-9
-LEAKAGE_WINDOW = 1e-9
+# Some nodes of a dynamic first stage settle through leakage alone for tens of ns,
+# so the leakage states are held for 2 us at a coarse step.
+LEAKAGE_SETTLE = 2e-6
+LEAKAGE_WINDOW = 0.2e-6
+LEAKAGE_STEP = 10e-9
 
 # constraint searches
 SEARCH_STEP = 10e-12
@@ -37,7 +40,8 @@ TINY = 1e-14
 SEARCHES = {("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
             ("pulse", "high"), ("pulse", "low")}
 STATUS = {1: "did not close to 1 ps within its step count", 2: "bracket did not hold after widening",
-          3: "reference run with the data far from the edge did not switch Q"}
+          3: "reference run with the data far from the edge did not switch Q, or the loading clock pulse "
+             "did not store the starting state"}
 TABLE_FIELDS = ("delay", "slew", "charge", "level")
 PIN_FIELDS = ("charge", "input", "level")
 SEARCH_FIELDS = ["point", "value", "low", "reference", "steps", "runs", "status"]
@@ -229,11 +233,11 @@ def leakage_deck(cell, corner, netlist, netlist_ports, folder):
         lines += [f"  let level = level_{name}[state]", f"  alterparam {name} = $&level"]
     start = number(stop - LEAKAGE_WINDOW)
     lines += ["  reset", f"  save v({output}) i(Vvdd) i(V{cell.clock}) i(V{cell.data})",
-              f"  tran 1p {number(stop)} 0 {number(MAX_STEP * 10)}",
+              f"  tran 1p {number(stop)} 0 {number(LEAKAGE_STEP)}",
               f"  meas tran supply avg i(Vvdd) from={start} to={number(stop)}",
               f"  meas tran input_{cell.clock} avg i(V{cell.clock}) from={start} to={number(stop)}",
               f"  meas tran input_{cell.data} avg i(V{cell.data}) from={start} to={number(stop)}",
-              f"  meas tran level find v({output}) at={number(stop)}",
+              f"  meas tran level find v({output}) at={number(stop - LEAKAGE_WINDOW / 2)}",
               "  " + result_line(fields), "  destroy all", "  let state = state + 1", "end"] + control_end()
     deck = Deck(f"{cell.name}.leakage", folder, lines_out(lines), len(states), fields)
     deck.states = states

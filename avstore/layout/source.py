@@ -33,13 +33,26 @@ class Device:
         return round(self.y_bottom + self.w / 2, 4)
 
     @property
+    def flared(self):
+        """A channel narrower than a contact with its enclosure, drawn with flared diffusion ends."""
+        return self.w < self.template.flare_width - 1e-6
+
+    @property
+    def activ_height(self):
+        return self.template.flare_width if self.flared else self.w
+
+    @property
     def pitch(self):
         t = self.template
+        if self.flared:
+            return round(self.l + 2 * t.flare_gap + t.flare_width, 4)
         return round(self.l + 2 * t.contact_gap + t.contact, 4)
 
     @property
     def half_span(self):
         """Half the device's Activ length, gate centre to Activ edge, for one finger."""
+        if self.flared:
+            return round(self.l / 2 + self.template.flare_gap + self.template.flare_width, 4)
         return self.template.half_span(self.l)
 
     def gates(self):
@@ -50,13 +63,14 @@ class Device:
     def diffusions(self):
         """Centres of the contacted diffusion columns, left to right."""
         gates = self.gates()
-        offset = self.l / 2 + self.template.contact_gap + self.template.contact / 2
+        offset = self.pitch / 2
         return [round(gates[0] - offset, 4)] + [round(g + offset, 4) for g in gates]
 
     def activ(self):
         gates = self.gates()
-        return (round(gates[0] - self.half_span, 4), self.y_bottom,
-                round(gates[-1] + self.half_span, 4), self.y_top)
+        half = self.activ_height / 2
+        return (round(gates[0] - self.half_span, 4), round(self.y_centre - half, 4),
+                round(gates[-1] + self.half_span, 4), round(self.y_centre + half, 4))
 
     def key(self):
         return (self.kind, self.w, self.l, self.fingers)
@@ -98,10 +112,12 @@ class Cell:
         if w <= 0 or l <= 0 or fingers < 1:
             raise SourceError(f"{self.name}: device {name} has no size")
         t = self.template
+        # a flared device keeps its whole Activ inside the row
+        inset = max(0.0, (t.flare_width - w) / 2)
         if kind == "n":
-            y_bottom = t.nmos_bottom
+            y_bottom = round(t.nmos_bottom + inset, 4)
         else:
-            y_bottom = round(t.pmos_top - w, 4)
+            y_bottom = round(t.pmos_top - inset - w, 4)
         device = Device(name, kind, x, w, l, fingers, y_bottom, t)
         self._check_device(device)
         self.devices.append(device)

@@ -4,7 +4,7 @@ avstore is a small standard-cell library for IHP SG13G2, on an 8-track row of it
 
 ## Cells
 
-Four cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
+Five cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
 
 | cell | function | ports | width (sites) | area (um2) |
 |---|---|---|---|---|
@@ -12,10 +12,15 @@ Four cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl
 | TAP | well and substrate ties, also the row endcap | VDD, VSS | 3 | 4.84 |
 | FILL1 | filler that keeps wells and implants continuous | VDD, VSS | 1 | 1.61 |
 | DFF_TGMS_1 | Q = D at the rising edge of CLK | CLK, D, Q, VDD, VSS | 27 | 43.55 |
+| DFF_IPP_1 | Q = D at the rising edge of CLK | CLK, D, Q, VDD, VSS | 30 | 48.38 |
 
-Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGPL_1, DFF_IPP_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the routed block, the flip-flop, C-element and mutex benches, three of the four planted faults and the study, none of which is built yet.
+Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGPL_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the C-element and mutex benches, three of the four planted faults and the study, none of which is built yet.
 
 DFF_TGMS_1 is the transmission-gate master-slave flip-flop of the reference paper's Section III.D, sized for 1.2 V devices. Two inverters make the clock phases clkn and clkp inside the cell, an inverter takes D, each latch holds its state with an inverter and a transmission gate, and an inverter of INV_1's size drives Q. The master is transparent while CLK is low and the slave while CLK is high. It is 27 sites wide, over its target of 20 (see signoff/pending) and within the area of the kit's sg13g2_dfrbp_1. Nine short Metal2 links close its routing, and the LEF gives all of its Metal2 as an obstruction. doc/kit_comparison.rst sets it beside sg13g2_dfrbp_1.
+
+DFF_IPP_1 is the implicitly pulsed flip-flop with a push-pull latch of the reference paper's Section III.B, sized for 1.2 V devices. The node sn is precharged while the clock is low. In a window after the rising edge it discharges if D is high, which sets the latch node x through a PMOS. If D is low, sn stays high, and the pulse generator's NAND drives r high, which resets x through an NMOS and closes the window through ck3. The generator therefore switches only when D is low. sn and x each have a keeper, and sn's pull-down keeper works only while the clock is high. Two inverters buffer the clock inside the cell (clkb, clki), because a slow clock edge let the NAND fire before sn had discharged. The cell is 30 sites wide, over its target of 24 (see signoff/pending).
+
+Every flip-flop is held to two benches of `signoff run`, on its extracted netlist at both corners, each with a limit of 120 mV. benches/ff_retention.sp stores a 0 and a 1, stops the clock high for 100 us and then low for 100 us with D at the opposite value, and prints the largest distance of Q from its stored rail. benches/ff_q_glitch.sp clocks in an unchanged 0 and an unchanged 1 with Q loaded by 1 fF and by 300 fF, and prints the largest distance of Q from its rail around those edges. tests/test_ff_benches.py runs both decks on stand-in netlists with known answers.
 
 ## Row template
 
