@@ -24,8 +24,9 @@ CAPTURE_SHARE = 0.1
 PUSHOUT = 0.10
 COARSE = 20e-12
 FINE = 5e-12
-SETUP_RANGE = (-400e-12, 100e-12)
-HOLD_RANGE = (-200e-12, 200e-12)
+# a pulsed flip-flop still captures data that arrives after the edge, up to its hold time
+SETUP_RANGE = (-400e-12, 600e-12)
+HOLD_RANGE = (-200e-12, 700e-12)
 PERIOD = 1e-9
 CYCLES = 8
 # D changes in two of eight cycles: 25 % data activity
