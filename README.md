@@ -144,15 +144,16 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-These times come from one run of .ci/run on commit ed79922, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages. Most of the characterisation time is DFF_TGMS_1's setup, hold and pulse-width searches (about 75 to 100 s of CPU each, six a corner) and the comparison bench (two cells at two corners).
+These times come from one run of .ci/run on commit e6677ac, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages. Most of the characterisation time is the two flip-flops' setup, hold and pulse-width searches, six a flip-flop and corner of about 45 to 60 s of CPU each. The comparison bench is not part of CI; `make compare` runs it.
 
 | stage | time |
 |---|---|
-| install | 39 s |
-| layout, abstracts and extraction | 6 s |
-| characterisation, both corners, with Liberty, Verilog, datasheets, FO4 and the comparison bench | 625 s |
-| signoff, with the planted fault | 53 s |
-| pytest | 50 s |
-| whole run | 773 s |
+| install | 42 s |
+| layout, abstracts and extraction | 7 s |
+| characterisation, both corners, with Liberty, Verilog, datasheets and FO4 | 704 s |
+| block through OpenROAD-flow-scripts | 41 s |
+| signoff, with the planted fault and the benches | 73 s |
+| pytest | 54 s |
+| whole run | 921 s |
 
-`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults passed, and routed and goals were open with every item on signoff/pending.
+`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passed, and goals was open with every item on signoff/pending. Inside `signoff run`, each bench runs once per corner: no_logic, fo4, ff_retention and ff_q_glitch, eight runs in all.
