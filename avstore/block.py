@@ -93,9 +93,11 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 set_power_activity -input -activity {activity}
 report_power -digits 6
+report_net -digits 6 {clock}
 exit
 """
 ACTIVITY = 0.25
+CLOCK = "clk"
 
 
 def analyse(corner, build=BUILD, root=ROOT):
@@ -110,19 +112,37 @@ def analyse(corner, build=BUILD, root=ROOT):
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "analysis.tcl"
     script.write_text(ANALYSIS.format(odb=block / "6_final.odb", liberty=liberty, sdc=sdc, activity=ACTIVITY,
-                                      set_rc=Path(root) / "platform" / "avstore" / "setRC.tcl"))
+                                      set_rc=Path(root) / "platform" / "avstore" / "setRC.tcl", clock=CLOCK))
     result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True,
                             text=True, env=kit_rules.tool_env())
     (folder / "analysis.log").write_text(result.stdout + result.stderr)
-    setup = re.search(r"^worst slack max (\S+)$", result.stdout, re.MULTILINE)
-    hold = re.search(r"^worst slack min (\S+)$", result.stdout, re.MULTILINE)
-    total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", result.stdout, re.MULTILINE)
-    count = re.search(r"^instances (\d+)$", result.stdout, re.MULTILINE)
-    if result.returncode or not (setup and hold and total and count):
-        raise BlockError(f"openroad did not report slack, power and instances at {corner}; "
-                         f"see {folder / 'analysis.log'}")
-    return {"setup": float(setup.group(1)), "hold": float(hold.group(1)), "power": float(total.group(1)),
-            "instances": int(count.group(1))}
+    if result.returncode:
+        raise BlockError(f"openroad exited {result.returncode} at {corner}; see {folder / 'analysis.log'}")
+    return parse_analysis(result.stdout, folder / "analysis.log")
+
+
+def parse_analysis(text, source):
+    """Slack in ns, power in W, instance count and clock net capacitance in F from the analysis output."""
+    setup = re.search(r"^worst slack max (\S+)$", text, re.MULTILINE)
+    hold = re.search(r"^worst slack min (\S+)$", text, re.MULTILINE)
+    total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
+    count = re.search(r"^instances (\d+)$", text, re.MULTILINE)
+    # report_net gives a range, least-greatest, over the pins' rise and fall capacitances
+    value = r"([0-9.]+(?:e[-+]?\d+)?)(?:-([0-9.]+(?:e[-+]?\d+)?))?"
+    pins = re.search(rf"^\s*Pin capacitance:\s*{value}\s*$", text, re.MULTILINE)
+    wire = re.search(rf"^\s*Wire capacitance:\s*{value}\s*$", text, re.MULTILINE)
+    missing = [name for name, found in (("setup slack", setup), ("hold slack", hold), ("total power", total),
+                                        ("instance count", count), ("clock pin capacitance", pins),
+                                        ("clock wire capacitance", wire)) if not found]
+    if missing:
+        raise BlockError(f"{source}: no {', '.join(missing)}")
+    try:
+        return {"setup": float(setup.group(1)), "hold": float(hold.group(1)), "power": float(total.group(1)),
+                "instances": int(count.group(1)),
+                "clock_capacitance": (float(pins.group(2) or pins.group(1))
+                                      + float(wire.group(2) or wire.group(1))) * 1e-12}
+    except ValueError as error:
+        raise BlockError(f"{source}: unreadable figure: {error}") from None
 
 
 def report(figures, commit, period, instances):
@@ -136,14 +156,16 @@ def report(figures, commit, period, instances):
              f"OpenROAD's timing and power below use the library's Liberty at each corner, the SDC's clock of "
              f"{period:g} ns with propagated clock wiring, wire parasitics estimated from placement with "
              "platform/avstore/setRC.tcl (the routed wires are not extracted), and "
-             f"{ACTIVITY:g} transitions per clock period on every input.", "",
+             f"{ACTIVITY:g} transitions per clock period on every input. OpenROAD's power holds the cells' "
+             "internal, switching and leakage power, but not the charge of a net driven from a port, so the "
+             "clock net's C V^2 f, from its pin and wire capacitance, is given beside it.", "",
              f"The figures were made by ``make block-report`` from commit {commit}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - worst setup slack (ns)", "     - worst hold slack (ns)",
-             "     - total power (uW)"]
+             "     - power of the cells (uW)", "     - power of the clock net (uW)"]
     for corner, values in figures.items():
         lines += [f"   * - {corner}", f"     - {values['setup']:.3f}", f"     - {values['hold']:.3f}",
-                  f"     - {values['power'] * 1e6:.1f}"]
+                  f"     - {values['power'] * 1e6:.1f}", f"     - {values['clock_power'] * 1e6:.1f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -173,8 +195,10 @@ def write_report(path):
     if not period:
         raise BlockError("block/constraint.sdc sets no clock_period")
     figures = {}
-    for corner in corners.load():
+    for corner, values in corners.load().items():
         figures[corner] = analyse(corner)
+        figures[corner]["clock_power"] = (figures[corner]["clock_capacitance"] * values.vdd ** 2
+                                          / (float(period.group(1)) * 1e-9))
         print(f"block {corner}: setup slack {figures[corner]['setup']:.3f} ns, hold slack "
               f"{figures[corner]['hold']:.3f} ns, power {figures[corner]['power'] * 1e6:.1f} uW", flush=True)
     counts = {values["instances"] for values in figures.values()}

@@ -14,14 +14,16 @@ from avstore import template as row_template
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = Path(os.environ.get("AVSTORE_BUILD", ROOT / "build"))
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "platform"
-FILES = ("config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl", "setRC.tcl")
+FILES = ("config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl", "setRC.tcl", "skip_resize.tcl", "skip_cts.tcl")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 TAP_CELL = "TAP"
 FILL_CELL = "FILL1"
-# upper-layer straps of the power grid: Metal4 across the rows, Metal5 along them
+# Upper-layer straps of the power grid, Metal4 across the rows and Metal5 along them. The
+# pitch and the small offset keep a strap inside a core only a little wider than a flip-flop.
 STRAP_WIDTH = 1.2
-STRAP_PITCH = 24.0
+STRAP_PITCH = 12.0
+STRAP_OFFSET = 2.4
 
 
 class PlatformError(RuntimeError):
@@ -106,7 +108,7 @@ def render(template=None, tech_lef_text=None, cells=None):
               "tap_distance": number(template.tap_distance), "rail_width": number(template.rail_width),
               "row_height": number(template.row_height), "tracks": tracks(template, tech_lef_text),
               "strap_width": number(STRAP_WIDTH), "strap_pitch": number(STRAP_PITCH),
-              "strap_offset": number(STRAP_PITCH / 2), "tech_lef": row_template.TECH_LEF,
+              "strap_offset": number(STRAP_OFFSET), "tech_lef": row_template.TECH_LEF,
               "layers": [{"layer": layer, "resistance": f"{resistance:.4e}", "capacitance": f"{capacitance:.4e}"}
                          for layer in ROUTING_LAYERS for resistance, capacitance in [layer_rc(tech_lef_text, layer)]],
               "vias": [{"via": via, "resistance": f"{via_resistance(tech_lef_text, via):.4e}"} for via in VIAS]}

@@ -11,12 +11,3 @@ export SDC_FILE = $(AVSTORE_ROOT)/block/constraint.sdc
 export CORE_UTILIZATION = 40
 export CORE_MARGIN = 4
 export OR_SEED = 1
-
-# Until BUF_2 exists there is no buffer: the resizer step is passed over and there is no
-# clock tree, so the clock is routed as a signal net.
-export PRE_RESIZE_TCL = $(AVSTORE_ROOT)/block/skip_resize.tcl
-export PRE_CTS_TCL = $(AVSTORE_ROOT)/block/skip_cts.tcl
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_REPAIR_TIE_FANOUT = 1
-export REMOVE_ABC_BUFFERS = 1
-export GPL_TIMING_DRIVEN = 0

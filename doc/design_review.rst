@@ -290,6 +290,41 @@ The characterisation engine, DFF_TGMS_1, the comparison bench, FO4 and the TAP a
      - The leakage runs leave the loads out.
      - doc/kit_comparison.rst
 
+Review of the platform, the routed block and DFF_IPP_1
+------------------------------------------------------
+
+The ORFS platform, the routed block and its report, the Metal2 keep-out, DFF_IPP_1 and the flip-flop benches were reviewed by one more reviewer given only the statement of work, the plan and a list of these changes, who could read the files the list named and run its own experiments. It reported three moderate faults and no serious one. P4 was found by the test written for P1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - A user's block on platform/avstore with only PLATFORM and PLATFORM_DIR set stopped in synthesis (no ABC_DRIVER_CELL) or, as a netlist, in floorplan (no tie cell, then "no buffers found"), because every setting that lets the flow run without a buffer lived in block/config.mk.
+     - moderate
+     - The platform now carries those settings and its own skip_resize.tcl and skip_cts.tcl, and says that a design must come as a netlist of library cells until BUF_2 and TIEHL exist. Synthesis from RTL stays impossible until then.
+     - tests/test_platform_flow.py
+   * - P2
+     - doc/block.rst's total power left out the clock net, which a port drives: 47.7 fF, 27.7 uW at slow and 34.2 uW at typical, about 14 % of the figure.
+     - moderate
+     - The report gives the clock net's C V\ :sup:`2` f, from its pin and wire capacitance, beside the cells' power.
+     - tests/test_block_report.py and doc/block.rst
+   * - P3
+     - The brief for this review said that DFF_IPP_1 captures with a 300 ps clock pulse at slow. It captures from 330 ps, and its Liberty gives a least pulse width high of 316 ps.
+     - moderate
+     - The claim was the brief's, where the loading pulse of the characterisation decks measures 331 ps at 50 %. The Liberty value stands, and no document makes the claim.
+     - arcs (pulse width)
+   * - P4
+     - On a core 12.5 um wide, the power grid's Metal4 straps at a 24 um pitch from a 12 um offset did not fit, and pdn stopped the flow.
+     - moderate
+     - The straps are at a 12 um pitch from a 2.4 um offset.
+     - tests/test_platform_flow.py
+
 Cases from the second review of the plan
 ----------------------------------------
 

@@ -29,8 +29,16 @@ export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
 export FILL_CELLS = FILL1
 export DONT_USE_CELLS ?= TAP FILL1
 
-# The library has no buffer yet, so ports are not buffered.
+# The library has no buffer and no tie cell yet (BUF_2 and TIEHL), so a design must come as a
+# netlist of library cells with no constants (SYNTH_NETLIST_FILES), ports are not buffered, the
+# resizer and clock tree steps are passed over and the clock is routed as a signal net.
 export DONT_BUFFER_PORTS ?= 1
+export SKIP_REPAIR_TIE_FANOUT ?= 1
+export REMOVE_ABC_BUFFERS ?= 1
+export SKIP_INCREMENTAL_REPAIR ?= 1
+export GPL_TIMING_DRIVEN ?= 0
+export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/skip_resize.tcl
+export PRE_CTS_TCL ?= $(PLATFORM_DIR)/skip_cts.tcl
 
 export IO_PLACER_V ?= Metal2
 export IO_PLACER_H ?= Metal3

@@ -7,7 +7,7 @@ global_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal5}
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.26} -followpins
-add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.2} -pitch {24} -offset {12}
-add_pdn_stripe -grid {grid} -layer {Metal5} -width {1.2} -pitch {24} -offset {12}
+add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.2} -pitch {12} -offset {2.4}
+add_pdn_stripe -grid {grid} -layer {Metal5} -width {1.2} -pitch {12} -offset {2.4}
 add_pdn_connect -grid {grid} -layers {Metal1 Metal4}
 add_pdn_connect -grid {grid} -layers {Metal4 Metal5}

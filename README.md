@@ -124,9 +124,9 @@ tests/test_fo4.py checks each edge against a five-stage FO4 ring written indepen
 
 ## Using the library in a block
 
-platform/avstore is a platform for OpenROAD-flow-scripts. Its config.mk uses the kit's technology LEF as it is, lef/avstore.lef, the Liberty files of lib/ and the cell GDS of build/gds (run `make gds` first). make_tracks.tcl puts Metal1 and Metal2 on the row template's grid and the upper layers at the technology LEF's pitches, tapcell.tcl places TAP as tap and endcap at the template's tap distance, pdn.tcl draws Metal1 followpins as wide as the rails with Metal4 and Metal5 straps, and setRC.tcl gives wire parasitics from the technology LEF's sheet values. `make platform` writes these files from avstore/template.py, so no template number is typed twice, and `make views` copies them to platform/avstore.
+platform/avstore is a platform for OpenROAD-flow-scripts. Its config.mk uses the kit's technology LEF as it is, lef/avstore.lef, the Liberty files of lib/ and the cell GDS of build/gds (run `make gds` first). make_tracks.tcl puts Metal1 and Metal2 on the row template's grid and the upper layers at the technology LEF's pitches, tapcell.tcl places TAP as tap and endcap at the template's tap distance, pdn.tcl draws Metal1 followpins as wide as the rails with Metal4 and Metal5 straps 1.2 um wide at a 12 um pitch, and setRC.tcl gives wire parasitics from the technology LEF's sheet values. `make platform` writes these files from avstore/template.py, so no template number is typed twice, and `make views` copies them to platform/avstore.
 
-To use it for a block of your own, write a design config.mk that sets `PLATFORM = avstore` and `PLATFORM_DIR` to this folder's platform/avstore, and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=your/config.mk` with PDK_ROOT set. Until BUF_2 and TIEHL exist, the library has no buffer and no tie cells. So synthesis must leave no constants and your netlist must hold only library cells (`SYNTH_NETLIST_FILES` skips Yosys), the resizer step and the clock tree are passed over as block/config.mk does with block/skip_resize.tcl and block/skip_cts.tcl, and `GPL_TIMING_DRIVEN = 0`.
+To use it for a block of your own, write a design config.mk that sets `PLATFORM = avstore` and `PLATFORM_DIR` to this folder's platform/avstore, and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=your/config.mk` with PDK_ROOT set. Until BUF_2 and TIEHL exist, the library has no buffer and no tie cell, so the design must come as a netlist of library cells with no constants, given as `SYNTH_NETLIST_FILES` so that Yosys is skipped. The platform itself passes over the resizer and the clock tree (skip_resize.tcl and skip_cts.tcl) and routes the clock as a signal net. tests/test_platform_flow.py takes a three-cell netlist through the clock-tree stage with nothing but these settings.
 
 The block of the library itself (block/) is a chain of eight of each flip-flop type on one clock, with an INV_1 before every flip-flop and after the last, written by avstore.block from the cells that are built. `make block` places and routes it with a fixed seed, and `signoff run` checks its GDS with the kit's DRC and with LVS, and that it uses every row cell as now drawn. doc/block.rst gives its timing and power.
 
