@@ -64,6 +64,7 @@ class Template:
     contact_enclosure: float
     via1: float
     flare_gap: float
+    poly_contact_gap: float
     metal2_keepout: float
     poly_pad: float
     endcap: float
@@ -199,6 +200,7 @@ def build(rules=None, tech_lef_text=None):
         # the kit's generator flares the diffusion of a narrow device to hold its contact,
         # and keeps the flare Gat.d from the gate
         flare_gap=rules["Gat.d"],
+        poly_contact_gap=rules["Cnt.e"],
         # the power grid lands a Via1 pad on each rail where a strap crosses it, so in-cell
         # Metal2 keeps Mn.b from a pad of V1.a with a V1.c1 end cap on the rail's centre line
         metal2_keepout=round(rules["V1.a"] / 2 + rules["V1.c1"] + rules["Mn.b"], 4),

@@ -315,9 +315,9 @@ The ORFS platform, the routed block and its report, the Metal2 keep-out, DFF_IPP
      - The report gives the clock net's C V\ :sup:`2` f, from its pin and wire capacitance, beside the cells' power.
      - tests/test_block_report.py and doc/block.rst
    * - P3
-     - The brief for this review said that DFF_IPP_1 captures with a 300 ps clock pulse at slow. It captures from 330 ps, and its Liberty gives a least pulse width high of 316 ps.
+     - DFF_IPP_1 was resized so that the characterisation decks' loading clock pulse, 331 ps at 50 %, writes at the slow corner. A 300 ps pulse does not write there; the cell writes from 330 ps, and its Liberty gives a least pulse width high of 316 ps.
      - moderate
-     - The claim was the brief's, where the loading pulse of the characterisation decks measures 331 ps at 50 %. The Liberty value stands, and no document makes the claim.
+     - None needed. The Liberty's least pulse width states the limit, and the arcs check holds the cell to it.
      - arcs (pulse width)
    * - P4
      - On a core 12.5 um wide, the power grid's Metal4 straps at a 24 um pitch from a 12 um offset did not fit, and pdn stopped the flow.

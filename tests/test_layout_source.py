@@ -109,3 +109,12 @@ def test_device_limits(case, row, rule_table):
     print(f"{case}: {message}")
     assert name in message and cause in message, \
         f"{case}: message {message!r} does not name {name} and {cause!r}"
+
+
+def test_channel_rows_follow_the_rules(row, rule_table):
+    cell = source.Cell("ROWS", sites=4, template=row)
+    lowest = row.nmos_bottom + 0.42 + rule_table["Cnt.e"] + rule_table["Cnt.a"] / 2
+    step = rule_table["Cnt.a"] + rule_table["M1.b"]
+    found = [cell.channel_row(k) for k in range(3)]
+    print(f"channel rows {found}, lowest {lowest:.4f}, step {step:.4f}")
+    assert found == pytest.approx([lowest, lowest + step, lowest + 2 * step])

@@ -2,11 +2,11 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
 from avstore.char import CharError, budget, corners, run
+from avstore.char.characterise import netlist_ports
 from avstore.char.combinational import SLEW_HIGH, SLEW_LOW
 from avstore.char.deck import Deck, control_end, header, number, result_line
 
@@ -35,10 +35,7 @@ def ports(path):
     path = Path(path)
     if not path.is_file():
         raise CharError(f"extracted netlist {path} not found; run `{EXTRACT}`")
-    match = re.search(rf"^\.subckt\s+{CELL}\s+([^\n]*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise CharError(f"{path} holds no .subckt {CELL}; run `{EXTRACT}`")
-    found = match.group(1).split()
+    found = netlist_ports(path, CELL)
     if sorted(found) != sorted(PORTS):
         raise CharError(f"{path}: {CELL} has ports {' '.join(found)}, expected {' '.join(PORTS)}")
     return found

@@ -151,6 +151,30 @@ class Cell:
     def metal1(self, x1, y1, x2, y2):
         self.rect("Metal1", x1, y1, x2, y2)
 
+    def row(self, x1, x2, y):
+        """A Metal1 lane as wide as a contact, centred on y."""
+        half = self.template.contact / 2
+        self.metal1(min(x1, x2), y - half, max(x1, x2), y + half)
+
+    def strap(self, x, y1, y2, half=None):
+        """A vertical Metal1 strap, as wide as a contact column's strap unless half is given."""
+        half = self.template.strap / 2 if half is None else half
+        self.metal1(x - half, min(y1, y2), x + half, max(y1, y2))
+
+    def gate(self, nmos, pmos):
+        """Gate poly joining an NMOS to the PMOS on its column across the well edge."""
+        self.poly(nmos.x - nmos.l / 2, nmos.y_top, nmos.x + nmos.l / 2, pmos.y_bottom)
+
+    def channel_row(self, k, below=0.42):
+        """Height of Metal1 lane k in the channel between the rows, k = 0 the lowest.
+
+        Lane 0 is the lowest whose poly contact keeps Cnt.e from an NMOS up to below um
+        wide, and the lanes are a contact and M1.b apart.
+        """
+        t = self.template
+        lowest = t.nmos_bottom + below + t.poly_contact_gap + t.contact / 2
+        return round(lowest + k * (t.contact + 2 * t.metal1_keepout), 4)
+
     def metal2(self, x1, y1, x2, y2):
         """Metal2 inside the cell; the abstract writer makes it an obstruction."""
         keepout = self.template.metal2_keepout

@@ -19,12 +19,7 @@ def draw(t):
     half_metal2 = 0.1
 
     # set the channel rows
-    # Row A is the lowest row whose poly contact keeps Cnt.e from a 0.42 um NMOS.
-    row_a = 0.91
-    row_b = round(row_a + t.contact + space, 4)
-    row_c = round(row_b + t.contact + space, 4)
-    row_d = round(row_c + t.contact + space, 4)
-    row_e = round(row_d + t.contact + space, 4)
+    row_a, row_b, row_c, row_d, row_e = (cell.channel_row(k) for k in range(5))
     low = round(t.metal2_keepout + via / 2 + cap, 4)
 
     # lift rows B to E over the evaluation stack, whose contacts reach 1.04 um
@@ -37,11 +32,7 @@ def draw(t):
     # A contact beside a strap sits 0.185 um off its gate to keep M1.b to the strap.
     offset = 0.185
 
-    def row(x1, x2, y):
-        cell.metal1(min(x1, x2), y - narrow, max(x1, x2), y + narrow)
-
-    def strap(x, y1, y2, half=wide):
-        cell.metal1(x - half, min(y1, y2), x + half, max(y1, y2))
+    row, strap, gate = cell.row, cell.strap, cell.gate
 
     def wire(x, y1, y2):
         strap(x, y1, y2, narrow)
@@ -50,9 +41,6 @@ def draw(t):
         """Row lifted by rise from x1, back on its own height from drop."""
         row(x1, drop + overlap, y + rise)
         row(drop, x2, y)
-
-    def gate(n, p):
-        cell.poly(n.x - LENGTH / 2, n.y_top, n.x + LENGTH / 2, p.y_bottom)
 
     def stub(x, y1, y2):
         cell.poly(x - LENGTH / 2, y1, x + LENGTH / 2, y2)

@@ -13,17 +13,12 @@ def draw(t):
     wide = t.strap / 2
     narrow = t.contact / 2
     cap = t.endcap
-    space = 2 * t.metal1_keepout
     height = t.row_height
     inset = t.contact_enclosure
     half_metal2 = 0.1
 
     # set the channel rows
-    # Row A is the lowest row whose poly contact keeps Cnt.e from a 0.42 um NMOS.
-    row_a = 0.91
-    row_b = round(row_a + t.contact + space, 4)
-    row_c = round(row_b + t.contact + space, 4)
-    row_d = round(row_c + t.contact + space, 4)
+    row_a, row_b, row_c, row_d = (cell.channel_row(k) for k in range(4))
 
     # set the Via1 levels over the device rows
     via = t.via1
@@ -32,15 +27,7 @@ def draw(t):
     high_narrow = 2.78
     high_link = 2.34
 
-    def row(x1, x2, y):
-        cell.metal1(x1, y - narrow, x2, y + narrow)
-
-    def strap(x, y1, y2):
-        cell.metal1(x - wide, y1, x + wide, y2)
-
-    def gate(n, p):
-        x = n.x
-        cell.poly(x - LENGTH / 2, n.y_top, x + LENGTH / 2, p.y_bottom)
+    row, strap, gate = cell.row, cell.strap, cell.gate
 
     def supply(x, n, p):
         strap(x, 0, n.y_centre)
