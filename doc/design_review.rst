@@ -99,7 +99,7 @@ Findings
      - The mutex skew sweep with its mismatch samples is about 3,200 transients, and a 100 us hold at a 10 ps maximum step is 10\ :sup:`7` steps, so the benches alone could fill the 12-minute sign-off budget on two cores.
      - serious
      - The mutex is stepped at 5 ps and at 1 ps only near the balance point, quiet phases bound the maximum step to 1 us, and every bench gets a run count in the budget.
-     - benches/ff_retention.sp, whose 100 us holds run at a 1 us maximum step while every PWL corner keeps a fine step at the edges; each flip-flop bench runs once per corner inside ``signoff run``, in 1 to 2.5 s. The mutex benches are not built yet.
+     - benches/ff_retention.sp and benches/cel2_hold.sp, whose 100 us holds run at a 1 us maximum step while every PWL corner keeps a fine step at the edges; each bench runs once per corner inside ``signoff run``, in 0.3 to 2.5 s, and tests/test_cel2_benches.py holds the C-element decks to the one run each that the [bench] step of avstore/char/budget.toml allows. The mutex benches are not built yet.
    * - R18
      - A time from the later request to its own grant never triggers while the earlier request holds the grant, and a failed measure voids the whole run.
      - serious
@@ -109,17 +109,17 @@ Findings
      - A grant time triggered on the wrong request, or a droop taken as start minus end, passes every run because signoff judges only the printed number.
      - serious
      - Each bench's measure lines get a short test on a stand-in netlist with a known answer, just past the limit and in both orders where a least or greatest value is picked, and one hand calculation per figure.
-     - tests/test_ff_benches.py for ff_retention and ff_q_glitch: stand-ins that droop 119 and 121 mV, glitches on the first and on the last edge in both orders, a run that prints no figure, and a hand calculation per figure (a leaking RC node, and a coupling capacitor). The C-element and mutex benches are not built yet.
+     - tests/test_ff_benches.py for ff_retention and ff_q_glitch: stand-ins that droop 119 and 121 mV, glitches on the first and on the last edge in both orders, a run that prints no figure, and a hand calculation per figure (a leaking RC node, and a coupling capacitor). tests/test_cel2_benches.py for cel2_hold and cel2_reset: droops of 119 and 121 mV in either hold and in either of the deck's two cells, a start-minus-end reading that the tests catch, reset times of 999 and 1001 ps, a discharge that must read ln 10 R C, an edge swapped either way, and a run that prints no figure. The mutex benches are not built yet.
    * - R20
      - The C-element reset time depends on a load and an input state that the limit did not state, and the TGPL pulse ratio depends on when D arrives.
      - moderate
      - The reset limit states A = B = 1 and four INV_1 loads, and the TGPL limit puts D at the cell's own setup time.
-     - Not built yet (the CEL2_1 reset bench and the DFF_TGPL_1 pulse-ratio bench).
+     - benches/cel2_reset.sp holds A and B at VDD and loads Q with four INV_1 inputs. The spec row cel2_reset of ``signoff run signoff/avstore.toml``, run by ``make test`` in .ci/run, judges it on the extracted CEL2_1 at both corners. The DFF_TGPL_1 pulse-ratio bench is not built yet.
    * - R21
      - A droop or overlap that is ideally zero prints as a tiny signed number, which fails a lone maximum or reads like a missing unit prefix.
      - moderate
      - Figures are the largest distance from the stored rail, printed in mV.
-     - benches/ff_retention.sp and benches/ff_q_glitch.sp print the largest distance from the rail in mV, never a signed difference; their sub-mV figures are listed in ``as_printed``. The CEL2_1 and MUTEX2_1 benches are not built yet.
+     - benches/ff_retention.sp, benches/ff_q_glitch.sp and benches/cel2_hold.sp print the largest distance from the rail in mV, never a signed difference; the flip-flops' sub-mV figures are listed in ``as_printed``. The MUTEX2_1 benches are not built yet.
 
 Template changes found by sign-off
 ----------------------------------
@@ -214,6 +214,56 @@ These faults were found while the characterisation engine was built, by comparin
      - DFF_IPP_1's leakage, averaged over 1 ns after a 3 ns settle, read 12.2 nW with the clock high and D unlike Q, where the arcs check found 406 pW. Some of its nodes settle through leakage alone for far longer, as the kit's sg13g2_dfrbp_1 does in the comparison bench.
      - Each leakage state is held for 2 us at a 10 ns step and averaged over the last 0.2 us. DFF_TGMS_1's figures did not move.
      - arcs (leakage per state) for both flip-flops
+
+C-element findings
+------------------
+
+These were found while CEL2_1 and the characterisation of statetable cells were built, by runs of ``signoff`` (some on a scratch configuration of kind models that simulated CEL2_1's schematic) and by the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - The schematic's first device order put the whole pull-down and pull-up network on one diffusion in each row. The nets m and n2 then cross in the NMOS row and x and p2 in the PMOS row, and Metal1 alone cannot join them, because every gate column crosses the channel.
+     - moderate
+     - The network sits on two diffusions in each row, the feedback half mirrored and moved off its rails so that n2 and p2 run on lanes outside the rows (``Cell.rail_lane``). The cell is 14 sites wide.
+     - drc and lvs for CEL2_1; tests/test_layout_source.py for the lane
+   * - E2
+     - RESET_B's input energy, taken on its first rise and fall after the operating point, read 1.01 fJ for the two edges, where ``signoff`` found 0.014 fJ. The reset stack's middle node m floats while RESET_B is low, sits at 0.04 V in the operating point and charged to 0.84 V on the first rise.
+     - moderate
+     - Every input-energy point first makes one conditioning pulse of the input, so that floating nodes take the level they have in operation.
+     - arcs (energy per input) at both corners
+   * - E3
+     - Liberty gives an input's energy per state, and the charge left on a floating node is returned in a later state. With A rising while B is low and falling while B and Q are high, the tables add up to -1.09 fJ where the transient gives -0.12 fJ, because p2 floats in the second state and is recharged in the B arc.
+     - moderate
+     - None in the cell: a state-based energy model cannot carry it. The configured vectors toggle each input twice in one state, so that ``signoff`` compares the energy as the tables define it. The error is about 1 fJ, against 7.4 to 10 fJ for a rising output edge of an A arc and 16.9 to 20.9 fJ for a falling one at the typical corner.
+     - arcs (energy per input), with the vectors in signoff/avstore.toml
+   * - E4
+     - The input energies of a held state are tiny differences of about plus and minus 2.2 fJ per edge. For A toggling with B low at the typical corner, Liberty gives 0.076 fJ for both edges, ``signoff`` measured 0.64 fJ on its sequence, and a separate deck that toggles A every 2 ns read 0.34 fJ for the first cycle, 0.05 fJ for the sixth and 0.02 fJ for the tenth.
+     - minor
+     - None: the figures sit at the resolution of the leakage subtraction (the supply leakage differs by 30 pW between the states, 0.06 fJ over the windows) and a tenth or less of one output edge's energy.
+     - arcs (energy per input, compared only roughly by ``signoff``)
+   * - E5
+     - The input charge of the 18.6 ps slew's 31 ps ramp reads up to 1.6 % low at the engine's 5 ps maximum step (2.952 fF for a 3 fF stand-in, 2.998 fF at a 0.2 ps step). This holds for every cell's capacitance at that slew.
+     - minor
+     - None yet: the slower ramps read within 0.3 % and the Liberty capacitance is the mean over all points. A finer step on the input edge would remove it.
+     - tests/test_char_statetable.py (stand-in within 2 % per edge and 0.5 % on the mean)
+   * - E6
+     - A kind-models probe on the schematic interpolated A's falling delay at 135 ps and 12.2 fF, midway between grid points, as 244.3 ps where ngspice gave 260.6 ps (6.2 % off). The arcs check of a cells configuration judges grid points and bends only, so ``signoff run`` does not see it.
+     - moderate
+     - None yet: the kit's 7 x 7 index is too coarse there for the two-stage C-element. More index points between the first slews and loads would fix it.
+     - not covered; named here
+   * - E7
+     - The hold bench's first draft held each value with one disagreeing input only (B for a stored 1, A for a stored 0), so a fault that shows with the other input disagreeing passed.
+     - moderate
+     - The deck holds a second cell with A and B swapped and prints the larger distance of the two.
+     - tests/test_cel2_benches.py (the larger droop of either cell is read back)
 
 Review of the template changes
 ------------------------------

@@ -62,3 +62,38 @@ def test_unknown_cell_fails(tmp_path):
     with pytest.raises(block.BlockError, match="NOCELL") as error:
         block.netlist(["INV_1", "DFF_TGMS_1", "NOCELL"], root)
     print(error.value)
+
+
+def test_pipeline_acknowledges_through_the_next_stage():
+    text = block.netlist(block.row_cells())
+    stages = {}
+    inverters = {}
+    for cell, instance in INSTANCE.findall(text):
+        pins = dict(re.findall(r"\.(\w+)\((\w+)\)", re.search(rf"\b{instance}\s+\((.*)\);", text).group(1)))
+        if cell == "CEL2_1":
+            stages[int(instance.rsplit("stage", 1)[1])] = pins
+        elif instance.startswith("CEL2_1_ack"):
+            inverters[pins["Y"]] = pins["A"]
+    print(f"{len(stages)} stages: " + "; ".join(f"{index}: A {pins['A']}, B {pins['B']}, Q {pins['Q']}"
+                                                for index, pins in sorted(stages.items())))
+    assert sorted(stages) == list(range(block.PIPELINE))
+    for index, pins in stages.items():
+        request = stages[index - 1]["Q"] if index else "req_in_CEL2_1"
+        later = stages[index + 1]["Q"] if index + 1 < block.PIPELINE else "ack_in_CEL2_1"
+        assert pins["A"] == request
+        assert inverters[pins["B"]] == later
+        assert pins["RESET_B"] == "reset_b_CEL2_1"
+    assert stages[0]["Q"] == "ack_out_CEL2_1" and stages[block.PIPELINE - 1]["Q"] == "req_out_CEL2_1"
+
+
+def test_statetable_cell_that_is_not_a_c_element_fails(tmp_path):
+    # a set-reset latch: A sets, B clears, and both high clear
+    root = copy_cells(tmp_path, ["INV_1", "TAP", "FILL1", "DFF_TGMS_1", "CEL2_1"])
+    path = root / "cells" / "CEL2_1" / "CEL2_1.toml"
+    text = path.read_text()
+    start, end = text.index("rows = ["), text.index("]", text.index("rows = [")) + 1
+    rows = '["- - L : - : L", "H L H : - : H", "L H H : - : L", "L L H : - : N", "H H H : - : L"]'
+    path.write_text(text[:start] + "rows = " + rows + text[end:])
+    with pytest.raises(block.BlockError, match="not a two-input C-element") as error:
+        block.netlist(["INV_1", "TAP", "FILL1", "DFF_TGMS_1", "CEL2_1"], root)
+    print(error.value)

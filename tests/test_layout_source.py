@@ -118,3 +118,31 @@ def test_channel_rows_follow_the_rules(row, rule_table):
     found = [cell.channel_row(k) for k in range(3)]
     print(f"channel rows {found}, lowest {lowest:.4f}, step {step:.4f}")
     assert found == pytest.approx([lowest, lowest + step, lowest + 2 * step])
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_rail_lane_keeps_metal1_space(kind, row, rule_table):
+    cell = source.Cell("LANE", sites=SITES, template=row)
+    place = cell.nmos if kind == "n" else cell.pmos
+    device = place("M0", x=1.0, w=0.42)
+    lane = cell.rail_lane(device)
+    _, bottom, _, top = device.activ()
+    half = rule_table["Cnt.a"] / 2
+    if kind == "n":
+        to_rail = lane - half - row.rail_width / 2
+        to_contact = bottom + row.contact_enclosure - (lane + half)
+    else:
+        to_rail = row.row_height - row.rail_width / 2 - (lane + half)
+        to_contact = lane - half - (top - row.contact_enclosure)
+    print(f"{kind}MOS lane at {lane} um: {to_rail:.3f} um to the rail, {to_contact:.3f} um to the contact, "
+          f"M1.b {rule_table['M1.b']} um; Activ {bottom} to {top} um")
+    assert to_rail >= rule_table["M1.b"] - 1e-6 and to_contact >= rule_table["M1.b"] - 1e-6
+
+
+@pytest.mark.parametrize("kind, width", [("n", 0.895), ("p", 1.12)])
+def test_rail_lane_refuses_a_full_row_device(kind, width, row):
+    cell = source.Cell("LANE", sites=SITES, template=row)
+    device = (cell.nmos if kind == "n" else cell.pmos)("M0", x=1.0, w=width)
+    with pytest.raises(source.SourceError, match="wider than the") as caught:
+        cell.rail_lane(device)
+    print(caught.value)

@@ -5,13 +5,13 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from avstore.char import CharError
+from avstore.char import CharError, statetable
 from avstore.char.logic import Function
 from avstore.layout import abstract
 from avstore.layout.abstract import AbstractError
 
 ROOT = Path(__file__).resolve().parents[2]
-KINDS = ("combinational", "flipflop", "tap", "filler")
+KINDS = ("combinational", "flipflop", "statetable", "tap", "filler")
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -27,6 +27,8 @@ class Cell:
     clock: str = ""
     data: str = ""
     next_state: dict = field(default_factory=dict)
+    statetable: object = None
+    steps: int = 0
 
     @property
     def inputs(self):
@@ -62,6 +64,8 @@ def load(name, root=ROOT):
     signals = [port for port in ports if port not in SUPPLIES]
     cell = Cell(name, kind, str(table.get("footprint", name.lower())), signals,
                 {port: directions[port] for port in signals}, float(table.get("drive", 1.0)))
+    if kind == "statetable":
+        return with_statetable(cell, table, path)
     for output, text in table.get("function", {}).items():
         if output not in cell.outputs:
             raise CharError(f"{name}: function given for {output}, which is not an output")
@@ -98,6 +102,20 @@ def flipflop(cell, table, path):
         cell.next_state[output] = cell.data
     if set(cell.next_state) != set(cell.outputs):
         raise CharError(f"{cell.name}: every output needs a next_state in {path}")
+
+
+def with_statetable(cell, table, path):
+    """The statetable of a cell with one output that is the table's node."""
+    cell.statetable = statetable.from_description(cell.name, table.get("statetable"))
+    if sorted(cell.statetable.inputs) != sorted(cell.inputs):
+        raise CharError(f"{cell.name}: statetable inputs {cell.statetable.inputs} in {path} are not the "
+                        f"schematic's inputs {cell.inputs}")
+    functions = table.get("function", {})
+    if len(cell.outputs) != 1 or functions != {cell.outputs[0]: cell.statetable.node}:
+        raise CharError(f"{cell.name}: a statetable cell has one output whose function is the node "
+                        f"{cell.statetable.node}, {path} gives {functions}")
+    cell.steps = max(len(cell.statetable.path(levels, state)) - 1 for levels, state in cell.statetable.states())
+    return cell
 
 
 def area(name, lef):

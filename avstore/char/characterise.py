@@ -4,7 +4,7 @@ import json
 import re
 from pathlib import Path
 
-from avstore.char import CharError, budget, cells, combinational, corners, run, sequential
+from avstore.char import CharError, budget, cells, combinational, corners, run, sequential, statetable
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -34,6 +34,8 @@ def plan(names, corner, build):
             decks.append(combinational.leakage_deck(cell, corner, netlist, ports, folder / "leakage"))
         elif cell.kind == "flipflop":
             decks = sequential.plan(cell, corner, netlist, ports, folder)
+        elif cell.kind == "statetable":
+            decks = statetable.plan(cell, corner, netlist, ports, folder)
         else:
             decks = [combinational.leakage_deck(cell, corner, netlist, ports, folder / "leakage")]
         for deck in decks:
@@ -71,6 +73,8 @@ def results(cell, corner, decks, runs, area):
 
 def step(cell, deck):
     """Budget step of a deck: flip-flop searches and other flip-flop runs are counted apart."""
+    if cell.kind == "statetable":
+        return "statetable"
     if cell.kind != "flipflop":
         return "combinational"
     return "constraint" if hasattr(deck, "search") else "flipflop"
@@ -80,13 +84,13 @@ def characterise(names, corner_name, build, jobs=None):
     corner = corners.get(corner_name)
     planned = plan(names, corner, build)
     decks = [deck for _, cell_decks in planned.values() for deck in cell_decks]
-    # combinational runs are counted for the corner, flip-flop runs for each flip-flop at the corner
+    # combinational runs are counted for the corner, other runs for each cell at the corner
     counts = {}
     for name, (cell, cell_decks) in planned.items():
         for deck in cell_decks:
-            key = ("combinational", corner.name) if cell.kind != "flipflop" else (step(cell, deck),
-                                                                                  f"{corner.name} {name}")
-            counts[key] = counts.get(key, 0) + (deck.runs if cell.kind == "flipflop" else deck.analyses)
+            kind = step(cell, deck)
+            key = (kind, corner.name) if kind == "combinational" else (kind, f"{corner.name} {name}")
+            counts[key] = counts.get(key, 0) + (deck.analyses if kind == "combinational" else deck.runs)
     budget.check("combinational", corner.name, counts.pop(("combinational", corner.name), 0))
     for (name, where), runs in sorted(counts.items()):
         budget.check(name, where, runs)
@@ -96,6 +100,8 @@ def characterise(names, corner_name, build, jobs=None):
         area = cells.area(name, Path(build) / "views" / f"{name}.lef")
         if cell.kind == "flipflop":
             figures = sequential.results(cell, corner, cell_decks, runs, area)
+        elif cell.kind == "statetable":
+            figures = statetable.results(cell, corner, cell_decks, runs, area)
         else:
             figures = results(cell, corner, cell_decks, runs, area)
         path = Path(build) / "char" / corner.name / name / "results.json"

@@ -298,6 +298,21 @@ def table_lines(header, rows, left=1):
     return [("header", line(header))] + [("row", line(row)) for row in rows]
 
 
+def statetable_rows(cell, group):
+    """The table's rows under a header of its inputs, node and next value."""
+    table = group.get("table")
+    if table is None or len(group.args) != 2:
+        raise DatasheetError(f"{cell}: the statetable group has no table or lacks its inputs and node")
+    inputs, node = text(group.args[0]).split(), text(group.args[1])
+    rows = []
+    for row in text(table).replace("\\\n", " ").split(","):
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise DatasheetError(f"{cell}: statetable row {row.strip()!r} is not {len(inputs)} inputs : node : next")
+        rows.append(parts[0] + parts[1] + parts[2])
+    return table_lines(inputs + [node, f"{node}+"], rows, left=len(inputs) + 2)
+
+
 def summary(cell, corners):
     first = corners[0].cell
     lines = []
@@ -336,6 +351,8 @@ def summary(cell, corners):
             if group.group_name != "statetable":
                 state += ": " + ", ".join(f"{item.name} {text(item.value)}" for item in group.attributes)
             lines.append(("row", state))
+            if group.group_name == "statetable":
+                lines += statetable_rows(cell, group)
 
     # list the pins
     lines.append(("gap", ""))

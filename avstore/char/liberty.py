@@ -6,7 +6,8 @@ from pathlib import Path
 
 import jinja2
 
-from avstore.char import CharError, corners, grid
+from avstore.char import CharError, corners, grid, statetable
+from avstore.char.logic import Function
 from avstore.char.search import worst
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -57,7 +58,7 @@ def cell_view(figures):
     if not powers:
         raise CharError(f"{figures['cell']}: no leakage figure at {figures['corner']}")
     view["cell_leakage"] = value(statistics.fmean(powers))
-    if figures["kind"] in ("combinational", "flipflop"):
+    if figures["kind"] in ("combinational", "flipflop", "statetable"):
         view["leakage"] = [{"when": state_when(entry["state"]), "value": value(entry["power"])}
                            for entry in figures["leakage"]]
     for pin, data in figures["pins"].items():
@@ -72,6 +73,8 @@ def cell_view(figures):
                 "max_transition": value(grid.slews()[-1])})
             if figures["kind"] == "flipflop":
                 view["inputs"][-1].update(flipflop_input(figures, pin, data))
+            elif figures["kind"] == "statetable":
+                view["inputs"][-1]["power"] = pin_power(figures, pin)
     loads = grid.loads(drive)
     index_1, index_2 = row_text(grid.slews()), row_text(loads)
     for pin, data in figures["pins"].items():
@@ -79,6 +82,10 @@ def cell_view(figures):
             continue
         output = {"name": pin, "function": data["function"], "max_capacitance": value(loads[-1]),
                   "min_capacitance": value(loads[0]), "timing": [], "power": []}
+        if figures["kind"] == "statetable":
+            output["timing"] = statetable_arcs(figures, pin, index_1, index_2)
+            view["outputs"].append(output)
+            continue
         arcs = figures["arcs"] if figures["kind"] == "flipflop" else merged_arcs(figures)
         for arc in arcs:
             if arc["output"] != pin:
@@ -86,13 +93,55 @@ def cell_view(figures):
             tables = {name: [row_text(row) for row in arc[name]]
                       for edge in EDGES.values() for name in edge}
             output["timing"].append({"related": arc["pin"], "sense": arc.get("sense", "non_unate"),
-                                     "type": arc.get("type", "combinational"), "tables": tables,
+                                     "type": arc.get("type", "combinational"), "tables": tables, "when": "",
                                      "index_1": index_1, "index_2": index_2})
         view["outputs"].append(output)
+    if figures["kind"] == "statetable":
+        view["statetable"] = statetable_view(figures)
     if figures["kind"] == "flipflop":
         next_state = [data["next_state"] for data in figures["pins"].values() if data["direction"] == "output"]
         view["ff"] = {"clocked_on": figures["clock"], "next_state": next_state[0]}
     return view
+
+
+def statetable_view(figures):
+    """The statetable group, read back through the table reader so that a garbled one fails here."""
+    table = figures.get("statetable")
+    if not isinstance(table, dict):
+        raise CharError(f"{figures['cell']}: no statetable in its results at {figures['corner']}")
+    try:
+        checked = statetable.Statetable(figures["cell"], table.get("inputs", []), table.get("node", ""),
+                                        table.get("rows", []))
+    except CharError as error:
+        raise CharError(f"{error} (results at {figures['corner']})") from None
+    functions = {data.get("function") for data in figures["pins"].values() if data["direction"] == "output"}
+    if functions != {checked.node}:
+        raise CharError(f"{figures['cell']}: output functions {sorted(map(str, functions))} are not the "
+                        f"statetable node {checked.node}")
+    return {"inputs": " ".join(checked.inputs), "node": checked.node, "rows": checked.liberty_rows()}
+
+
+def statetable_arcs(figures, output, index_1, index_2):
+    """Timing groups of a statetable cell, one for each input and side state, with the edges it has."""
+    found = []
+    for arc in figures["arcs"]:
+        if arc["output"] != output:
+            continue
+        tables = {name: [row_text(row) for row in rows] for name, rows in arc["tables"].items()}
+        if not tables:
+            raise CharError(f"{figures['cell']}: arc {arc['pin']} to {output} has no table")
+        when = state_when(arc["state"])
+        found.append({"related": arc["pin"], "sense": arc["sense"], "type": "combinational", "tables": tables,
+                      "when": when, "sdf_cond": Function(when).verilog() if when else "",
+                      "index_1": index_1, "index_2": index_2})
+    return found
+
+
+def pin_power(figures, pin):
+    """Internal power of an input's edges in each state that leaves the output where it is."""
+    return [{"when": state_when(entry["state"]), "rise": row_text(entry["rise_power"]),
+             "fall": row_text(entry["fall_power"])}
+            for entry in figures["pin_power"] if entry["pin"] == pin]
 
 
 def flipflop_input(figures, pin, data):
@@ -138,7 +187,8 @@ def render(corner_name, results, template_dir=TEMPLATES):
         library=f"{LIBRARY}_{corner.name}", corner=corner, cells=sorted(cells, key=lambda cell: cell["name"]),
         slews=row_text(slews), loads=row_text(unit_loads), max_transition=value(slews[-1]),
         constraint_slews=row_text(grid.constraint_slews()),
-        sequential=any(cell["kind"] == "flipflop" for cell in cells), value=value)
+        sequential=any(cell["kind"] == "flipflop" for cell in cells),
+        passive=any(cell["kind"] in ("flipflop", "statetable") for cell in cells), value=value)
 
 
 def write(corner_name, results, out):

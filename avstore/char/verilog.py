@@ -5,7 +5,7 @@ from pathlib import Path
 import jinja2
 from liberty.parser import parse_liberty
 
-from avstore.char import CharError
+from avstore.char import CharError, statetable
 from avstore.char.logic import Function
 from avstore.char.search import interpolate
 
@@ -96,9 +96,32 @@ def flipflop(group, name, path):
     return register
 
 
+def state_rules(group, name, path):
+    """The node and its assignments, in row order, from the statetable group; None without one."""
+    found = group.get_groups("statetable")
+    if not found:
+        return None
+    if len(found) != 1 or len(found[0].args) != 2 or found[0]["table"] is None:
+        raise CharError(f"{name}: the statetable group in {path} needs its inputs, one node and a table")
+    entry = found[0]
+    rows = [row.strip() for row in text(entry["table"]).replace("\\\n", " ").split(",")]
+    table = statetable.Statetable(name, text(entry.args[0]).split(), text(entry.args[1]), rows)
+    rules = []
+    for symbols, current, following in table.rows:
+        if following == "N":
+            continue
+        terms = [pin if symbol == "H" else f"!{pin}" for pin, symbol in zip(table.inputs, symbols) if symbol != "-"]
+        if current != "-":
+            terms.append(table.node if current == "H" else f"!{table.node}")
+        condition = Function("&".join(terms)).verilog() if terms else "1'b1"
+        rules.append({"condition": condition, "value": "1'b1" if following == "H" else "1'b0"})
+    return {"node": table.node, "rules": rules}
+
+
 def cell_model(library, name, path, load):
     group = cell_group(library, name, path)
     register = flipflop(group, name, path)
+    states = state_rules(group, name, path)
     inputs, outputs, paths = [], [], []
     for pin in group.get_groups("pin"):
         pin_name = text(pin.args[0])
@@ -113,22 +136,29 @@ def cell_model(library, name, path, load):
             raise CharError(f"{name}: output {pin_name} has no function in {path}")
         if register and text(function) == register["state"]:
             expression = "state"
+        elif states and text(function) == states["node"]:
+            expression = states["node"]
         else:
             expression = verilog_expression(text(function))
         outputs.append({"name": pin_name, "expression": expression})
         for timing in pin.get_groups("timing"):
             delays = {}
             for edge in ("rise", "fall"):
+                if states and timing.get_groups(f"cell_{edge}") == [] and timing["when"] is not None:
+                    continue
                 index_1, index_2, values = table(timing, f"cell_{edge}")
-                delays[edge] = interpolate(index_1, index_2, values, index_1[0], load)
+                delays[edge] = f"{interpolate(index_1, index_2, values, index_1[0], load):.4f}"
             kind = text(timing["timing_type"]) if timing["timing_type"] is not None else "combinational"
             if kind not in ("combinational", "rising_edge"):
                 raise CharError(f"{name}: timing type {kind} of {pin_name} is not modelled")
+            condition = Function(text(timing["when"])).verilog() if timing["when"] is not None else ""
+            # a group with one edge gives the one delay that its condition can show
+            value = f"({delays['rise']}, {delays['fall']})" if len(delays) == 2 else next(iter(delays.values()))
             paths.append({"from": text(timing["related_pin"]), "to": pin_name, "edge": kind == "rising_edge",
-                          "data": register["next_state"] if register else "",
-                          "rise": f"{delays['rise']:.4f}", "fall": f"{delays['fall']:.4f}"})
+                          "data": register["next_state"] if register else "", "condition": condition,
+                          "rise": delays.get("rise", ""), "fall": delays.get("fall", ""), "value": value})
     return {"name": name, "inputs": inputs, "outputs": outputs, "paths": paths, "register": register,
-            "ports": [output["name"] for output in outputs] + inputs}
+            "states": states, "ports": [output["name"] for output in outputs] + inputs}
 
 
 def render(name, liberty_path, template_dir=TEMPLATES):

@@ -139,6 +139,25 @@ class Cell:
     def pmos(self, name, x, w, l=LENGTH, fingers=1):
         return self._device(name, "p", x, w, l, fingers)
 
+    def rail_lane(self, device):
+        """Move a device away from its rail far enough for a Metal1 lane between them; return the lane's height.
+
+        The lane is as wide as a contact and keeps M1.b from the rail and from the
+        device's contact metal, which ends the contact enclosure short of the Activ.
+        """
+        t = self.template
+        space = 2 * t.metal1_keepout
+        lane = t.rail_width / 2 + space + t.contact / 2
+        edge = lane + t.contact / 2 + space - t.contact_enclosure
+        _, bottom, _, top = device.activ()
+        if device.kind == "n":
+            device.y_bottom = round(device.y_bottom + max(0.0, edge - bottom), 4)
+        else:
+            device.y_bottom = round(device.y_bottom - max(0.0, top - (t.row_height - edge)), 4)
+            lane = t.row_height - lane
+        self._check_device(device)
+        return round(lane, 4)
+
     # drawn shapes
     def rect(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:

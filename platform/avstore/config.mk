@@ -12,7 +12,8 @@ export SC_LEF = $(AVSTORE_ROOT)/lef/avstore.lef
 export TYP_LIB_FILES = $(AVSTORE_ROOT)/lib/avstore_typ_1p20V_25C.lib
 export SLOW_LIB_FILES = $(AVSTORE_ROOT)/lib/avstore_slow_1p08V_125C.lib
 export LIB_FILES ?= $(TYP_LIB_FILES)
-export GDS_FILES = $(AVSTORE_ROOT)/build/gds/DFF_IPP_1.gds \
+export GDS_FILES = $(AVSTORE_ROOT)/build/gds/CEL2_1.gds \
+  $(AVSTORE_ROOT)/build/gds/DFF_IPP_1.gds \
   $(AVSTORE_ROOT)/build/gds/DFF_TGMS_1.gds \
   $(AVSTORE_ROOT)/build/gds/FILL1.gds \
   $(AVSTORE_ROOT)/build/gds/INV_1.gds \

@@ -4,7 +4,7 @@ avstore is a small standard-cell library for IHP SG13G2, on an 8-track row of it
 
 ## Cells
 
-Five cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
+Six cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
 
 | cell | function | ports | width (sites) | area (um2) |
 |---|---|---|---|---|
@@ -13,12 +13,24 @@ Five cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl
 | FILL1 | filler that keeps wells and implants continuous | VDD, VSS | 1 | 1.61 |
 | DFF_TGMS_1 | Q = D at the rising edge of CLK | CLK, D, Q, VDD, VSS | 27 | 43.55 |
 | DFF_IPP_1 | Q = D at the rising edge of CLK | CLK, D, Q, VDD, VSS | 30 | 48.38 |
+| CEL2_1 | Muller C-element: Q follows A and B when they agree and holds while they differ; RESET_B low forces Q low | A, B, RESET_B, Q, VDD, VSS | 14 | 22.58 |
 
-Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGPL_1, DFF_USP_1, CEL2_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the C-element and mutex benches, three of the four planted faults and the study, none of which is built yet.
+Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGPL_1, DFF_USP_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the mutex benches, three of the four planted faults and the study, none of which is built yet.
 
 DFF_TGMS_1 is the transmission-gate master-slave flip-flop of the reference paper's Section III.D, sized for 1.2 V devices. Two inverters make the clock phases clkn and clkp inside the cell, an inverter takes D, each latch holds its state with an inverter and a transmission gate, and an inverter of INV_1's size drives Q. The master is transparent while CLK is low and the slave while CLK is high. It is 27 sites wide, over its target of 20 (see signoff/pending) and within the area of the kit's sg13g2_dfrbp_1. Nine short Metal2 links close its routing, and the LEF gives all of its Metal2 as an obstruction. doc/kit_comparison.rst sets it beside sg13g2_dfrbp_1.
 
 DFF_IPP_1 is the implicitly pulsed flip-flop with a push-pull latch of the reference paper's Section III.B, sized for 1.2 V devices. The node sn is precharged while the clock is low. In a window after the rising edge it discharges if D is high, which sets the latch node x through a PMOS. If D is low, sn stays high, and the pulse generator's NAND drives r high, which resets x through an NMOS and closes the window through ck3. The generator therefore switches only when D is low. sn and x each have a keeper, and sn's pull-down keeper works only while the clock is high. Two inverters buffer the clock inside the cell (clkb, clki), because a slow clock edge let the NAND fire before sn had discharged. The cell is 30 sites wide, over its target of 24 (see signoff/pending).
+
+CEL2_1 hands a request from the clocked domain to the analog control logic without a clock. Its inner node x is the inverted state. x is pulled down through RESET_B in series with the majority of A, B and the fed-back state fb, and pulled up by the complement of that network, so the two never conduct together and no input fights a keeper. With A and B unequal, the half of the network that fb selects holds x, and a separate small inverter makes fb from x, so a load on Q never reaches the feedback. RESET_B low cuts the pull-down and pulls x high through a PMOS of its own, whatever A and B are. An inverter of INV_1's size drives Q. The network sits on two diffusions in each row, and the cell closes on Metal1 alone.
+
+| input state | Q |
+|---|---|
+| RESET_B low | 0 |
+| RESET_B high, A and B high | 1 |
+| RESET_B high, A and B low | 0 |
+| RESET_B high, A unequal to B | holds |
+
+Two benches of `signoff run` hold CEL2_1 on its extracted netlist at both corners. benches/cel2_hold.sp stores a 1 and then a 0, each for 100 us with A and B unequal, pulses the disagreeing input once to the stored level and back in mid-hold, and prints the largest distance of Q from its stored rail (at most 120 mV). A second cell in the deck has A and B swapped, so each input takes the disagreeing role. benches/cel2_reset.sp holds A and B high, loads Q with four INV_1 inputs, drops RESET_B in 31 ps and prints the time from RESET_B at 50 % of VDD to Q below 10 % of VDD (at most 1000 ps). tests/test_cel2_benches.py runs both decks on stand-ins with known answers.
 
 Every flip-flop is held to two benches of `signoff run`, on its extracted netlist at both corners, each with a limit of 120 mV. benches/ff_retention.sp stores a 0 and a 1, stops the clock high for 100 us and then low for 100 us with D at the opposite value, and prints the largest distance of Q from its stored rail. benches/ff_q_glitch.sp clocks in an unchanged 0 and an unchanged 1 with Q loaded by 1 fF and by 300 fF, and prints the largest distance of Q from its rail around those edges. tests/test_ff_benches.py runs both decks on stand-in netlists with known answers.
 
@@ -105,6 +117,8 @@ A combinational arc is simulated at every state of the other inputs that lets it
 
 A flip-flop gets CLK-to-Q delay and slew tables (7 x 7), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order. A point with three searched neighbours starts from a 10 ps bracket around the plane through them, and any other point from a bracket around the result of the point before it. A bracket that does not hold is widened up to four times. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
 
+A statetable cell (CEL2_1) has no function of its inputs alone, so every run first walks the inputs from a vector whose state the table forces, one input at a time, to the vector and state it measures. An arc is simulated wherever one edge of an input moves the state, each side state in a timing group of its own with its `when` and only the edges that it shows: A and B each have a rising group (the other input high) and a falling one (the other input low), and RESET_B has a group for A and B high with both edges and a falling group for each state in which A and B differ with Q stored high. The Verilog model turns each group into a conditional path. Each input also gets its internal energy in every state in which it rises and falls with Q held, after one conditioning pulse, because a node that floats at the operating point (the reset stack's middle node) would otherwise charge on the first edge. Leakage is taken in every stable state, held for 2 us as for the flip-flops. The configuration gives `signoff` a vector sequence that passes through every arc and toggles each input twice in one state.
+
 Each step has a maximum number of ngspice runs in avstore/char/budget.toml, set from a run time measured on two cores, and a step that plans more stops before the first run. A run is one table point, one leakage state, one search step or one FO4 transient.
 
 ngspice may reach the operating point of a bistable cell only by gmin stepping. The runner accepts a gmin stepping that reports its completion and fails a run on any other message.
@@ -128,7 +142,7 @@ platform/avstore is a platform for OpenROAD-flow-scripts. Its config.mk uses the
 
 To use it for a block of your own, write a design config.mk that sets `PLATFORM = avstore` and `PLATFORM_DIR` to this folder's platform/avstore, and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=your/config.mk` with PDK_ROOT set. Until BUF_2 and TIEHL exist, the library has no buffer and no tie cell, so the design must come as a netlist of library cells with no constants, given as `SYNTH_NETLIST_FILES` so that Yosys is skipped. The platform itself passes over the resizer and the clock tree (skip_resize.tcl and skip_cts.tcl) and routes the clock as a signal net. tests/test_platform_flow.py takes a three-cell netlist through the clock-tree stage with nothing but these settings.
 
-The block of the library itself (block/) is a chain of eight of each flip-flop type on one clock, with an INV_1 before every flip-flop and after the last, written by avstore.block from the cells that are built. `make block` places and routes it with a fixed seed, and `signoff run` checks its GDS with the kit's DRC and with LVS, and that it uses every row cell as now drawn. doc/block.rst gives its timing and power.
+The block of the library itself (block/) is a chain of eight of each flip-flop type on one clock, with an INV_1 before every flip-flop and after the last, and a four-phase pipeline of four CEL2_1, each acknowledged by the next stage through an INV_1. avstore.block writes it from the cells that are built, and finds the C-element's data and reset pins from its statetable. Each stage closes a loop with its neighbour's acknowledge, which OpenROAD reports and breaks for timing, and block/constraint.sdc makes the handshake ports false paths. `make block` places and routes it with a fixed seed, and `signoff run` checks its GDS with the kit's DRC and with LVS, and that it uses every row cell as now drawn. doc/block.rst gives its timing and power.
 
 ## Writing a new cell
 
@@ -136,7 +150,7 @@ The block of the library itself (block/) is a chain of eight of each flip-flop t
 2. Write cells/CELL/CELL.py with a `draw(template)` function that returns an `avstore.layout.Cell`. Place transistors with `cell.nmos` and `cell.pmos` under their schematic names, and draw poly, contacts, Metal1 and pins on the same object. Pins go on a Metal2 column between two Metal1 tracks (`cell.pin_on_column`), so each has at least two Via1 access points on track crossings. `make lef` stops on a signal pin with fewer.
 3. Metal2 and Via1 (`cell.metal2`, `cell.via1`) are for a flip-flop that cannot close on Metal1 alone. The LEF gives all Metal2 as an obstruction, so keep it short and off the pin columns.
 4. Give coordinates by name (`t.track(k)`, `t.column(i)`, `t.activ_keepout`), so that the source survives a template change. Rails, NWell, pSD and the boundary are drawn by the assembler.
-5. Write cells/CELL/CELL.toml with the cell's kind (combinational, flipflop, tap or filler), its footprint, its drive relative to INV_1 and the Liberty function of each output, or for a flip-flop its clock and data pins and the next state of each output.
+5. Write cells/CELL/CELL.toml with the cell's kind (combinational, flipflop, statetable, tap or filler), its footprint, its drive relative to INV_1 and the Liberty function of each output, or for a flip-flop its clock and data pins and the next state of each output. A statetable cell gives its table's inputs, its node and its rows in Liberty's symbols (L, H and - for inputs and the node, L, H and N for the next value), and its one output's function is the node.
 6. Add the cell to `cells` and `[[rebuilt]]` entries for its LEF and Verilog in signoff/avstore.toml, and remove its rows from signoff/pending (its `unbuilt:` rows and its area goal).
 7. Run `make gds CELL=NAME`, `make lef`, `make extract`, `make views` and `make signoff`.
 
