@@ -6,10 +6,12 @@ Vcel cel_vdd 0 {vdd}
 * reset until 2 ns, with 31 ps ramps (18.6 ps from 20 % to 80 %)
 Vreset reset_b 0 PWL(0 0 2n 0 2.031n {vdd})
 
-* store 1 at 5 ns and 0 at 100.007 us, and let B disagree from 7 ns and A from 100.009 us
-* The disagreeing input toggles once in mid-hold, as a 2 ns pulse to the stored level and back.
-Va a 0 PWL(0 0 5n 0 5.031n {vdd} 100.007u {vdd} 100.007031u 0 100.009u 0 100.009031u {vdd} 150.009u {vdd} 150.009031u 0 150.011u 0 150.011031u {vdd})
-Vb b 0 PWL(0 0 5n 0 5.031n {vdd} 7n {vdd} 7.031n 0 50.007u 0 50.007031u {vdd} 50.009u {vdd} 50.009031u 0)
+* store 1 at 5 ns and 0 at 200.009 us, and let B disagree from 7 ns and A from 200.011 us
+* The disagreeing input toggles once in the middle of each 200 us hold, as a 2 ns
+* pulse to the stored level and back. The pulse drives Q again, so the keeper alone
+* holds it for the 100 us before the pulse and again for the 100 us after it.
+Va a 0 PWL(0 0 5n 0 5.031n {vdd} 200.009u {vdd} 200.009031u 0 200.011u 0 200.011031u {vdd} 300.011u {vdd} 300.011031u 0 300.013u 0 300.013031u {vdd})
+Vb b 0 PWL(0 0 5n 0 5.031n {vdd} 7n {vdd} 7.031n 0 100.007u 0 100.007031u {vdd} 100.009u {vdd} 100.009031u 0)
 
 * load Q with one INV_1 input
 Xcel a b reset_b q cel_vdd 0 CEL2_1
@@ -27,7 +29,7 @@ Xload_swap q_swap qb_swap cel_vdd 0 INV_1
 .control
 * Bound the step to 1 us for the 100 us holds. Each PWL corner is a time
 * breakpoint, so every edge still gets a fine step.
-tran 1n 200.009u 0 1u
+tran 1n 400.013u 0 1u
 
 * measure the distance of each Q from each rail
 let from_vss = abs(v(q))
@@ -36,10 +38,10 @@ let swap_from_vss = abs(v(q_swap))
 let swap_from_vdd = abs(v(cel_vdd) - v(q_swap))
 
 * take each hold: stored 1, then stored 0
-meas tran one_held max from_vdd from=7n to=100.007u
-meas tran zero_held max from_vss from=100.009u to=200.009u
-meas tran swap_one_held max swap_from_vdd from=7n to=100.007u
-meas tran swap_zero_held max swap_from_vss from=100.009u to=200.009u
+meas tran one_held max from_vdd from=7n to=200.009u
+meas tran zero_held max from_vss from=200.011u to=400.013u
+meas tran swap_one_held max swap_from_vdd from=7n to=200.009u
+meas tran swap_zero_held max swap_from_vss from=200.011u to=400.013u
 
 * keep the largest, in mV
 let held = one_held gt zero_held ? one_held : zero_held
@@ -48,7 +50,7 @@ let hold_mv = 1000 * (held gt swap_held ? held : swap_held)
 
 * print no figure if the transient stopped short, because ngspice still
 * measures the part of a window that it reached
-if time[length(time) - 1] ge 200.009u
+if time[length(time) - 1] ge 400.013u
   echo "cel2_hold_mv = $&hold_mv"
 end
 .endc

@@ -240,7 +240,7 @@ These were found while CEL2_1 and the characterisation of statetable cells were 
      - Every input-energy point first makes one conditioning pulse of the input, so that floating nodes take the level they have in operation.
      - arcs (energy per input) at both corners
    * - E3
-     - Liberty gives an input's energy per state, and the charge left on a floating node is returned in a later state. With A rising while B is low and falling while B and Q are high, the tables add up to -1.09 fJ where the transient gives -0.12 fJ, because p2 floats in the second state and is recharged in the B arc.
+     - Liberty gives an input's energy per state, and the charge left on a floating node is returned in a later state. With A rising while B is low and falling while B and Q are high, the tables add up to -1.09 fJ where the transient gives -0.12 fJ, because p2 floats in the second state and is recharged in the B arc. In the pipeline's own order (B rises, A rises, B falls) B's fall takes 2.04 fJ at the typical corner, where Liberty gives 0.79 fJ for that state, because p1 and p2 are left at VDD.
      - moderate
      - None in the cell: a state-based energy model cannot carry it. The configured vectors toggle each input twice in one state, so that ``signoff`` compares the energy as the tables define it. The error is about 1 fJ, against 7.4 to 10 fJ for a rising output edge of an A arc and 16.9 to 20.9 fJ for a falling one at the typical corner.
      - arcs (energy per input), with the vectors in signoff/avstore.toml
@@ -255,10 +255,10 @@ These were found while CEL2_1 and the characterisation of statetable cells were 
      - None yet: the slower ramps read within 0.3 % and the Liberty capacitance is the mean over all points. A finer step on the input edge would remove it.
      - tests/test_char_statetable.py (stand-in within 2 % per edge and 0.5 % on the mean)
    * - E6
-     - A kind-models probe on the schematic interpolated A's falling delay at 135 ps and 12.2 fF, midway between grid points, as 244.3 ps where ngspice gave 260.6 ps (6.2 % off). The arcs check of a cells configuration judges grid points and bends only, so ``signoff run`` does not see it.
+     - A kind-models probe on the schematic interpolated A's falling delay at 135 ps and 12.2 fF, midway between grid points, as 244.3 ps where ngspice gave 260.6 ps (6.2 % off). On the extracted cell the committed tables give 257.0 ps against 271.4 ps at the typical corner (-5.3 %) and 389.5 ps against 412.9 ps at the slow one (-5.7 %). The arcs check of a cells configuration judges grid points and bends only, so ``signoff run`` does not see it.
      - moderate
      - None yet: the kit's 7 x 7 index is too coarse there for the two-stage C-element. More index points between the first slews and loads would fix it.
-     - not covered; named here
+     - tests/test_char_interpolation.py, a listed miss (strict xfail) beside a grid point that agrees within 0.3 %
    * - E7
      - The hold bench's first draft held each value with one disagreeing input only (B for a stored 1, A for a stored 0), so a fault that shows with the other input disagreeing passed.
      - moderate
@@ -374,6 +374,51 @@ The ORFS platform, the routed block and its report, the Metal2 keep-out, DFF_IPP
      - moderate
      - The straps are at a 12 um pitch from a 2.4 um offset.
      - tests/test_platform_flow.py
+
+Review of the CEL2_1 changes
+----------------------------
+
+CEL2_1, the characterisation of statetable cells, the C-element benches and the pipeline in the routed block were reviewed by a reviewer given only the statement of work, the plan and a list of these changes, who could read the files and run decks of its own. It reported one serious fault, two moderate ones and three minor ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - The hold bench pulsed the disagreeing input to the stored level 50 us into each 100 us hold, which drives Q again, so Q was left to its keeper for 50 us only. With the feedback stack tied off, the bench printed 32 mV at the slow process, 1.08 V and 80 C, and 218 mV without the pulse.
+     - serious
+     - Each stored value is held for 200 us with A and B unequal, and the pulse comes at 100 us, so the keeper alone holds Q for 100 us before it and 100 us after it.
+     - tests/test_cel2_benches.py (a leak must read I 100 us / C); the spec row cel2_hold
+   * - X2
+     - The Liberty files gave Q ``function : "IQ"``. ABC reads a function as a formula over pins, so a synthesis run with the kit's library and avstore's stopped (``Mio_ParseFormula(): The parser cannot find var "IQ)"``).
+     - moderate
+     - Q carries ``internal_node`` and ``state_function`` in place of ``function``; ``signoff`` reads the new form, and ABC maps a design beside it.
+     - tests/test_char_statetable.py (ABC with both libraries); liberty and logic
+   * - X3
+     - RESET_B has no minimum pulse width, recovery or removal. At the slow corner, with A high, B low and Q high, a RESET_B low pulse of 80 ps between 31 ps ramps dips Q to 0.913 V and leaves it high, and 100 ps resets it; the Liberty files give STA nothing to flag such a glitch.
+     - moderate
+     - None yet: the plan asks for pulse widths of clocks only, and ``signoff`` simulates no constraint of a cell with ``vectors``. A RESET_B width search, as for CLK, would close it.
+     - tests/test_char_statetable.py, a listed miss (strict xfail)
+   * - X4
+     - The Verilog model kept its state when an input was unknown: with RESET_B at x, or with A at x and B high from Q low, Q stayed at its old value.
+     - minor
+     - The model sets the state to x when an unknown input leaves every row unsettled.
+     - tests/test_char_statetable.py (three unknown-input cases in iverilog)
+   * - X5
+     - B's held-state energy depends on the order of earlier edges (see E3): 2.04 fJ in the pipeline's order against 0.79 fJ in Liberty.
+     - minor
+     - None: as E3, a state-based model cannot carry it.
+     - named in E3
+   * - X6
+     - doc/block.rst still described the block without the pipeline (564 instances, commit b85124d).
+     - minor
+     - Regenerated by ``make block-report`` from the commit that adds CEL2_1 to the block.
+     - doc/block.rst
 
 Cases from the second review of the plan
 ----------------------------------------

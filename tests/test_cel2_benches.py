@@ -19,8 +19,9 @@ PORTS = {"INV_1": "A Y VDD VSS", "CEL2_1": "A B RESET_B Q VDD VSS"}
 FIGURE = {"cel2_hold": "cel2_hold_mv", "cel2_reset": "cel2_reset_ps"}
 DIRECTIONS = {"toward the other rail": 1, "beyond the rail": -1}
 
-# the two 100 us holds, from the edge where the inputs part to the next edge
-HOLDS = {"stored 1": (7e-9, 100.007e-6), "stored 0": (100.009e-6, 200.009e-6)}
+# the two 200 us holds, from the edge where the inputs part to the next edge; a pulse
+# of the disagreeing input splits each into two 100 us halves
+HOLDS = {"stored 1": (7e-9, 200.009e-6), "stored 0": (200.011e-6, 400.013e-6)}
 
 # the reset bench: RESET_B falls from VDD to 0 in 31 ps, and Q carries four INV_1 inputs
 EDGE_TIME = 31e-12
@@ -122,17 +123,17 @@ def test_hold_start_minus_end_reading_fails(tmp_path):
     # Replace the bench's largest distance with the distance between the ends of
     # each hold, and check that the late droop test above would catch it.
     start_minus_end = [
-        ("meas tran one_held max from_vdd from=7n to=100.007u",
-         "meas tran one_start find v(q) at=7n\nmeas tran one_end find v(q) at=100.007u\n"
+        ("meas tran one_held max from_vdd from=7n to=200.009u",
+         "meas tran one_start find v(q) at=7n\nmeas tran one_end find v(q) at=200.009u\n"
          "let one_held = abs(one_end - one_start)"),
-        ("meas tran zero_held max from_vss from=100.009u to=200.009u",
-         "meas tran zero_start find v(q) at=100.009u\nmeas tran zero_end find v(q) at=200.009u\n"
+        ("meas tran zero_held max from_vss from=200.011u to=400.013u",
+         "meas tran zero_start find v(q) at=200.011u\nmeas tran zero_end find v(q) at=400.013u\n"
          "let zero_held = abs(zero_end - zero_start)"),
-        ("meas tran swap_one_held max swap_from_vdd from=7n to=100.007u",
-         "meas tran swap_one_start find v(q_swap) at=7n\nmeas tran swap_one_end find v(q_swap) at=100.007u\n"
+        ("meas tran swap_one_held max swap_from_vdd from=7n to=200.009u",
+         "meas tran swap_one_start find v(q_swap) at=7n\nmeas tran swap_one_end find v(q_swap) at=200.009u\n"
          "let swap_one_held = abs(swap_one_end - swap_one_start)"),
-        ("meas tran swap_zero_held max swap_from_vss from=100.009u to=200.009u",
-         "meas tran swap_zero_start find v(q_swap) at=100.009u\nmeas tran swap_zero_end find v(q_swap) at=200.009u\n"
+        ("meas tran swap_zero_held max swap_from_vss from=200.011u to=400.013u",
+         "meas tran swap_zero_start find v(q_swap) at=200.011u\nmeas tran swap_zero_end find v(q_swap) at=400.013u\n"
          "let swap_zero_held = abs(swap_zero_end - swap_zero_start)")]
     shapes = (triangle(1, droop_peak("stored 1", "late"), 0.121, 4e-6) + " "
               + triangle(2, droop_peak("stored 0", "late"), 0.060, 4e-6))
@@ -143,14 +144,14 @@ def test_hold_start_minus_end_reading_fails(tmp_path):
 
 def test_hold_leak_against_hand_calculation(tmp_path):
     # Q floats only while the inputs disagree, and the mid-hold pulse restores it,
-    # so each hold leaks for 50 us twice. Without the pulse it would leak for
-    # 100 us and read twice as much.
+    # so each hold leaks for 100 us twice; a bench whose pulse split the 100 us
+    # would read half as much.
     leak, capacitance = 0.6e-9, 0.5e-12
     result = run_bench(tmp_path, "cel2_hold", f"stand_in_leaky leak={leak:g} capacitance={capacitance:g}")
     value, measured = figure("cel2_hold", result), measures(result)
-    floating = 50e-6
+    floating = 100e-6
     expected = leak * floating / (capacitance + LOAD_CAPACITANCE) * 1000
-    print(f"dV = I t / C = {leak * 1e9:g} nA x 50 us / ({capacitance * 1e15:g} + 2) fF = {expected:.2f} mV, "
+    print(f"dV = I t / C = {leak * 1e9:g} nA x 100 us / ({capacitance * 1e15:g} + 2) fF = {expected:.2f} mV, "
           f"bench prints {value:.3f} mV")
     for name in ("one_held", "zero_held", "swap_one_held", "swap_zero_held"):
         print(f"  {name}: {measured[name] * 1000:.3f} mV")
@@ -197,7 +198,7 @@ def test_reset_swapped_edge_fails(tmp_path, case):
     assert value is None or value != pytest.approx(expected, rel=0.02)
 
 
-@pytest.mark.parametrize("bench, fail_at", [("cel2_hold", 150e-6), ("cel2_reset", 3e-9)])
+@pytest.mark.parametrize("bench, fail_at", [("cel2_hold", 300e-6), ("cel2_reset", 3e-9)])
 def test_failed_run_prints_no_figure(tmp_path, bench, fail_at):
     result = run_bench(tmp_path, bench, f"stand_in_failing fail_at={fail_at:g}")
     printed = re.findall(r"(?m)^\w+_(?:mv|ps) = .*$", result.stdout)

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from avstore import rules as kit_rules
 from avstore.char import CharError, cells, characterise, datasheet, grid, liberty, statetable, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -308,3 +309,60 @@ def test_datasheet_garbled_table_fails_with_the_cell_named(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="CEL2_1: statetable row 'H H : - : H'") as error:
         datasheet.statetable_rows("CEL2_1", statetable_group(text))
     print(error.value)
+
+
+def test_abc_maps_a_design_beside_the_statetable_cell(tmp_path):
+    # ABC reads an output's function as a formula over pins, so a node name there stops it
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    paths = []
+    for figures in (statetable_results(), inverter_results()):
+        paths.append(tmp_path / f"{figures['cell']}.json")
+        paths[-1].write_text(json.dumps(figures))
+    library = tmp_path / "avstore.lib"
+    library.write_text(liberty.render(TYPICAL, paths))
+    kit = kit_rules.kit_path("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    (tmp_path / "top.v").write_text("module top(input a, b, c, output y); assign y = ~(a & b) | c; endmodule\n")
+    done = subprocess.run(["yosys", "-q", "-p", f"read_verilog top.v; synth -top top; abc -liberty {kit} "
+                           f"-liberty {library}; stat"], cwd=tmp_path, capture_output=True, text=True)
+    print(done.stdout[-600:] + done.stderr[-600:])
+    assert done.returncode == 0 and "ERROR" not in done.stdout + done.stderr
+    assert 'internal_node : "IQ";' in library.read_text()
+
+
+def test_model_makes_an_unsettled_state_unknown(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    paths = []
+    for figures in (statetable_results(), inverter_results()):
+        paths.append(tmp_path / f"{figures['cell']}.json")
+        paths[-1].write_text(json.dumps(figures))
+    library = tmp_path / "avstore.lib"
+    library.write_text(liberty.render(TYPICAL, paths))
+    (tmp_path / "model.v").write_text(verilog.render("CEL2_1", library))
+    # stored 1, RESET_B unknown; stored 0, A unknown with B high; RESET_B low rules out A
+    cases = [("A = 1; B = 1; RESET_B = 1; #5; B = 0; #5; RESET_B = 1'bx;", "x"),
+             ("RESET_B = 1; B = 1; #5; A = 1'bx;", "x"),
+             ("RESET_B = 1; A = 1; B = 1; #5; RESET_B = 0; #5; A = 1'bx;", "0")]
+    for number, (steps, expected) in enumerate(cases):
+        (tmp_path / "bench.v").write_text(
+            "`timescale 1ns/1ps\nmodule bench;\n  reg A = 0, B = 0, RESET_B = 0;\n  wire Q;\n"
+            "  CEL2_1 dut (.Q(Q), .A(A), .B(B), .RESET_B(RESET_B));\n"
+            f"  initial begin\n    #5; {steps} #5; $display(\"Q %b\", Q); $finish;\n  end\nendmodule\n")
+        subprocess.run(["iverilog", "-o", "bench.vvp", "bench.v", "model.v"], cwd=tmp_path, check=True)
+        done = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+        print(f"case {number}: {steps} -> {done.stdout.strip()}, expected Q {expected}")
+        assert f"Q {expected}" in done.stdout
+
+
+@pytest.mark.xfail(strict=True, reason="miss: RESET_B has no min_pulse_width in the Liberty files, and a low pulse "
+                                       "of 80 ps plus its ramps leaves Q high at the slow corner with A high and "
+                                       "B low (Design review, Review of the CEL2_1 changes, X3)")
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_reset_pulse_width_is_listed(corner):
+    library = verilog.read(ROOT / "lib" / f"avstore_{corner}.lib")
+    cell = verilog.cell_group(library, "CEL2_1", "the Liberty file")
+    reset = [pin for pin in cell.get_groups("pin") if verilog.text(pin.args[0]) == "RESET_B"][0]
+    kinds = [verilog.text(timing["timing_type"]) for timing in reset.get_groups("timing")]
+    print(f"{corner}: RESET_B timing groups {kinds}")
+    assert "min_pulse_width" in kinds

@@ -83,6 +83,8 @@ def cell_view(figures):
         output = {"name": pin, "function": data["function"], "max_capacitance": value(loads[-1]),
                   "min_capacitance": value(loads[0]), "timing": [], "power": []}
         if figures["kind"] == "statetable":
+            # a node name in function would be read as a missing pin by ABC, so the node goes in state_function
+            output["internal_node"] = data["function"]
             output["timing"] = statetable_arcs(figures, pin, index_1, index_2)
             view["outputs"].append(output)
             continue

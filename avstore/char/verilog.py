@@ -115,7 +115,7 @@ def state_rules(group, name, path):
             terms.append(table.node if current == "H" else f"!{table.node}")
         condition = Function("&".join(terms)).verilog() if terms else "1'b1"
         rules.append({"condition": condition, "value": "1'b1" if following == "H" else "1'b0"})
-    return {"node": table.node, "rules": rules}
+    return {"node": table.node, "rules": rules, "inputs": table.inputs}
 
 
 def cell_model(library, name, path, load):
@@ -131,7 +131,7 @@ def cell_model(library, name, path, load):
             continue
         if direction != "output":
             raise CharError(f"{name}: pin {pin_name} has direction {direction}, which the writer does not model")
-        function = pin["function"]
+        function = pin["function"] if pin["function"] is not None else pin["state_function"]
         if function is None:
             raise CharError(f"{name}: output {pin_name} has no function in {path}")
         if register and text(function) == register["state"]:

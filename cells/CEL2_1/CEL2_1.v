@@ -9,11 +9,13 @@ module CEL2_1 (Q, A, B, RESET_B);
   input RESET_B;
   reg IQ;
 
-  // a row whose next value is N leaves the node as it is
+  // a row whose next value is N leaves the node as it is, and an unknown input
+  // that no row settles makes it unknown
   always @* begin
     if (~RESET_B) IQ = 1'b0;
     else if (A & B & RESET_B) IQ = 1'b1;
     else if (~A & ~B & RESET_B) IQ = 1'b0;
+    else if (^{A, B, RESET_B} === 1'bx) IQ = 1'bx;
   end
 
   assign Q = IQ;

@@ -30,7 +30,7 @@ CEL2_1 hands a request from the clocked domain to the analog control logic witho
 | RESET_B high, A and B low | 0 |
 | RESET_B high, A unequal to B | holds |
 
-Two benches of `signoff run` hold CEL2_1 on its extracted netlist at both corners. benches/cel2_hold.sp stores a 1 and then a 0, each for 100 us with A and B unequal, pulses the disagreeing input once to the stored level and back in mid-hold, and prints the largest distance of Q from its stored rail (at most 120 mV). A second cell in the deck has A and B swapped, so each input takes the disagreeing role. benches/cel2_reset.sp holds A and B high, loads Q with four INV_1 inputs, drops RESET_B in 31 ps and prints the time from RESET_B at 50 % of VDD to Q below 10 % of VDD (at most 1000 ps). tests/test_cel2_benches.py runs both decks on stand-ins with known answers.
+Two benches of `signoff run` hold CEL2_1 on its extracted netlist at both corners. benches/cel2_hold.sp stores a 1 and then a 0, each for 200 us with A and B unequal, pulses the disagreeing input once to the stored level and back after 100 us, so that the keeper alone holds Q for 100 us on either side of the pulse, and prints the largest distance of Q from its stored rail (at most 120 mV). A second cell in the deck has A and B swapped, so each input takes the disagreeing role. benches/cel2_reset.sp holds A and B high, loads Q with four INV_1 inputs, drops RESET_B in 31 ps and prints the time from RESET_B at 50 % of VDD to Q below 10 % of VDD (at most 1000 ps). tests/test_cel2_benches.py runs both decks on stand-ins with known answers.
 
 Every flip-flop is held to two benches of `signoff run`, on its extracted netlist at both corners, each with a limit of 120 mV. benches/ff_retention.sp stores a 0 and a 1, stops the clock high for 100 us and then low for 100 us with D at the opposite value, and prints the largest distance of Q from its stored rail. benches/ff_q_glitch.sp clocks in an unchanged 0 and an unchanged 1 with Q loaded by 1 fF and by 300 fF, and prints the largest distance of Q from its rail around those edges. tests/test_ff_benches.py runs both decks on stand-in netlists with known answers.
 
