@@ -311,16 +311,22 @@ def test_datasheet_garbled_table_fails_with_the_cell_named(tmp_path):
     print(error.value)
 
 
+def write_library(folder):
+    """A typical Liberty file of the made-up C-element and inverter."""
+    paths = []
+    for figures in (statetable_results(), inverter_results()):
+        paths.append(folder / f"{figures['cell']}.json")
+        paths[-1].write_text(json.dumps(figures))
+    library = folder / "avstore.lib"
+    library.write_text(liberty.render(TYPICAL, paths))
+    return library
+
+
 def test_abc_maps_a_design_beside_the_statetable_cell(tmp_path):
     # ABC reads an output's function as a formula over pins, so a node name there stops it
     if shutil.which("yosys") is None:
         pytest.fail("yosys is not on PATH")
-    paths = []
-    for figures in (statetable_results(), inverter_results()):
-        paths.append(tmp_path / f"{figures['cell']}.json")
-        paths[-1].write_text(json.dumps(figures))
-    library = tmp_path / "avstore.lib"
-    library.write_text(liberty.render(TYPICAL, paths))
+    library = write_library(tmp_path)
     kit = kit_rules.kit_path("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
     (tmp_path / "top.v").write_text("module top(input a, b, c, output y); assign y = ~(a & b) | c; endmodule\n")
     done = subprocess.run(["yosys", "-q", "-p", f"read_verilog top.v; synth -top top; abc -liberty {kit} "
@@ -333,12 +339,7 @@ def test_abc_maps_a_design_beside_the_statetable_cell(tmp_path):
 def test_model_makes_an_unsettled_state_unknown(tmp_path):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
-    paths = []
-    for figures in (statetable_results(), inverter_results()):
-        paths.append(tmp_path / f"{figures['cell']}.json")
-        paths[-1].write_text(json.dumps(figures))
-    library = tmp_path / "avstore.lib"
-    library.write_text(liberty.render(TYPICAL, paths))
+    library = write_library(tmp_path)
     (tmp_path / "model.v").write_text(verilog.render("CEL2_1", library))
     # stored 1, RESET_B unknown; stored 0, A unknown with B high; RESET_B low rules out A
     cases = [("A = 1; B = 1; RESET_B = 1; #5; B = 0; #5; RESET_B = 1'bx;", "x"),

@@ -3,7 +3,7 @@
 import itertools
 from collections import deque
 
-from avstore.char import CharError, grid
+from avstore.char import CharError, grid, sequential
 from avstore.char.combinational import FIRST_EDGE, MAX_STEP, SETTLE_SHARE, SLEW_HIGH, SLEW_LOW, instance, ramp, \
     settle, supplies
 from avstore.char.deck import Deck, control_end, header, number, result_line, vector
@@ -284,14 +284,14 @@ def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
     _check_steps(cell, walks)
     gap = fast + wait
     first = FIRST_EDGE + (cell.steps + 2) * gap
-    timing = {name: [] for name in ("ramps", "seconds", "stops", "stored")}
+    timing = {name: [] for name in ("ramps", "first", "second", "stops")}
     states = []
     for side, state, slew in grid_points:
         ramp_time = ramp(slew)
         second = first + ramp_time + wait
-        for name, value in zip(timing, (ramp_time, second, second + ramp_time + wait, vdd * state)):
+        for name, value in zip(timing, (ramp_time, first, second, second + ramp_time + wait)):
             timing[name].append(value)
-        states.append({"when": side_when(side, output, state), "stored": state,
+        states.append({"when": side_when(side, output, state), "stored": state, "edges": ("rise", "fall"),
                        "after": ({**side, pin: 1, output: state}, {**side, pin: 0, output: state})})
 
     lines = header(f"{cell.name} {pin} with {output} held, {corner.name}", corner, [netlist])
@@ -308,12 +308,12 @@ def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
     for name in timing:
         lines.append(f"  let {name}_now = {name}[point]")
     lines += loop
-    lines += ["  alterparam ramp = $&ramps_now", "  alterparam second = $&seconds_now",
-              f"  let ready = {number(first - 1e-12)}", "  let settled1 = seconds_now - 1e-12",
+    lines += ["  alterparam ramp = $&ramps_now", "  alterparam second = $&second_now",
+              f"  let ready = {number(first - 1e-12)}", "  let settled1 = second_now - 1e-12",
               "  let settled2 = stops_now - 1e-12", "  reset",
               f"  save v({output}) i(Vvdd) i(V{pin})", f"  tran 1p $&stops_now 0 {number(MAX_STEP)}",
               f"  meas tran before find v({output}) at=$&ready"]
-    windows = {1: (number(first), "$&seconds_now", "$&settled1"), 2: ("$&seconds_now", "$&stops_now", "$&settled2")}
+    windows = {1: (number(first), "$&second_now", "$&settled1"), 2: ("$&second_now", "$&stops_now", "$&settled2")}
     for edge, (start, end, settled) in windows.items():
         lines += [f"  meas tran charge{edge} integ i(Vvdd) from={start} to={end}",
                   f"  meas tran input{edge} integ i(V{pin}) from={start} to={end}",
@@ -321,7 +321,6 @@ def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
     lines += ["  " + result_line(fields), "  destroy all", "  let point = point + 1", "end"] + control_end()
     deck = Deck(f"{cell.name}.{pin}_power", folder, lines_out(lines), len(grid_points), fields)
     deck.timing, deck.states, deck.pin = timing, states, pin
-    deck.windows = (first, timing["seconds"], timing["stops"])
     deck.runs = len(grid_points)
     return deck
 
@@ -417,33 +416,11 @@ def arc_tables(cell, corner, deck, run_points, leakage_after):
 
 def pin_tables(cell, corner, deck, run_points, supply_leakage):
     """Energy of each edge of an input while the node holds, by state, and the input charge of each edge."""
-    vdd = corner.vdd
-    slews = grid.slews()
     if len(run_points) != len(deck.states):
         raise CharError(f"deck {deck.path}: {len(run_points)} points, {len(deck.states)} expected")
-    first, seconds, stops = deck.windows
-    by_state = {}
-    capacitance = {"rise": [], "fall": []}
     for index, (values, state) in enumerate(zip(run_points, deck.states)):
-        if int(values["point"]) != index:
-            raise CharError(f"deck {deck.path}: point {values['point']:g} returned in place of {index}")
-        for what in ("before", "level1", "level2"):
-            _rail_check(deck, index, f"the output ({what})", values[what], state["stored"], vdd)
-        entry = by_state.setdefault(label(state["when"]), {"state": state["when"], "rise_power": [], "fall_power": []})
-        windows = {1: seconds[index] - first, 2: stops[index] - seconds[index]}
-        for edge, direction in ((1, "rise"), (2, "fall")):
-            supplied = -values[f"charge{edge}"] * vdd
-            leaking = supply_leakage[label(state["after"][edge - 1])] * windows[edge]
-            entry[f"{direction}_power"].append((supplied - leaking) * 1e12)
-            sign = -1 if direction == "rise" else 1
-            capacitance[direction].append(sign * values[f"input{edge}"] / vdd * 1e12)
-    for entry in by_state.values():
-        if len(entry["rise_power"]) != len(slews):
-            raise CharError(f"deck {deck.path}: state {entry['state']} has {len(entry['rise_power'])} points")
-    for direction, values in capacitance.items():
-        if min(values) <= 0:
-            raise CharError(f"deck {deck.path}: {direction} input capacitance {min(values):.3g} pF is not positive")
-    return list(by_state.values()), capacitance
+        _rail_check(deck, index, "the output before the input moves", values["before"], state["stored"], corner.vdd)
+    return sequential.pin_tables(cell, corner, deck, run_points, supply_leakage)
 
 
 def leakage(cell, corner, deck, run_points):
