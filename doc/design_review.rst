@@ -114,7 +114,7 @@ Findings
      - The C-element reset time depends on a load and an input state that the limit did not state, and the TGPL pulse ratio depends on when D arrives.
      - moderate
      - The reset limit states A = B = 1 and four INV_1 loads, and the TGPL limit puts D at the cell's own setup time.
-     - benches/cel2_reset.sp holds A and B at VDD and loads Q with four INV_1 inputs. The spec row cel2_reset of ``signoff run signoff/avstore.toml``, run by ``make test`` in .ci/run, judges it on the extracted CEL2_1 at both corners. The DFF_TGPL_1 pulse-ratio bench is not built yet.
+     - benches/cel2_reset.sp holds A and B at VDD and loads Q with four INV_1 inputs. The spec row cel2_reset of ``signoff run signoff/avstore.toml``, run by ``make test`` in .ci/run, judges it on the extracted CEL2_1 at both corners; in the run on commit f3a036a it read 167.72 ps at the typical corner and 261.82 ps at the slow one, against 1000 ps. The DFF_TGPL_1 pulse-ratio bench is not built yet.
    * - R21
      - A droop or overlap that is ideally zero prints as a tiny signed number, which fails a lone maximum or reads like a missing unit prefix.
      - moderate

@@ -158,16 +158,16 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-These times come from one run of .ci/run on commit e6677ac, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages. Most of the characterisation time is the two flip-flops' setup, hold and pulse-width searches, six a flip-flop and corner of about 45 to 60 s of CPU each. The comparison bench is not part of CI; `make compare` runs it.
+These times come from one run of .ci/run on commit f3a036a, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages. Most of the characterisation time is the two flip-flops' setup, hold and pulse-width searches, six a flip-flop and corner of about 45 to 70 s of CPU each (1420 s of CPU for both flip-flops at both corners). CEL2_1's 479 runs a corner took 191 s of CPU at the typical corner and 230 s at the slow one. The comparison bench is not part of CI; `make compare` runs it.
 
 | stage | time |
 |---|---|
-| install | 42 s |
-| layout, abstracts and extraction | 7 s |
-| characterisation, both corners, with Liberty, Verilog, datasheets and FO4 | 704 s |
+| install | 37 s |
+| layout, abstracts and extraction | 6 s |
+| characterisation, both corners, with Liberty, Verilog, datasheets and FO4 | 949 s |
 | block through OpenROAD-flow-scripts | 41 s |
-| signoff, with the planted fault and the benches | 73 s |
-| pytest | 54 s |
-| whole run | 921 s |
+| signoff, with the planted fault and the benches | 108 s |
+| pytest | 89 s |
+| whole run | 1230 s |
 
-`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passed, and goals was open with every item on signoff/pending. Inside `signoff run`, each bench runs once per corner: no_logic, fo4, ff_retention and ff_q_glitch, eight runs in all.
+`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passed, and goals was open with every item on signoff/pending. Inside `signoff run`, each bench runs once per corner: no_logic, fo4, ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. pytest passed 460 tests, and five are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1, CEL2_1's delay between grid points at both corners and CEL2_1's missing RESET_B pulse width at both corners (see the Design review).
