@@ -191,16 +191,23 @@ def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
               "  alterparam first = $&first_now", "  alterparam second = $&second_now",
               "  let settled1 = second_now - 1e-12", "  let settled2 = stops_now - 1e-12", "  reset",
               f"  save v({output}) i(Vvdd) i(V{pin})", f"  tran 1p $&stops_now 0 {number(MAX_STEP)}"]
-    windows = {1: ("$&first_now", "$&second_now", "$&settled1"), 2: ("$&second_now", "$&stops_now", "$&settled2")}
-    for edge, (start, end, settled) in windows.items():
-        lines += [f"  meas tran charge{edge} integ i(Vvdd) from={start} to={end}",
-                  f"  meas tran input{edge} integ i(V{pin}) from={start} to={end}",
-                  f"  meas tran level{edge} find v({output}) at={settled}"]
+    lines += pin_measures(output, pin, "$&first_now")
     lines += ["  " + result_line(fields), "  destroy all", "  let point = point + 1", "end"] + control_end()
     deck = Deck(f"{cell.name}.{pin}_power", folder, lines_out(lines), len(grid_points), fields)
     deck.timing, deck.states, deck.pin = timing, states, pin
     deck.runs = len(grid_points)
     return deck
+
+
+def pin_measures(output, pin, first):
+    """Supply and input charge over an input's rising and falling edge, and the output's level after each."""
+    lines = []
+    windows = {1: (first, "$&second_now", "$&settled1"), 2: ("$&second_now", "$&stops_now", "$&settled2")}
+    for edge, (start, end, settled) in windows.items():
+        lines += [f"  meas tran charge{edge} integ i(Vvdd) from={start} to={end}",
+                  f"  meas tran input{edge} integ i(V{pin}) from={start} to={end}",
+                  f"  meas tran level{edge} find v({output}) at={settled}"]
+    return lines
 
 
 def leakage_deck(cell, corner, netlist, netlist_ports, folder):

@@ -313,11 +313,7 @@ def pin_deck(cell, corner, netlist, netlist_ports, pin, folder):
               "  let settled2 = stops_now - 1e-12", "  reset",
               f"  save v({output}) i(Vvdd) i(V{pin})", f"  tran 1p $&stops_now 0 {number(MAX_STEP)}",
               f"  meas tran before find v({output}) at=$&ready"]
-    windows = {1: (number(first), "$&second_now", "$&settled1"), 2: ("$&second_now", "$&stops_now", "$&settled2")}
-    for edge, (start, end, settled) in windows.items():
-        lines += [f"  meas tran charge{edge} integ i(Vvdd) from={start} to={end}",
-                  f"  meas tran input{edge} integ i(V{pin}) from={start} to={end}",
-                  f"  meas tran level{edge} find v({output}) at={settled}"]
+    lines += sequential.pin_measures(output, pin, number(first))
     lines += ["  " + result_line(fields), "  destroy all", "  let point = point + 1", "end"] + control_end()
     deck = Deck(f"{cell.name}.{pin}_power", folder, lines_out(lines), len(grid_points), fields)
     deck.timing, deck.states, deck.pin = timing, states, pin
