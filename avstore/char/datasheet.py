@@ -17,7 +17,7 @@ from matplotlib.figure import Figure
 from matplotlib.patches import PathPatch, Patch
 from matplotlib.path import Path as Outline
 
-from avstore.char import CharError
+from avstore.char import CharError, statetable
 from avstore.layout.assemble import LAYERS
 
 GENERATOR = "avstore.char.datasheet"
@@ -305,10 +305,10 @@ def statetable_rows(cell, group):
         raise DatasheetError(f"{cell}: the statetable group has no table or lacks its inputs and node")
     inputs, node = text(group.args[0]).split(), text(group.args[1])
     rows = []
-    for row in text(table).replace("\\\n", " ").split(","):
+    for row in statetable.split_liberty_table(text(table)):
         parts = [part.split() for part in row.split(":")]
         if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
-            raise DatasheetError(f"{cell}: statetable row {row.strip()!r} is not {len(inputs)} inputs : node : next")
+            raise DatasheetError(f"{cell}: statetable row {row!r} is not {len(inputs)} inputs : node : next")
         rows.append(parts[0] + parts[1] + parts[2])
     return table_lines(inputs + [node, f"{node}+"], rows, left=len(inputs) + 2)
 

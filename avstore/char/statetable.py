@@ -144,6 +144,11 @@ class Statetable:
         return [(levels, state) for levels in self.vectors() for state in self.stable(levels)]
 
 
+def split_liberty_table(text):
+    """The rows of a Liberty table attribute, whose rows are split by commas and may end lines with a backslash."""
+    return [row.strip() for row in text.replace("\\\n", " ").split(",")]
+
+
 def from_description(cell, table):
     """The statetable of a cell description's [statetable] section."""
     if not isinstance(table, dict):

@@ -104,8 +104,8 @@ def state_rules(group, name, path):
     if len(found) != 1 or len(found[0].args) != 2 or found[0]["table"] is None:
         raise CharError(f"{name}: the statetable group in {path} needs its inputs, one node and a table")
     entry = found[0]
-    rows = [row.strip() for row in text(entry["table"]).replace("\\\n", " ").split(",")]
-    table = statetable.Statetable(name, text(entry.args[0]).split(), text(entry.args[1]), rows)
+    table = statetable.Statetable(name, text(entry.args[0]).split(), text(entry.args[1]),
+                                  statetable.split_liberty_table(text(entry["table"])))
     rules = []
     for symbols, current, following in table.rows:
         if following == "N":
