@@ -587,9 +587,10 @@ endmodule
 STA_SHARE = 0.15
 
 
-@pytest.mark.xfail(strict=True, reason="miss: OpenSTA weighs the CLK pin's when groups (D equal to Q) by "
-                   "independent state probabilities, 0.5, where in the bench D differs from Q at only 2 of "
-                   "8 rising clock edges, so it reports about a third less power than the bench")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss: OpenSTA weighs the CLK pin's when groups (D equal to Q) by "
+                          "independent state probabilities, 0.5, where in the bench D differs from Q at only 2 of "
+                          "8 rising clock edges, so it reports about a third less power than the bench")
 def test_opensta_power_near_bench(energy_run, tmp_path):
     if shutil.which("sta") is None:
         pytest.fail("sta is not on PATH")
@@ -602,7 +603,8 @@ def test_opensta_power_near_bench(energy_run, tmp_path):
     result = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "power.tcl")], capture_output=True,
                             text=True, cwd=tmp_path)
     row = re.search(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+ff\s*$", result.stdout, re.MULTILINE)
-    assert row, f"no power row for ff in OpenSTA's report:\n{result.stdout}{result.stderr}"
+    if not row:
+        pytest.fail(f"no power row for ff in OpenSTA's report:\n{result.stdout}{result.stderr}")
     internal, switching = float(row.group(1)), float(row.group(2))
     reported = internal + switching
     simulated = values["supply"] / compare.CYCLES / compare.PERIOD

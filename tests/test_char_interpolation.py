@@ -66,9 +66,10 @@ def test_grid_point_agrees_with_a_deck_of_its_own(tmp_path, corner):
     assert simulated == pytest.approx(listed, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="miss: the kit's 7 x 7 index is too coarse for CEL2_1's A-to-Q fall; "
-                                       "midway between the first slews and loads the tables read about 5.5 % "
-                                       "short (Design review, C-element findings, E6)")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss: the kit's 7 x 7 index is too coarse for CEL2_1's A-to-Q fall; "
+                          "midway between the first slews and loads the tables read about 5.5 % "
+                          "short (Design review, C-element findings, E6)")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_between_grid_points_within_five_percent(tmp_path, corner):
     slew, load = BETWEEN

@@ -356,9 +356,10 @@ def test_model_makes_an_unsettled_state_unknown(tmp_path):
         assert f"Q {expected}" in done.stdout
 
 
-@pytest.mark.xfail(strict=True, reason="miss: RESET_B has no min_pulse_width in the Liberty files, and a low pulse "
-                                       "of 80 ps plus its ramps leaves Q high at the slow corner with A high and "
-                                       "B low (Design review, Review of the CEL2_1 changes, X3)")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss: RESET_B has no min_pulse_width in the Liberty files, and a low pulse "
+                          "of 80 ps plus its ramps leaves Q high at the slow corner with A high and "
+                          "B low (Design review, Review of the CEL2_1 changes, X3)")
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 def test_reset_pulse_width_is_listed(corner):
     library = verilog.read(ROOT / "lib" / f"avstore_{corner}.lib")

@@ -75,6 +75,8 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 
 The test command is `make test`. Both `make` and `make test` first install the Python environment they need in .venv, from requirements.txt with Python 3.11. CI runs .ci/run, which also installs Debian packages where they are missing, stops with a message naming any missing machine tool or kit, and then runs `make test`.
 
+A test case that fails stays in pytest as a listed miss. Write it as a strict xfail that names the exception it expects (`raises=AssertionError`), with the comparison itself as its only assert, and stop on anything else with `pytest.fail`. A case that cannot run, for a missing tool or file or a failed simulation, then fails instead of passing as the miss. tests/test_listed_misses.py runs the listed misses without sta, the Liberty files and CEL2_1's netlist and expects every case to fail, and holds every xfail in tests/ to this form.
+
 Generated views are written to build/views and not over the committed files. After you change a cell, run `make views` and commit the views it copies, or the rebuilt check fails.
 
 ## Sign-off
