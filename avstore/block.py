@@ -138,8 +138,8 @@ ACTIVITY = 0.25
 CLOCK = "clk"
 
 
-def analyse(corner, build=BUILD, root=ROOT):
-    """Worst setup and hold slack in ns, total power in W and the instance count of the routed block."""
+def analyse(corner, vdd, period, build=BUILD, root=ROOT):
+    """The routed block's figures at one corner (see corner_figures)."""
     block = Path(build) / "block"
     sdc = block / "work" / "results" / "avstore" / DESIGN / "base" / "6_final.sdc"
     liberty = Path(root) / "lib" / f"avstore_{corner}.lib"
@@ -156,7 +156,25 @@ def analyse(corner, build=BUILD, root=ROOT):
     (folder / "analysis.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise BlockError(f"openroad exited {result.returncode} at {corner}; see {folder / 'analysis.log'}")
-    return parse_analysis(result.stdout, folder / "analysis.log")
+    return corner_figures(result.stdout, folder / "analysis.log", vdd, period)
+
+
+def corner_figures(text, source, vdd, period):
+    """The analysis figures of parse_analysis and the clock net's power, C V^2 f in W, at a period in ns."""
+    figures = parse_analysis(text, source)
+    figures["clock_power"] = figures["clock_capacitance"] * vdd ** 2 / (period * 1e-9)
+    return figures
+
+
+def clock_period(text, source):
+    """The clock period in ns that the block's SDC sets."""
+    found = re.search(r"^set clock_period (\S+)$", text, re.MULTILINE)
+    if not found:
+        raise BlockError(f"{source} sets no clock_period")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise BlockError(f"{source}: unreadable clock_period {found.group(1)!r}") from None
 
 
 def parse_analysis(text, source):
@@ -230,21 +248,17 @@ def main(argv=None):
 
 
 def write_report(path):
-    sdc = (ROOT / "block" / "constraint.sdc").read_text()
-    period = re.search(r"^set clock_period (\S+)$", sdc, re.MULTILINE)
-    if not period:
-        raise BlockError("block/constraint.sdc sets no clock_period")
+    sdc = ROOT / "block" / "constraint.sdc"
+    period = clock_period(sdc.read_text(), sdc)
     figures = {}
     for corner, values in corners.load().items():
-        figures[corner] = analyse(corner)
-        figures[corner]["clock_power"] = (figures[corner]["clock_capacitance"] * values.vdd ** 2
-                                          / (float(period.group(1)) * 1e-9))
+        figures[corner] = analyse(corner, values.vdd, period)
         print(f"block {corner}: setup slack {figures[corner]['setup']:.3f} ns, hold slack "
               f"{figures[corner]['hold']:.3f} ns, power {figures[corner]['power'] * 1e6:.1f} uW", flush=True)
     counts = {values["instances"] for values in figures.values()}
     if len(counts) != 1:
         raise BlockError(f"the corners read different instance counts: {sorted(counts)}")
-    Path(path).write_text(report(figures, source_commit(ROOT), float(period.group(1)), counts.pop()))
+    Path(path).write_text(report(figures, source_commit(ROOT), period, counts.pop()))
     print(f"block: {path}", flush=True)
     return 0
 

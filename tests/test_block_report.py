@@ -1,20 +1,15 @@
 """Routed block analysis figures."""
 
+from pathlib import Path
+
 import pytest
 
 from avstore import block
 
-OUTPUT = """OpenROAD 26Q2
-instances 257
-worst slack max 1.3790
-worst slack min -0.0040
-Group                    Internal    Switching      Leakage        Total
-Total                2.0e-04 1.5e-05 5.0e-09 2.179e-04 100.0%
-Net clk
- Pin capacitance: 0.035772-0.036059
- Wire capacitance: 0.011642-0.011642
- Total capacitance: 0.047414-0.047702
-"""
+CASES = Path(__file__).resolve().parent / "cases" / "block"
+OUTPUT = (CASES / "analysis.log").read_text()
+SDC = CASES / "constraint.sdc"
+SLOW = "slow_1p08V_125C"
 
 
 def test_figures_read_back():
@@ -27,10 +22,24 @@ def test_figures_read_back():
 
 
 def test_clock_power_by_hand():
-    capacitance = block.parse_analysis(OUTPUT, "case")["clock_capacitance"]
-    power = capacitance * 1.08 ** 2 / 2e-9
-    print(f"clock net {capacitance * 1e15:.3f} fF at 1.08 V and 500 MHz: {power * 1e6:.2f} uW")
-    assert power == pytest.approx(27.82e-6, rel=1e-3)
+    period = block.clock_period(SDC.read_text(), SDC)
+    figures = block.corner_figures(OUTPUT, "case", 1.08, period)
+    text = block.report({SLOW: figures}, "0000000", period, figures["instances"])
+    row = text.split(f"   * - {SLOW}\n", 1)[1].splitlines()[:4]
+    printed = float(row[3].split("-", 1)[1])
+    # 47.701 fF x (1.08 V)^2 / 2 ns
+    hand = 27.82e-6
+    print(f"clock net at 1.08 V and a {period:g} ns period: corner_figures {figures['clock_power'] * 1e6:.3f} uW, "
+          f"report {printed:g} uW, by hand {hand * 1e6:.2f} uW")
+    assert figures["clock_power"] == pytest.approx(hand, rel=1e-3)
+    assert printed == pytest.approx(hand * 1e6, abs=0.05)
+
+
+@pytest.mark.parametrize("text", ["set clock_period\n", "set clock_period 2.0ns\n", "set period 2.0\n"])
+def test_missing_or_garbled_period_fails(text):
+    with pytest.raises(block.BlockError, match="clock_period") as error:
+        block.clock_period(text, "case.sdc")
+    print(error.value)
 
 
 @pytest.mark.parametrize("line", ["worst slack min", "Total ", " Pin capacitance", " Wire capacitance", "instances"])
