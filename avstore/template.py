@@ -170,7 +170,7 @@ def build(rules=None, tech_lef_text=None):
     tap_distance = round(
         math.floor((latchup - tap_width) / site_width + 1e-6) * site_width, 4)
 
-    return Template(
+    template = Template(
         grid=grid,
         track_pitch=track_pitch,
         site_width=site_width,
@@ -212,6 +212,24 @@ def build(rules=None, tech_lef_text=None):
         tap_distance=tap_distance,
         latchup=latchup,
     )
+    check_rails(template)
+    return template
+
+
+def check_rails(template):
+    """Metal1 space in um from a Via1 pad on track 1 to VSS and on the track below VDD to VDD.
+
+    Stops when either is less than M1.b.
+    """
+    pad, rail = template.pad / 2, template.rail_width / 2
+    spaces = {"VSS": round(template.track(1) - pad - rail, 4),
+              "VDD": round(template.row_height - rail - template.track(TRACKS - 1) - pad, 4)}
+    limit = round(2 * template.metal1_keepout, 4)
+    close = [f"{space} um beside {name}" for name, space in spaces.items() if space < limit]
+    if close:
+        raise kit_rules.KitError(f"the {template.rail_width} um rails leave a Via1 pad on the next track "
+                                 f"{' and '.join(close)}, less than M1.b ({limit} um)")
+    return spaces
 
 
 _cached = None

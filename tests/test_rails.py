@@ -4,6 +4,7 @@ import dataclasses
 
 import pytest
 
+from avstore import rules as kit_rules
 from avstore import template as row_template
 
 
@@ -35,18 +36,31 @@ def test_pad_clears_rail(track, rail, row, rule_table):
         f"Via1 pad on track {track} is {space:g} nm from {rail}, M1.b is {limit} nm"
 
 
-@pytest.mark.parametrize("steps, passes", [(1, True), (2, False)],
-                         ids=["rail-edges-1-step-out-at-limit", "rail-edges-2-steps-out-past-limit"])
-@pytest.mark.parametrize("track", [1, 7], ids=["track1", "track7"])
-def test_wider_rail_is_caught(track, steps, passes, row, rule_table):
+# grid steps added to the rail width and to the row height, and the rails then too close
+CHANGES = {
+    "rail-edges-1-step-out-at-limit": (2, 0, []),
+    "rail-edges-2-steps-out-past-limit": (4, 0, ["VSS", "VDD"]),
+    "row-2-steps-lower-past-limit": (0, -2, ["VDD"]),
+}
+
+
+@pytest.mark.parametrize("change", list(CHANGES))
+def test_wider_rail_is_caught(change, row, rule_table):
     # The template keeps one grid step to spare, so each rail edge must move out
     # two steps (a 0.28 um rail) before a pad comes closer than M1.b.
-    wider = dataclasses.replace(row, rail_width=round(row.rail_width + 2 * steps * row.grid, 4))
-    space = rail_space(wider, track)
-    limit = nm(rule_table["M1.b"])
-    print(f"rail {wider.rail_width} um, track {track}: {space:g} nm, M1.b {limit} nm")
-    if passes:
-        assert space >= limit, f"rail {wider.rail_width} um: pad {space:g} nm from the rail, M1.b {limit} nm"
-    else:
-        assert space < limit, \
-            f"rail {wider.rail_width} um: pad {space:g} nm from the rail passes M1.b {limit} nm"
+    width_steps, height_steps, close = CHANGES[change]
+    changed = dataclasses.replace(row, rail_width=round(row.rail_width + width_steps * row.grid, 4),
+                                  row_height=round(row.row_height + height_steps * row.grid, 4))
+    measured = {rail: rail_space(changed, track) for track, rail in ((1, "VSS"), (7, "VDD"))}
+    print(f"rail {changed.rail_width} um, row {changed.row_height} um: pads {measured} nm from the rails, "
+          f"M1.b {nm(rule_table['M1.b'])} nm")
+    if not close:
+        spaces = row_template.check_rails(changed)
+        print(f"check_rails: {spaces} um")
+        assert {rail: nm(space) for rail, space in spaces.items()} == measured
+        return
+    with pytest.raises(kit_rules.KitError, match="M1.b") as error:
+        row_template.check_rails(changed)
+    print(f"check_rails: {error.value}")
+    named = [rail for rail in ("VSS", "VDD") if f"beside {rail}" in str(error.value)]
+    assert named == close, f"check_rails names {named}, expected {close}"
