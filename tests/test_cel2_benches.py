@@ -60,14 +60,6 @@ def figure(bench, result):
     return float(text)
 
 
-def reading(bench, result):
-    try:
-        return figure(bench, result)
-    except BenchFailed as error:
-        print(f"  no figure: {error}")
-        return None
-
-
 def measures(result):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+) at=", result.stdout)}
 
@@ -137,9 +129,10 @@ def test_hold_start_minus_end_reading_fails(tmp_path):
          "let swap_zero_held = abs(swap_zero_end - swap_zero_start)")]
     shapes = (triangle(1, droop_peak("stored 1", "late"), 0.121, 4e-6) + " "
               + triangle(2, droop_peak("stored 0", "late"), 0.060, 4e-6))
-    value = reading("cel2_hold", run_bench(tmp_path, "cel2_hold", f"stand_in_shaped {shapes}", start_minus_end))
-    print(f"start minus end, 121 mV droop gone before the end: reads {value} mV")
-    assert value is None or value != pytest.approx(121, abs=1)
+    value = figure("cel2_hold", run_bench(tmp_path, "cel2_hold", f"stand_in_shaped {shapes}", start_minus_end))
+    print(f"start minus end, droops of 121 and 60 mV gone before the ends: reads {value:.3f} mV, "
+          f"expected 0, 121 mV under the true bench's figure")
+    assert value == pytest.approx(0, abs=1)
 
 
 def test_hold_leak_against_hand_calculation(tmp_path):
@@ -187,15 +180,24 @@ def test_reset_discharge_against_hand_calculation(tmp_path):
     assert value == pytest.approx(expected, rel=0.02)
 
 
-@pytest.mark.parametrize("case", ["stand-in on the rising edge", "measure on the rising edge"])
-def test_reset_swapped_edge_fails(tmp_path, case):
-    if case == "stand-in on the rising edge":
-        expected, result = reset_discharge(tmp_path, sense=-1)
-    else:
-        expected, result = reset_discharge(tmp_path, edits=[("val=$&half fall=1", "val=$&half rise=1")])
-    value = reading("cel2_reset", result)
-    print(f"  {case}: reads {value} ps")
-    assert value is None or value != pytest.approx(expected, rel=0.02)
+# RESET_B rises again 1.5 ns after it falls, so that a cell or a measure on the
+# wrong edge still prints a figure, 1.5 ns off the true one
+RESET_RETURN = ("PWL(0 {vdd} 1n {vdd} 1.031n 0)", "PWL(0 {vdd} 1n {vdd} 1.031n 0 2.5n 0 2.531n {vdd})")
+EDGE_DISTANCE_PS = 1500
+
+
+@pytest.mark.parametrize("case, sense, edits, shift", [
+    ("both on the falling edge", 1, [], 0),
+    ("stand-in on the rising edge", -1, [], 1),
+    ("measure on the rising edge", 1, [("val=$&half fall=1", "val=$&half rise=1")], -1),
+], ids=["true", "stand-in-rising", "measure-rising"])
+def test_reset_swapped_edge_is_off_by_the_edge_distance(tmp_path, case, sense, edits, shift):
+    expected, result = reset_discharge(tmp_path, sense=sense, edits=[RESET_RETURN, *edits])
+    value = figure("cel2_reset", result)
+    wrong = expected + shift * EDGE_DISTANCE_PS
+    print(f"  {case}: bench prints {value:.3f} ps, expected {wrong:.2f} ps "
+          f"({shift * EDGE_DISTANCE_PS:+d} ps from the true figure)")
+    assert value == pytest.approx(wrong, abs=0.02 * expected)
 
 
 @pytest.mark.parametrize("bench, fail_at", [("cel2_hold", 300e-6), ("cel2_reset", 3e-9)])
