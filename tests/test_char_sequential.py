@@ -15,6 +15,9 @@ from avstore.char.run import RunError
 
 CASES = Path(__file__).resolve().parent / "cases" / "char" / "sequential"
 STAND_IN = CASES / "DFF_TGMS_1.spice"
+# a stand-in whose setup time for D rising is 40 ps by construction
+CAPTURE = CASES / "DFF_TGMS_1.delayed_capture.spice"
+CAPTURE_SETUP = 40e-12
 RECORDED = CASES / "DFF_TGMS_1.pulse_high.ngspice.out"
 TYPICAL = "typ_1p20V_25C"
 NAME = "DFF_TGMS_1"
@@ -86,18 +89,19 @@ def test_search_out_of_steps(tmp_path, cell, corner):
 
 
 def test_search_on_stand_in(tmp_path, cell, corner):
-    """First setup point of the schematic, found to 1 ps within its run count."""
-    ports = characterise.netlist_ports(STAND_IN, NAME)
-    deck = sequential.search_deck(cell, corner, STAND_IN, ports, "setup", "rise", tmp_path / "setup", count=1,
+    """First setup point of a stand-in with a 40 ps setup time, found to 1 ps within its run count."""
+    ports = characterise.netlist_ports(CAPTURE, NAME)
+    deck = sequential.search_deck(cell, corner, CAPTURE, ports, "setup", "rise", tmp_path / "setup", count=1,
                                   margin_list=[30e-12])
     points = run.run_one(deck).points
-    setup = sequential.searched(deck, points)[0][0]
+    setup = sequential.searched(deck, points)[0][0] * 1e-9
     values = points[0]
-    print(f"setup rise at 18.6 ps slews on the stand-in: {setup * 1e3:.2f} ps, bracket "
-          f"[{values['low'] * 1e12:.2f}, {values['value'] * 1e12:.2f}] ps, reference CLK-to-Q "
-          f"{values['reference'] * 1e12:.1f} ps, {values['runs']:g} runs of at most {deck.runs}")
+    print(f"setup rise at 18.6 ps slews on the stand-in: {setup * 1e12:.2f} ps, bracket "
+          f"[{values['low'] * 1e12:.2f}, {values['value'] * 1e12:.2f}] ps, by construction "
+          f"{CAPTURE_SETUP * 1e12:g} ps, limit 2 ps; reference CLK-to-Q {values['reference'] * 1e12:.1f} ps, "
+          f"{values['runs']:g} runs of at most {deck.runs}")
     assert values["runs"] <= deck.runs
-    assert 0 < setup < 0.3
+    assert setup == pytest.approx(CAPTURE_SETUP, abs=2e-12)
 
 
 def recorded_text():
