@@ -49,15 +49,10 @@ def test_edges_of_inverter(deck):
     assert deck.analyses == 49
 
 
-# the requirement allows 2 % of VDD, and the engine may hold a tighter limit
-LIMIT = combinational.SETTLE_SHARE * VDD
+# an output must end within 0.5 % of VDD of its rail (README, Characterisation)
+SETTLE_PERCENT = 0.5
+LIMIT = SETTLE_PERCENT / 100 * VDD
 EDGE_RAILS = [(1, 0.0, -1), (1, 0.0, 1), (2, VDD, -1), (2, VDD, 1)]
-
-
-def test_settle_limit_within_requirement():
-    print(f"settle limit {combinational.SETTLE_SHARE:.2%} of VDD, {LIMIT * 1e3:.1f} mV, "
-          f"requirement at most 2 %, {0.02 * VDD * 1e3:.1f} mV")
-    assert 0 < combinational.SETTLE_SHARE <= 0.02
 
 
 @pytest.mark.parametrize("edge, rail, side", EDGE_RAILS)
@@ -89,8 +84,8 @@ def test_settle_message_states_limit(inverter, deck):
     with pytest.raises(CharError) as error:
         tables(inverter, deck, points)
     stated = re.search(r"not within ([\d.]+) ?%", str(error.value))
-    print(f"message: {error.value}; limit {combinational.SETTLE_SHARE:.2%}")
-    assert stated and float(stated.group(1)) == pytest.approx(combinational.SETTLE_SHARE * 100)
+    print(f"message: {error.value}; limit {SETTLE_PERCENT} %")
+    assert stated and float(stated.group(1)) == pytest.approx(SETTLE_PERCENT)
 
 
 @pytest.mark.parametrize("field, value, direction", [
