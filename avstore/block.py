@@ -16,7 +16,7 @@ BUILD = Path(os.environ.get("AVSTORE_BUILD", ROOT / "build"))
 DESIGN = "avstore_block"
 CHAIN = 8
 PIPELINE = 4
-BUFFER = "INV_1"
+INVERTER = "INV_1"
 # cells the flow places by itself
 PHYSICAL = ("tap", "filler")
 
@@ -45,16 +45,21 @@ def describe(names, root=ROOT):
 
 
 def netlist(names, root=ROOT):
-    """Structural Verilog: a chain of CHAIN flip-flops of each type on one clock, INV_1 between any two."""
+    """Structural Verilog of the block.
+
+    It holds a chain of CHAIN flip-flops of each type on one clock, with an INV_1 before every
+    flip-flop and after the last, and for each C-element a four-phase pipeline of PIPELINE stages,
+    each acknowledged by the next through an INV_1.
+    """
     cells = describe(names, root)
-    if BUFFER not in cells:
-        raise BlockError(f"the block needs {BUFFER} between its flip-flops, and the cell list lacks it")
+    if INVERTER not in cells:
+        raise BlockError(f"the block needs {INVERTER} between its flip-flops, and the cell list lacks it")
     flipflops = [name for name, cell in cells.items() if cell.kind == "flipflop"]
     if not flipflops:
         raise BlockError("the cell list names no flip-flop, so the block has no chain: " + ", ".join(names))
     elements = {name: c_element_pins(cell) for name, cell in cells.items() if cell.kind == "statetable"}
     unused = [name for name, cell in cells.items()
-              if cell.kind not in PHYSICAL + ("flipflop", "statetable") and name != BUFFER]
+              if cell.kind not in PHYSICAL + ("flipflop", "statetable") and name != INVERTER]
     if unused:
         raise BlockError(f"the block generator has no place for {', '.join(unused)}")
 
@@ -67,7 +72,7 @@ def netlist(names, root=ROOT):
              f"module {DESIGN} ({', '.join(inputs + outputs)});"]
     lines += [f"  input {port};" for port in inputs]
     lines += [f"  output {port};" for port in outputs]
-    inverter = cells[BUFFER]
+    inverter = cells[INVERTER]
     in_pin, out_pin = inverter.inputs[0], inverter.outputs[0]
     for name in flipflops:
         cell = cells[name]
@@ -78,20 +83,20 @@ def netlist(names, root=ROOT):
         for index in range(CHAIN):
             data, stored = f"{name}_d{index}", f"{name}_q{index}"
             lines.append(f"  wire {data}, {stored};")
-            lines.append(f"  {BUFFER} {name}_buffer{index} (.{in_pin}({previous}), .{out_pin}({data}));")
+            lines.append(f"  {INVERTER} {name}_inverter{index} (.{in_pin}({previous}), .{out_pin}({data}));")
             lines.append(f"  {name} {name}_stage{index} (.{cell.clock}(clk), .{cell.data}({data}), "
                          f".{output}({stored}));")
             previous = stored
-        lines.append(f"  {BUFFER} {name}_buffer{CHAIN} (.{in_pin}({previous}), .{out_pin}(dout_{name}));")
+        lines.append(f"  {INVERTER} {name}_inverter{CHAIN} (.{in_pin}({previous}), .{out_pin}(dout_{name}));")
     for name, (first, second, reset) in elements.items():
         output = cells[name].outputs[0]
         stages = [f"ack_out_{name}"] + [f"{name}_c{index}" for index in range(1, PIPELINE - 1)] + [f"req_out_{name}"]
         lines.append("")
-        lines.append(f"  // four-phase pipeline of {PIPELINE} {name}, each acknowledged by the next through {BUFFER}")
+        lines.append(f"  // four-phase pipeline of {PIPELINE} {name}, each acknowledged by the next through {INVERTER}")
         lines.append(f"  wire {', '.join(stages[1:-1] + [f'{name}_n{index}' for index in range(PIPELINE)])};")
         for index in range(PIPELINE):
             later = stages[index + 1] if index + 1 < PIPELINE else f"ack_in_{name}"
-            lines.append(f"  {BUFFER} {name}_ack{index} (.{in_pin}({later}), .{out_pin}({name}_n{index}));")
+            lines.append(f"  {INVERTER} {name}_ack{index} (.{in_pin}({later}), .{out_pin}({name}_n{index}));")
         for index in range(PIPELINE):
             request = stages[index - 1] if index else f"req_in_{name}"
             lines.append(f"  {name} {name}_stage{index} (.{first}({request}), .{second}({name}_n{index}), "
