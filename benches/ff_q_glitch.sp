@@ -1,5 +1,4 @@
 Flip-flop Q glitch on edges that store an unchanged value
-* One run per corner, 1.3 to 2.5 s each under taskset -c 0,1 with both flip-flops extracted
 
 * feed each flip-flop from a supply of its own
 Vtgms tgms_vdd 0 {vdd}

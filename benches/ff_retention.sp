@@ -1,5 +1,4 @@
 Flip-flop retention with the clock stopped
-* One run per corner, 1.0 to 1.5 s each under taskset -c 0,1 with both flip-flops extracted
 
 * feed each flip-flop from a supply of its own
 Vtgms tgms_vdd 0 {vdd}
