@@ -58,6 +58,8 @@ def test_listed_miss_that_cannot_run_fails(tmp_path):
     for case in ElementTree.parse(report).iter("testcase"):
         ends = [child for child in case if child.tag in ("failure", "error", "skipped")]
         outcome = ends[0].tag if ends else "passed"
+        if outcome == "skipped" and ends[0].get("type") == "pytest.xfail":
+            outcome = "xfailed"
         message = (ends[0].get("message") or "").splitlines()[0][-120:] if ends else ""
         outcomes[f"{case.get('classname')}.{case.get('name')}"] = outcome
         print(f"{case.get('name')}: {outcome} {message}")
