@@ -18,7 +18,7 @@ LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/av
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 FLIPFLOPS := DFF_TGMS_1 DFF_IPP_1
 
-.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 compare characterisation platform block block-report signoff pytest pending test clean
+.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres compare characterisation platform block block-report signoff pytest pending test clean
 
 all: lef extract verilog datasheets
 
@@ -50,6 +50,7 @@ RUN_VERILOG = $(PYTHON) -m avstore.char verilog $(CELL)
 RUN_DATASHEETS = $(PYTHON) -m avstore.char.datasheet $(LIBRARIES) --gds-dir build/gds --out build/datasheets \
 	$(if $(CELL),$(CELL),$$($(PYTHON) -m avstore.layout cells))
 RUN_FO4 = $(PYTHON) -m avstore.char.fo4 $(CORNERS)
+RUN_CENTRES = $(PYTHON) -m avstore.char.centres $(CORNERS) $(CELL)
 RUN_COMPARE = $(PYTHON) -m avstore.char.compare $(CORNERS) $(FLIPFLOPS) sg13g2_dfrbp_1 --report
 
 char: lef extract
@@ -66,6 +67,10 @@ datasheets: verilog
 
 fo4: extract
 	$(RUN_FO4)
+
+# every table cell's centre simulated against bilinear interpolation in build/views' Liberty files
+centres: liberty
+	$(RUN_CENTRES)
 
 # the routed block of every row cell, by OpenROAD-flow-scripts on platform/avstore
 BLOCK := build/block

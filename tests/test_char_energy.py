@@ -17,9 +17,10 @@ from avstore.char import characterise, grid
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = "typ_1p20V_25C"
 VDD = 1.2
-ROW, COLUMN = 1, 1
-SLEW = 0.0966e-9
-LOAD = 23.4e-15
+# the grid point nearest 100 ps and 23 fF
+ROW, COLUMN = 2, 4
+SLEW = grid.slews()[ROW] * 1e-9
+LOAD = grid.loads()[COLUMN] * 1e-12
 # straight ramp whose 20-80 % time is the slew
 RAMP = SLEW / 0.6
 RISE_AT = 100e-12

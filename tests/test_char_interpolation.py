@@ -8,14 +8,14 @@ from pathlib import Path
 import pytest
 
 from avstore import rules as kit_rules
-from avstore.char import corners, deck, verilog
+from avstore.char import corners, deck, grid, verilog
 from avstore.char.search import interpolate
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "CEL2_1.spice"
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
-# a grid point, and the middle of the first slew and load intervals above it
-GRID_POINT = (0.0966, 0.0234)
+# a grid point, and the point where the kit's 7 x 7 index read 5.5 % short (Design review, E6)
+GRID_POINT = (grid.slews()[1], grid.loads()[1])
 BETWEEN = ((0.0966 + 0.174) / 2, (0.001 + 0.0234) / 2)
 EDGE_AT = 2e-9
 
@@ -66,10 +66,6 @@ def test_grid_point_agrees_with_a_deck_of_its_own(tmp_path, corner):
     assert simulated == pytest.approx(listed, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss: the kit's 7 x 7 index is too coarse for CEL2_1's A-to-Q fall; "
-                          "midway between the first slews and loads the tables read about 5.5 % "
-                          "short (Design review, C-element findings, E6)")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_between_grid_points_within_five_percent(tmp_path, corner):
     slew, load = BETWEEN

@@ -21,7 +21,10 @@ ROWS = ["- - L : - : L", "H H H : - : H", "L L H : - : L", "H L H : - : N", "L H
 # the stand-in's output resistor and input capacitors
 RESISTANCE = 2e3
 CAPACITANCE = {"A": 3e-15, "B": 2e-15, "RESET_B": 1e-15}
-ROW, COLUMN = 1, 1
+# The stand-in's step sources switch on the time points of a 5 ps maximum step, which puts up to
+# 3 ps on each delay whatever the load, so the hand point has the fastest slew and a 133 fF load,
+# where R C is 266 ps.
+ROW, COLUMN = 0, 6
 
 
 def c_element(rows=ROWS, inputs=INPUTS, node="IQ"):

@@ -4,13 +4,13 @@ import re
 
 import pytest
 
-from avstore.char import CharError, cells, combinational, corners
+from avstore.char import CharError, cells, combinational, corners, grid
 
 TYPICAL = "typ_1p20V_25C"
 VDD = 1.2
 PORTS = ["A", "Y", "VDD", "VSS"]
-# row 1, column 1 of the 7 x 7 table: 96.6 ps slew, 23.4 fF load
-HAND_POINT = 8
+# row 1, column 1 of the table: the second slew and the second load
+HAND_POINT = len(grid.loads()) + 1
 LEAKAGE_AFTER = {1: 200e-12, 2: 100e-12}
 
 
@@ -46,7 +46,7 @@ def tables(inverter, deck, points):
 def test_edges_of_inverter(deck):
     print(f"INV_1 arc {deck.arc}: edges {deck.timing['edges']}, {deck.analyses} points")
     assert deck.timing["edges"] == ("fall", "rise")
-    assert deck.analyses == 49
+    assert deck.analyses == len(grid.slews()) * len(grid.loads())
 
 
 # an output must end within 0.5 % of VDD of its rail (README, Characterisation)
@@ -104,8 +104,8 @@ def test_input_capacitance_value(inverter, deck):
     # 3.9 fC at 1.2 V
     print(f"input capacitance: rise {capacitance['rise'][0]:.6g} pF, fall {capacitance['fall'][0]:.6g} pF, "
           f"by hand 0.00325 pF")
-    assert capacitance["rise"] == pytest.approx([0.00325] * 49)
-    assert capacitance["fall"] == pytest.approx([0.00325] * 49)
+    assert capacitance["rise"] == pytest.approx([0.00325] * deck.analyses)
+    assert capacitance["fall"] == pytest.approx([0.00325] * deck.analyses)
 
 
 def test_point_out_of_order(inverter, deck):
@@ -119,16 +119,16 @@ def test_point_out_of_order(inverter, deck):
 def test_internal_energy_by_hand(inverter, deck):
     points = run_points(deck)
     result, _ = tables(inverter, deck, points)
-    row, column = divmod(HAND_POINT, 7)
+    row, column = divmod(HAND_POINT, len(grid.loads()))
     timing = deck.timing
     load = timing["loads"][HAND_POINT]
     window1 = timing["seconds"][HAND_POINT] - combinational.FIRST_EDGE
     window2 = timing["stops"][HAND_POINT] - timing["seconds"][HAND_POINT]
     print(f"point {HAND_POINT}: load {load * 1e15:g} fF, windows {window1 * 1e12:g} ps and {window2 * 1e12:g} ps")
-    assert load == pytest.approx(23.4e-15)
+    assert load == pytest.approx(grid.loads()[1] * 1e-12)
 
     # output rises on edge 2: 50 fC from 1.2 V, less 100 pW of leakage and C V^2
-    rise = (50e-15 * 1.2 - 100e-12 * window2 - 23.4e-15 * 1.2 ** 2) * 1e12
+    rise = (50e-15 * 1.2 - 100e-12 * window2 - load * 1.2 ** 2) * 1e12
     # output falls on edge 1: 5 fC from 1.2 V, less 200 pW of leakage, and no load term
     fall = (5e-15 * 1.2 - 200e-12 * window1) * 1e12
     print(f"rise_power {result['rise_power'][row][column]:.6g} pJ, by hand {rise:.6g} pJ")

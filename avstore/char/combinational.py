@@ -56,11 +56,12 @@ def instance(cell, netlist_ports):
     return f"XDUT {' '.join(netlist_ports)} {cell.name}"
 
 
-def arc_deck(cell, corner, netlist, netlist_ports, arc, folder):
+def arc_deck(cell, corner, netlist, netlist_ports, arc, folder, grid_points=None):
+    """Both edges of one arc at every (slew, load) point, the table's own unless grid_points are given."""
     pin, output, state, sense = arc
     vdd = corner.vdd
     half = vdd / 2
-    grid_points = points(cell)
+    grid_points = grid_points or points(cell)
     ramps = [ramp(slew) for slew, _ in grid_points]
     loads = [load * 1e-12 for _, load in grid_points]
     seconds = [FIRST_EDGE + ramp_time + settle(cell, load) for ramp_time, (_, load) in zip(ramps, grid_points)]

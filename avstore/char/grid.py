@@ -1,4 +1,4 @@
-"""Table indices taken from the kit's Liberty."""
+"""Table indices, spanning the kit's Liberty ranges."""
 
 import re
 from functools import lru_cache
@@ -9,6 +9,12 @@ from avstore.char import CharError
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+# Geometric indices from the kit's least to its greatest slew and load. The kit's own load
+# index jumps from 1 fF to 23.4 fF, where bilinear interpolation read INV_1 up to 14 % fast; with
+# eight points each, every table cell's centre stays within 5 % or 2 ps (make centres).
+SLEW_POINTS = 8
+LOAD_POINTS = 8
+DIGITS = 4
 
 
 def template_indices(text, name):
@@ -36,12 +42,24 @@ def kit_indices():
     return tuple(delay["index_1"]), tuple(delay["index_2"]), tuple(constraint["index_1"])
 
 
+def geometric(first, last, count):
+    """count values from first to last in a constant ratio, the inner ones to DIGITS significant digits."""
+    if count < 2 or not 0 < first < last:
+        raise CharError(f"no geometric index of {count} points from {first:g} to {last:g}")
+    ratio = (last / first) ** (1 / (count - 1))
+    inner = [float(f"{first * ratio ** step:.{DIGITS}g}") for step in range(1, count - 1)]
+    return [first] + inner + [last]
+
+
 def slews():
-    return list(kit_indices()[0])
+    kit = kit_indices()[0]
+    return geometric(kit[0], kit[-1], SLEW_POINTS)
 
 
 def loads(drive=1.0):
-    return [round(load * drive, 6) for load in kit_indices()[1]]
+    """Load index in pF: from the least load a pin can see, the kit's first, to the kit's last times the drive."""
+    kit = kit_indices()[1]
+    return geometric(kit[0], round(kit[-1] * drive, 6), LOAD_POINTS)
 
 
 def constraint_slews():

@@ -188,6 +188,7 @@ def render(corner_name, results, template_dir=TEMPLATES):
     return environment.get_template("library.lib.j2").render(
         library=f"{LIBRARY}_{corner.name}", corner=corner, cells=sorted(cells, key=lambda cell: cell["name"]),
         slews=row_text(slews), loads=row_text(unit_loads), max_transition=value(slews[-1]),
+        size=f"{len(slews)}x{len(unit_loads)}", slew_count=len(slews),
         constraint_slews=row_text(grid.constraint_slews()),
         sequential=any(cell["kind"] == "flipflop" for cell in cells),
         passive=any(cell["kind"] in ("flipflop", "statetable") for cell in cells), value=value)

@@ -77,12 +77,12 @@ def lines_out(deck_lines):
     return "\n".join(deck_lines) + "\n"
 
 
-def clock_deck(cell, corner, netlist, netlist_ports, folder):
+def clock_deck(cell, corner, netlist, netlist_ports, folder, grid_points=None):
     """CLK-to-Q delay, slew and energy, Q rising on the first measured clock edge and falling on the second."""
     vdd, half = corner.vdd, corner.vdd / 2
     output = cell.outputs[0]
     fast = fast_ramp()
-    grid_points = list(itertools.product(grid.slews(), grid.loads(cell.drive)))
+    grid_points = grid_points or list(itertools.product(grid.slews(), grid.loads(cell.drive)))
     timing = {name: [] for name in ("ramps", "loads", "data1", "first", "release", "data2", "second", "stops")}
     for slew, load in grid_points:
         ramp_time, load_f, wait = ramp(slew), load * 1e-12, settle(cell, load) + CLOCK_TO_Q_WAIT

@@ -216,7 +216,7 @@ def _check_steps(cell, walks):
                         f"that the decks allow")
 
 
-def arc_deck(cell, corner, netlist, netlist_ports, pin, side, edge, output_edge, state, folder):
+def arc_deck(cell, corner, netlist, netlist_ports, pin, side, edge, output_edge, state, folder, grid_points=None):
     """One table of delay, slew and energy: pin moves once, after a walk that sets the node to state."""
     vdd, half = corner.vdd, corner.vdd / 2
     output = cell.outputs[0]
@@ -224,7 +224,7 @@ def arc_deck(cell, corner, netlist, netlist_ports, pin, side, edge, output_edge,
     start = {**side, pin: 0 if edge == "rise" else 1}
     walk = table.path(start, state)
     _check_steps(cell, [walk])
-    grid_points = list(itertools.product(grid.slews(), grid.loads(cell.drive)))
+    grid_points = grid_points or list(itertools.product(grid.slews(), grid.loads(cell.drive)))
     timing = {name: [] for name in ("ramps", "loads", "gaps", "first", "stops")}
     fast = fast_ramp()
     for slew, load in grid_points:

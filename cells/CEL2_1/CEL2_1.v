@@ -21,13 +21,13 @@ module CEL2_1 (Q, A, B, RESET_B);
   assign Q = IQ;
 
   specify
-    if (~B & RESET_B) (A => Q) = 0.2249;
-    if (B & RESET_B) (A => Q) = 0.2428;
-    if (~A & RESET_B) (B => Q) = 0.2368;
-    if (A & RESET_B) (B => Q) = 0.2601;
-    if (~A & B) (RESET_B => Q) = 0.1193;
-    if (A & ~B) (RESET_B => Q) = 0.1222;
-    if (A & B) (RESET_B => Q) = (0.1904, 0.1154);
+    if (~B & RESET_B) (A => Q) = 0.2369;
+    if (B & RESET_B) (A => Q) = 0.2506;
+    if (~A & RESET_B) (B => Q) = 0.2487;
+    if (A & RESET_B) (B => Q) = 0.2679;
+    if (~A & B) (RESET_B => Q) = 0.1250;
+    if (A & ~B) (RESET_B => Q) = 0.1285;
+    if (A & B) (RESET_B => Q) = (0.1982, 0.1195);
   endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ module DFF_IPP_1 (Q, CLK, D);
   assign Q = state;
 
   specify
-    (posedge CLK => (Q : D)) = (0.4105, 0.3338);
+    (posedge CLK => (Q : D)) = (0.4124, 0.3371);
     $setuphold(posedge CLK, posedge D, -0.0844, 0.1305, notifier);
     $setuphold(posedge CLK, negedge D, -0.1109, 0.2266, notifier);
     $width(posedge CLK, 0.1984, 0, notifier);

@@ -17,7 +17,7 @@ module DFF_TGMS_1 (Q, CLK, D);
   assign Q = state;
 
   specify
-    (posedge CLK => (Q : D)) = (0.2431, 0.2650);
+    (posedge CLK => (Q : D)) = (0.2452, 0.2682);
     $setuphold(posedge CLK, posedge D, 0.0578, -0.0211, notifier);
     $setuphold(posedge CLK, negedge D, 0.0625, 0.0070, notifier);
     $width(posedge CLK, 0.1238, 0, notifier);

@@ -9,7 +9,7 @@ module INV_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0542, 0.0456);
+    (A => Y) = (0.0545, 0.0459);
   endspecify
 endmodule
 `endcelldefine

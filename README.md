@@ -107,17 +107,28 @@ Each run has its own folder, build/char/CORNER/CELL/RUN, holding its deck, a .sp
 | delay | 50 % of VDD on the input to 50 % on the output |
 | slew | 20 % to 80 % of VDD on the output |
 | input edge | a straight ramp whose 20-80 % time is the slew index, the Liberty default driver |
-| slew index | the kit's, 18.6 ps to 2.5 ns, read from its Liberty file |
-| load index | the kit's drive-1 index, 1 fF to 300 fF, times the cell's drive |
+| slew index | eight points in a constant ratio over the kit's range, 18.6 ps to 2.5 ns, read from its Liberty file |
+| load index | eight points in a constant ratio, from the kit's least load (1 fF) to its greatest (300 fF) times the cell's drive |
 | internal energy | supply charge times VDD over each edge's window, less the supply's leakage over that window and, on a rising output, the charge taken by the load |
 | input capacitance | the input source's charge over each edge, divided by VDD, at every table point; Liberty gives the mean and the range |
 | leakage | the power of the supply and of every input source at an operating point, for every input state |
 
 The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typical corner, delays moved by at most 0.16 ps, slews by at most 0.5 ps and energies by at most 0.05 fJ. The output must end within 0.5 % of VDD of its rail before the next edge and at the end of the run, or the step fails.
 
+`signoff run` judges the tables at their grid points only, so `make centres` checks them in between. It simulates the centre of every cell of every delay and slew table, for every arc and corner, with the decks and conventions of the characterisation, and compares each figure with bilinear interpolation in build/views' Liberty files. A centre is a miss when the two differ by more than 5 % and by more than 2 ps. The kit's own indices, whose loads jump from 1 fF to 23.4 fF, read INV_1 up to 14 % fast there, which is why the indices above are the project's own.
+
+| cell | centres at each corner | worst at typ_1p20V_25C | worst at slow_1p08V_125C |
+|---|---|---|---|
+| INV_1 | 196 | -4.0 %, A to Y cell_rise at 1876 ps and 95.8 fF | -3.9 %, A to Y cell_rise at 1876 ps and 42.4 fF |
+| DFF_TGMS_1 | 196 | -1.3 %, CLK to Q cell_rise at 1876 ps and 3.7 fF | -1.3 %, same point |
+| DFF_IPP_1 | 196 | -0.9 %, CLK to Q cell_fall at 1876 ps and 8.3 fF | -0.8 %, same point |
+| CEL2_1 | 784 | +3.5 %, B to Q fall_transition when !A&RESET_B at 1876 ps and 42.4 fF | +3.6 %, the same table at 462 ps and 1.6 fF |
+
+No centre is a miss. The worst, INV_1's rise at the typical corner, uses 0.80 of its allowance. These figures come from `make centres` on commit COMMIT, which took 336 s of CPU for both corners.
+
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
-A flip-flop gets CLK-to-Q delay and slew tables (7 x 7), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order. A point with three searched neighbours starts from a 10 ps bracket around the plane through them, and any other point from a bracket around the result of the point before it. A bracket that does not hold is widened up to four times. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
+A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order. A point with three searched neighbours starts from a 10 ps bracket around the plane through them, and any other point from a bracket around the result of the point before it. A bracket that does not hold is widened up to four times. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
 
 A statetable cell (CEL2_1) has no function of its inputs alone, so every run first walks the inputs from a vector whose state the table forces, one input at a time, to the vector and state it measures. An arc is simulated wherever one edge of an input moves the state, each side state in a timing group of its own with its `when` and only the edges that it shows: A and B each have a rising group (the other input high) and a falling one (the other input low), and RESET_B has a group for A and B high with both edges and a falling group for each state in which A and B differ with Q stored high. The Verilog model turns each group into a conditional path. Each input also gets its internal energy in every state in which it rises and falls with Q held, after one conditioning pulse, because a node that floats at the operating point (the reset stack's middle node) would otherwise charge on the first edge. Leakage is taken in every stable state, held for 2 us as for the flip-flops. The configuration gives `signoff` a vector sequence that passes through every arc and toggles each input twice in one state.
 
