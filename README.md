@@ -124,7 +124,7 @@ The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typic
 | DFF_IPP_1 | 196 | -0.9 %, CLK to Q cell_fall at 1876 ps and 8.3 fF | -0.8 %, same point |
 | CEL2_1 | 784 | +3.5 %, B to Q fall_transition when !A&RESET_B at 1876 ps and 42.4 fF | +3.6 %, the same table at 462 ps and 1.6 fF |
 
-No centre is a miss. The worst, INV_1's rise at the typical corner, uses 0.80 of its allowance. These figures come from `make centres` on commit COMMIT, which took 336 s of CPU for both corners.
+No centre is a miss. The worst, INV_1's rise at the typical corner, uses 0.80 of its allowance. These figures come from `make centres` on the code of commit 3b963f3, which took 336 s of CPU for both corners.
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
