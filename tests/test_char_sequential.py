@@ -31,23 +31,30 @@ def corner():
 
 
 def final_level(kind, edge, corner):
-    """Level that Q must reach in a search: the data's new value for setup, its old one for hold."""
-    rising = (kind, edge) in (("setup", "rise"), ("hold", "fall"))
+    """Level that Q must reach in a search: the data's new value for setup, its old one for hold, and
+    high after a clock pulse, which writes the D that is held high."""
+    rising = kind == "pulse" or (kind, edge) in (("setup", "rise"), ("hold", "fall"))
     return corner.vdd if rising else 0.0
 
 
-def synthetic_search(cell, corner, folder, kind, edge, boundary, guess, margin, limit=None):
-    """One search whose trial passes exactly when x >= boundary, run in ngspice without a transient.
+def synthetic_search(cell, corner, folder, kind, edge, boundary, guess, margin, limit=None, count=1, allowance=None):
+    """Searches whose trial passes exactly when x >= boundary, run in ngspice without a transient.
 
-    Each trial makes an operating point, because a batch run that makes no analysis fails.
+    boundary is a number in s or a control expression of point. Each trial makes an operating point,
+    because a batch run that makes no analysis fails.
     """
-    trial = ["op", "destroy all", f"let delay = 1e-10 + 2e-11 * (x lt {number(boundary)})",
+    boundary = number(boundary) if isinstance(boundary, float) else boundary
+    trial = ["op", "destroy all", f"let delay = 1e-10 + 2e-11 * (x lt ({boundary}))",
              f"let qend = {number(final_level(kind, edge, corner))}"]
     ports = characterise.netlist_ports(STAND_IN, NAME)
-    limits = [limit] if limit else None
-    deck = sequential.search_deck(cell, corner, STAND_IN, ports, kind, edge, folder, first_guess=guess, count=1,
-                                  margin_list=[margin], limits=limits, trial=trial)
+    limits = [limit] * count if limit else None
+    deck = sequential.search_deck(cell, corner, STAND_IN, ports, kind, edge, folder, first_guess=guess, count=count,
+                                  margin_list=[margin] * count, limits=limits, trial=trial, allowance=allowance)
     return deck, run.run_one(deck).points
+
+
+def ps(value):
+    return f"{value * 1e12:.3f}"
 
 
 @pytest.mark.parametrize("kind, edge, guess, boundary, widened", [
@@ -55,41 +62,110 @@ def synthetic_search(cell, corner, folder, kind, edge, boundary, guess, margin, 
     ("setup", "rise", 50e-12, 70.5e-12, 1),
     ("hold", "rise", -50e-12, -69.5e-12, 0),
     ("hold", "rise", -50e-12, -70.5e-12, 1),
-], ids=["positive_inside", "positive_outside", "negative_inside", "negative_outside"])
+], ids=["above_inside", "above_outside", "below_inside", "below_outside"])
 def test_search_near_bracket_end(tmp_path, cell, corner, kind, edge, guess, boundary, widened):
+    """The guess fails or passes, and the end on the boundary's side 20 ps away holds or is widened."""
     margin = 20e-12
     deck, points = synthetic_search(cell, corner, tmp_path / "search", kind, edge, boundary, guess, margin)
     values = points[0]
     table = sequential.searched(deck, points)
     runs_expected = 1 + 2 + widened + int(values["steps"])
-    print(f"{kind} {edge}: bracket [{(guess - margin) * 1e12:g}, {(guess + margin) * 1e12:g}] ps, "
-          f"boundary {boundary * 1e12:g} ps, found [{values['low'] * 1e12:.3f}, {values['value'] * 1e12:.3f}] ps "
-          f"<= 1 ps wide, {values['runs']:g} runs ({runs_expected} expected with {widened} widening), "
-          f"table {table[0][0]:.6f} ns")
+    print(f"{kind} {edge}: guess {ps(guess)} ps, ends {ps(guess - margin)} and {ps(guess + margin)} ps, "
+          f"boundary {ps(boundary)} ps, found [{ps(values['low'])}, {ps(values['value'])}] ps <= 1 ps wide, "
+          f"{values['runs']:g} runs ({runs_expected} expected with {widened} widening), table {table[0][0]:.6f} ns")
     assert values["status"] == 0
     assert values["low"] < boundary <= values["value"]
     assert values["value"] - values["low"] <= 1e-12 * 1.0001
     assert values["runs"] == runs_expected
+    assert values["steps"] == 5 + widened
     assert table[0][0] == pytest.approx(values["value"] * 1e9)
 
 
-def test_search_out_of_steps(tmp_path, cell, corner):
-    # 40 ps bracket, 1 ps resolution: six steps are needed, two are allowed
+@pytest.mark.parametrize("limit, status", [(5, 0), (4, 1)], ids=["enough", "one_short"])
+def test_search_step_count(tmp_path, cell, corner, limit, status):
+    # a 20 ps bracket side halves to 0.625 ps in five steps
     deck, points = synthetic_search(cell, corner, tmp_path / "search", "setup", "fall", 55.3e-12, 50e-12,
-                                    20e-12, limit=2)
-    print(f"two steps allowed: status {points[0]['status']:g}, {points[0]['steps']:g} steps, "
-          f"bracket [{points[0]['low'] * 1e12:.2f}, {points[0]['value'] * 1e12:.2f}] ps")
-    with pytest.raises(CharError, match="within its step count") as error:
-        sequential.searched(deck, points)
-    print(f"error: {error.value}")
-    assert str(deck.path) in str(error.value)
+                                    20e-12, limit=limit)
+    values = points[0]
+    print(f"{limit} steps allowed: status {values['status']:g}, {values['steps']:g} steps, "
+          f"bracket [{ps(values['low'])}, {ps(values['value'])}] ps")
+    assert values["status"] == status
+    if status:
+        with pytest.raises(CharError, match="within its step count") as error:
+            sequential.searched(deck, points)
+        print(f"error: {error.value}")
+        assert str(deck.path) in str(error.value)
+    else:
+        assert values["low"] < 55.3e-12 <= values["value"]
+
+
+# four widenings from a 20 ps side reach 20 + 40 + 80 + 160 + 320 = 620 ps past the guess
+@pytest.mark.parametrize("boundary, status", [(669.5e-12, 0), (670.5e-12, 2)], ids=["last_widening", "one_past"])
+def test_search_widening_limit(tmp_path, cell, corner, boundary, status):
+    deck, points = synthetic_search(cell, corner, tmp_path / "search", "setup", "rise", boundary, 50e-12, 20e-12)
+    values = points[0]
+    print(f"boundary {ps(boundary)} ps from a guess of 50 ps: status {values['status']:g}, {values['runs']:g} runs "
+          f"of at most {deck.runs}, bracket [{ps(values['low'])}, {ps(values['value'])}] ps")
+    assert values["status"] == status
+    if status:
+        with pytest.raises(CharError, match="did not hold after widening"):
+            sequential.searched(deck, points)
+    else:
+        # the search that spends every widening and step makes exactly the planned runs
+        assert values["low"] < boundary <= values["value"]
+        assert values["runs"] == deck.runs == 16
+
+
+@pytest.mark.parametrize("allowance, status", [(2, 0), (1, 4)], ids=["enough", "one_short"])
+def test_search_table_widenings(tmp_path, cell, corner, allowance, status):
+    """Two points that each need one widening share the table's allowance."""
+    deck, points = synthetic_search(cell, corner, tmp_path / "search", "setup", "rise", "70.5e-12 + point * 21e-12",
+                                    50e-12, 20e-12, count=2, allowance=allowance)
+    found = [(values["status"], values["runs"], ps(values["value"])) for values in points]
+    print(f"allowance {allowance}: (status, runs, value in ps) {found}, at most {deck.runs} runs planned")
+    assert [values["status"] for values in points] == [0, status]
+    assert sum(values["runs"] for values in points) <= deck.runs
+    if status:
+        with pytest.raises(CharError, match="widenings were spent") as error:
+            sequential.searched(deck, points)
+        print(f"error: {error.value}")
+
+
+@pytest.mark.parametrize("kind, boundary, guess, expected", [
+    ("hold", "-60e-12 - point * 3e-12", -50e-12, [1, 1, 1, 1, 0]),
+    ("setup", "60e-12 + point * 3e-12", 50e-12, [1, 1, 1, 1, 1]),
+])
+def test_search_reference_runs(tmp_path, cell, corner, kind, boundary, guess, expected):
+    """The fifth point lies under the fourth: a hold search takes that column's reference, a setup
+    search makes its own."""
+    deck, points = synthetic_search(cell, corner, tmp_path / "search", kind, "rise", boundary, guess, 16e-12, count=5)
+    references = [int(values["runs"] - 2 - values["steps"]) for values in points]
+    print(f"{kind} at {deck.positions}: reference runs {references}, runs {[values['runs'] for values in points]}, "
+          f"{sum(values['runs'] for values in points):g} of at most {deck.runs}")
+    assert deck.positions[3][1] == deck.positions[4][1]
+    assert references == expected
+    assert all(values["status"] == 0 for values in points)
+    assert sum(values["runs"] for values in points) <= deck.runs
+
+
+@pytest.mark.parametrize("boundary", [10e-12, 1.5e-12], ids=["above_floor", "next_to_floor"])
+def test_pulse_guess_below_floor(tmp_path, cell, corner, boundary):
+    """A guess under the 1 ps floor of a pulse width is tried at the floor, so the bracket is [1, 17] ps
+    with no widening: a reference, the guess, the end and four steps."""
+    deck, points = synthetic_search(cell, corner, tmp_path / "search", "pulse", "high", boundary, -50e-12, 16e-12)
+    values = points[0]
+    print(f"guess -50 ps, boundary {ps(boundary)} ps: found [{ps(values['low'])}, {ps(values['value'])}] ps, "
+          f"status {values['status']:g}, {values['steps']:g} steps in {values['runs']:g} runs (7 expected)")
+    assert values["status"] == 0
+    assert values["low"] < boundary <= values["value"]
+    assert (values["steps"], values["runs"]) == (4, 7)
 
 
 def test_search_on_stand_in(tmp_path, cell, corner):
     """First setup point of the schematic, found to 1 ps within its run count."""
     ports = characterise.netlist_ports(STAND_IN, NAME)
     deck = sequential.search_deck(cell, corner, STAND_IN, ports, "setup", "rise", tmp_path / "setup", count=1,
-                                  margin_list=[30e-12])
+                                  margin_list=[32e-12])
     points = run.run_one(deck).points
     setup = sequential.searched(deck, points)[0][0]
     values = points[0]

@@ -29,11 +29,15 @@ SEARCH_STEP = 10e-12
 RESOLUTION = 1e-12
 PUSHOUT = 0.10
 CORRECT_SHARE = 0.1
-FIRST_MARGIN = 200e-12
+# Half widths are powers of two of the resolution, so bisection ends at exactly 1 ps
+# and never spends a step on a finer bracket.
+FIRST_MARGIN = 256e-12
+PREDICTED_MARGIN = 8e-12
+LINE_MARGIN = 128e-12
 MARGIN_FLOOR = 20e-12
-PREDICTED_MARGIN = 10e-12
 MARGIN_SHARE = 0.3
 MAX_WIDEN = 4
+TERMS = 5
 # PWL corners of a clipped pulse need distinct times
 TINY = 1e-14
 
@@ -41,7 +45,8 @@ SEARCHES = {("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fa
             ("pulse", "high"), ("pulse", "low")}
 STATUS = {1: "did not close to 1 ps within its step count", 2: "bracket did not hold after widening",
           3: "reference run with the data far from the edge did not switch Q, or the loading clock pulse "
-             "did not store the starting state"}
+             "did not store the starting state",
+          4: "bracket did not hold and the table's widenings were spent"}
 TABLE_FIELDS = ("delay", "slew", "charge", "level")
 PIN_FIELDS = ("charge", "input", "level")
 SEARCH_FIELDS = ["point", "value", "low", "reference", "steps", "runs", "status"]
@@ -261,36 +266,72 @@ def snake(rows, columns):
     return order
 
 
-def margins(slews):
-    """Half width of each search's bracket around the result of the point before it, in s."""
-    found = [FIRST_MARGIN]
-    for before, now in zip(slews, slews[1:]):
-        change = sum(abs(a - b) for a, b in zip(before, now)) * 1e-9
-        found.append(MARGIN_FLOOR + MARGIN_SHARE * change)
-    return found
+def power_margin(margin):
+    """The least power of two of RESOLUTION that is at least margin."""
+    return RESOLUTION * 2 ** max(0, math.ceil(math.log2(margin / RESOLUTION - 1e-9)))
 
 
-def neighbours(positions):
-    """For each point in search order, the earlier points above, beside and diagonal to it, or None.
+def predictions(slews, positions):
+    """Guess and bracket half width in s of each search point, in search order.
 
-    A point with all three is predicted from them as a plane through the table, so its bracket can
-    start narrow; the others start from the point before.
+    The guess is a weighted sum of earlier results, given as {order: weight}. A point with three
+    searched neighbours takes the plane through them and, from the third row on, the change across
+    the row above scaled to its own slew step, which is exact on a table bilinear in the two slews. A
+    point in line with the two points before it along its row or column takes the straight line
+    through them. Any other point starts from the point before, in a bracket that grows with the slew
+    change. slews are (data, clock) in ns, the data slew None for a pulse.
     """
     index = {position: order for order, position in enumerate(positions)}
-    found = []
-    for order, (row, column) in enumerate(positions):
-        beside = positions[order - 1] if order and positions[order - 1][0] == row else None
-        if row == 0 or beside is None:
-            found.append(None)
+    data_slews = {row: slew[0] for slew, (row, _) in zip(slews, positions)}
+    clock_slews = {column: slew[1] for slew, (_, column) in zip(slews, positions)}
+    found = [({}, FIRST_MARGIN)]
+    for order in range(1, len(positions)):
+        row, column = positions[order]
+        before_row, before_column = positions[order - 1]
+
+        # plane through the neighbours above, beside and diagonal
+        if before_row == row and row > 0:
+            above, corner = index[(row - 1, column)], index[(row - 1, before_column)]
+            terms = {above: 1.0, order - 1: 1.0, corner: -1.0}
+            if row > 1:
+                scale = (data_slews[row] - data_slews[row - 1]) / (data_slews[row - 1] - data_slews[row - 2])
+                for key, weight in ((above, scale), (corner, -scale), (index[(row - 2, column)], -scale),
+                                    (index[(row - 2, before_column)], scale)):
+                    terms[key] = terms.get(key, 0.0) + weight
+            found.append((terms, PREDICTED_MARGIN))
             continue
-        up, corner = (row - 1, column), (row - 1, beside[1])
-        found.append((index[up], index[beside], index[corner]))
+
+        # straight line along the first row or down a column
+        line = None
+        if row == before_row and order > 1 and positions[order - 2][0] == row:
+            axis = clock_slews
+            line = (order - 2, order - 1, positions[order - 2][1], before_column, column)
+        elif column == before_column and (row - 2, column) in index:
+            axis = data_slews
+            line = (index[(row - 2, column)], order - 1, row - 2, before_row, row)
+        if line:
+            first, second, first_at, second_at, here = line
+            scale = (axis[here] - axis[second_at]) / (axis[second_at] - axis[first_at])
+            found.append(({second: 1.0 + scale, first: -scale}, LINE_MARGIN))
+            continue
+
+        # the point before, in a bracket that grows with the slew change
+        change = sum(abs((a or 0.0) - (b or 0.0)) for a, b in zip(slews[order - 1], slews[order])) * 1e-9
+        found.append(({order - 1: 1.0}, power_margin(MARGIN_FLOOR + MARGIN_SHARE * change)))
     return found
 
 
 def step_limit(margin):
-    """Bisection steps from a bracket widened MAX_WIDEN times down to RESOLUTION."""
-    return math.ceil(math.log2(2 * margin * 2 ** MAX_WIDEN / RESOLUTION))
+    """Bisection steps from a bracket side of margin, widened MAX_WIDEN times, down to RESOLUTION."""
+    return math.ceil(math.log2(margin / RESOLUTION - 1e-9)) + MAX_WIDEN
+
+
+def planned_runs(margins, references, allowance):
+    """Most runs a search deck can make: per point a guess, a bracket end and its bisection steps, a
+    reference run for each clock slew, and for each widening an end and one step more."""
+    steps = sum(step_limit(margin) - MAX_WIDEN for margin in margins)
+    widenings = min(allowance, MAX_WIDEN * len(margins))
+    return references + 2 * len(margins) + steps + 2 * widenings
 
 
 def search_points(kind):
@@ -369,11 +410,13 @@ def last_edge(kind, phase_reference):
 
 
 def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_guess=0.0, count=None,
-                margin_list=None, limits=None, trial=None):
+                margin_list=None, limits=None, trial=None, allowance=None):
     """One constraint table searched by bisection inside the ngspice control loop, one search per point.
 
-    count keeps the first points only, margin_list and limits replace the brackets and step counts, and
-    trial replaces the transient with control lines that set delay and qend from x.
+    Each point first tries its guess, then the bracket end on the side where the boundary lies, and
+    widens that end while the boundary lies beyond it. count keeps the first points only, margin_list,
+    limits and allowance replace the bracket half widths, the step counts and the table's widenings,
+    and trial replaces the transient with control lines that set delay and qend from x.
     """
     if (kind, edge) not in SEARCHES:
         raise CharError(f"{cell.name}: no search {kind} {edge}")
@@ -382,11 +425,17 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     load = grid.loads(cell.drive)[0] * 1e-12
     points = search_points(kind)[:count]
     slews = [slew for slew, _ in points]
-    predictions = neighbours([position for _, position in points])
+    positions = [position for _, position in points]
+    guesses = predictions(slews, positions)
     if margin_list is None:
-        margin_list = margins([(data or 0.0, clock) for data, clock in slews])
-        margin_list = [PREDICTED_MARGIN if known else margin for margin, known in zip(margin_list, predictions)]
+        margin_list = [margin for _, margin in guesses]
     limits = limits or [step_limit(margin) for margin in margin_list]
+    allowance = len(points) + MAX_WIDEN if allowance is None else allowance
+    # A hold reference stops before its far data edge, so it depends on the clock slew alone and each
+    # column makes it once. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1,
+    # which moved its setup by 5 ps, so setup and pulse points make their own.
+    keys = [column if kind == "hold" else order for order, (_, column) in enumerate(positions)]
+    slots = sorted(set(keys))
     clock, data, place, final = waveform(kind, edge, vdd)
     direction = "rise" if final else "fall"
     extreme = "max" if final else "min"
@@ -402,39 +451,52 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     lines += [f"V{cell.clock} {cell.clock} 0 {clock}", f"V{cell.data} {cell.data} 0 {data}",
               instance(cell, netlist_ports), f"Cload {output} 0 {number(load)}"]
     fields = SEARCH_FIELDS
+
+    # guess terms, TERMS to a point, the unused ones weighing nothing
+    term_index, term_weight = [], []
+    for terms, _ in guesses:
+        pairs = list(terms.items()) + [(0, 0.0)] * (TERMS - len(terms))
+        term_index += [order for order, _ in pairs]
+        term_weight += [weight for _, weight in pairs]
+
     # ngspice reads a one-value vector as a scalar that cannot be indexed, so each vector gets a spare end
     columns = {"ramps_clock": [ramp(clock_slew) for _, clock_slew in slews],
                "ramps_data": [ramp(data_slew) if data_slew else 0.0 for data_slew, _ in slews],
-               "margins": margin_list, "limits": limits,
-               "predicted": [1 if known else 0 for known in predictions]}
-    for slot, name in enumerate(("above", "beside", "diagonal")):
-        columns[name] = [known[slot] if known else 0 for known in predictions]
+               "margins": margin_list, "limits": limits, "starts": [first_guess] + [0.0] * (len(points) - 1),
+               "term_index": term_index, "term_weight": term_weight,
+               "slot": [slots.index(key) for key in keys]}
     lines += [".control", "set num_threads=1"]
     lines += [vector(name, list(values) + [values[-1]]) for name, values in columns.items()]
     lines += [f"let found = vector({len(points) + 1}) * 0",
-              f"let previous = {number(first_guess)}",
+              f"let references = vector({len(slots) + 1}) * 0",
+              "let spent = 0",
               "let point = 0",
               f"while point lt {len(points)}",
               "  let rclock = ramps_clock[point]",
               "  let rdata = ramps_data[point]",
-              "  let margin = margins[point]",
+              "  let width = margins[point]",
               "  let max_steps = limits[point]",
               "  alterparam rclock = $&rclock",
               "  alterparam rdata = $&rdata",
-              "  let width = 2 * margin",
-              "  let guess = previous",
-              "  if predicted[point] gt 0",
-              "    let above_now = above[point]",
-              "    let beside_now = beside[point]",
-              "    let diagonal_now = diagonal[point]",
-              "    let guess = found[above_now] + found[beside_now] - found[diagonal_now]",
-              "  end",
-              "  let low = guess - margin",
-              "  let high = guess + margin"]
+              "  let guess = starts[point]",
+              "  let term = 0",
+              f"  while term lt {TERMS}",
+              f"    let flat = point * {TERMS} + term",
+              "    let earlier = term_index[flat]",
+              "    let guess = guess + term_weight[flat] * found[earlier]",
+              "    let term = term + 1",
+              "  end"]
     if floor is not None:
-        lines.append(f"  let low = low + ({number(floor)} - low) * (low lt {number(floor)})")
-    lines += ["  let trial = low", "  let phase = 0", "  let steps = 0", "  let runs = 0", "  let widened = 0",
-              "  let status = 0", "  let reference = 1",
+        lines.append(f"  let guess = guess + ({number(floor)} - guess) * (guess lt {number(floor)})")
+    lines += ["  let low = guess", "  let high = guess", "  let toward = 0",
+              "  let slot_now = slot[point]",
+              "  let reference = references[slot_now]",
+              "  let phase = 1",
+              "  if reference eq 0",
+              "    let phase = 0",
+              "    let reference = 1",
+              "  end",
+              "  let trial = guess", "  let steps = 0", "  let runs = 0", "  let widened = 0", "  let status = 0",
               "  while phase lt 4",
               "    if phase eq 0",
               f"      let x = {far_value(kind)}",
@@ -480,52 +542,46 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
               "    if phase eq 0",
               "      if correct and (delay lt 1)",
               "        let reference = delay",
+              "        let references[slot_now] = delay",
               "        let phase = 1",
               "      else",
               "        let status = 3",
               "        let phase = 4",
               "      end",
               "    else",
+              "      if pass",
+              "        let high = trial",
+              "      else",
+              "        let low = trial",
+              "      end",
               "      if phase eq 1",
-              "        if pass",
-              f"          if widened ge {MAX_WIDEN}",
+              "        let toward = 1 - 2 * pass",
+              "        let trial = trial + toward * width",
+              "        let phase = 2"]
+    if floor is not None:
+        lines.append(f"        let trial = trial + ({number(floor)} - trial) * (trial lt {number(floor)})")
+    # an end that lies on the boundary's side closes the bracket; any other is widened beyond
+    lines += ["      else",
+              "        if phase eq 2",
+              "          if pass eq (toward gt 0)",
+              "            let phase = 3",
+              "          end",
+              f"          if (phase eq 2) and (widened ge {MAX_WIDEN})",
               "            let status = 2",
               "            let phase = 4",
-              "          else",
-              "            let high = low",
+              "          end",
+              f"          if (phase eq 2) and (spent ge {allowance})",
+              "            let status = 4",
+              "            let phase = 4",
+              "          end",
+              "          if phase eq 2",
               "            let width = 2 * width",
-              "            let low = low - width"]
+              "            let trial = trial + toward * width",
+              "            let widened = widened + 1",
+              "            let spent = spent + 1"]
     if floor is not None:
-        lines.append(f"            let low = low + ({number(floor)} - low) * (low lt {number(floor)})")
-    lines += ["            let widened = widened + 1",
-              "            let trial = low",
-              "          end",
-              "        else",
-              "          let phase = 2",
-              "          let trial = high",
-              "        end",
-              "      else",
-              "        if phase eq 2",
-              "          if pass",
-              "            let phase = 3",
-              "          else",
-              f"            if widened ge {MAX_WIDEN}",
-              "              let status = 2",
-              "              let phase = 4",
-              "            else",
-              "              let low = high",
-              "              let width = 2 * width",
-              "              let high = high + width",
-              "              let widened = widened + 1",
-              "              let trial = high",
-              "            end",
-              "          end",
-              "        else",
-              "          if pass",
-              "            let high = trial",
-              "          else",
-              "            let low = trial",
-              "          end",
+        lines.append(f"            let trial = trial + ({number(floor)} - trial) * (trial lt {number(floor)})")
+    lines += ["          end",
               "        end",
               "      end",
               "      if phase eq 3",
@@ -545,15 +601,15 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
               "  end",
               "  let value = high",
               "  " + result_line(fields),
-              "  let previous = high",
               "  let found[point] = high",
               "  let point = point + 1",
               "end"] + control_end()
     deck = Deck(f"{cell.name}.{kind}_{edge}", folder, lines_out(lines), len(points), fields)
     deck.search = (kind, edge)
-    deck.positions = [position for _, position in points]
+    deck.positions = positions
     deck.limits = limits
-    deck.runs = sum(3 + MAX_WIDEN + limit for limit in limits)
+    deck.allowance = allowance
+    deck.runs = planned_runs(margin_list, len(slots), allowance)
     return deck
 
 

@@ -115,7 +115,7 @@ The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typic
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
-A flip-flop gets CLK-to-Q delay and slew tables (7 x 7), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order. A point with three searched neighbours starts from a 10 ps bracket around the plane through them, and any other point from a bracket around the result of the point before it. A bracket that does not hold is widened up to four times. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
+A flip-flop gets CLK-to-Q delay and slew tables (7 x 7), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a guess made from the points before it. A point with three searched neighbours is guessed on the plane through them, corrected from the third row on by the change across the row above, scaled to its own slew step, and its bracket reaches 8 ps to either side. A point in line with the two points before it, along the first row or down a column, is guessed on the straight line through them, 128 ps to either side, and any other point from the point before it, in a bracket that grows with the slew change. Every half width is a power of two of 1 ps, so bisection ends at exactly 1 ps. A search tries its guess first and then the bracket end on the side where the boundary lies, and an end that does not hold is moved twice as far out, up to four times a point and as many times in a table as it has points, plus four. A hold search makes its reference run once for each clock slew, because the run stops before its far data edge. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1, which moved its setup time by 5 ps, so each setup point makes its own. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
 
 A statetable cell (CEL2_1) has no function of its inputs alone, so every run first walks the inputs from a vector whose state the table forces, one input at a time, to the vector and state it measures. An arc is simulated wherever one edge of an input moves the state, each side state in a timing group of its own with its `when` and only the edges that it shows: A and B each have a rising group (the other input high) and a falling one (the other input low), and RESET_B has a group for A and B high with both edges and a falling group for each state in which A and B differ with Q stored high. The Verilog model turns each group into a conditional path. Each input also gets its internal energy in every state in which it rises and falls with Q held, after one conditioning pulse, because a node that floats at the operating point (the reset stack's middle node) would otherwise charge on the first edge. Leakage is taken in every stable state, held for 2 us as for the flip-flops. The configuration gives `signoff` a vector sequence that passes through every arc and toggles each input twice in one state.
 
