@@ -214,4 +214,4 @@ def test_bench_runs_within_budget(bench):
     analyses = len(re.findall(r"(?im)^\s*\.?tran\b", text))
     print(f"{bench}.sp runs {analyses} transient analyses")
     assert analyses >= 1
-    budget.check("bench", "each corner", analyses)
+    budget.check("bench", {f"{bench} at each corner": analyses})

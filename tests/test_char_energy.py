@@ -60,7 +60,7 @@ def build(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def engine(build):
-    written = characterise.characterise(["INV_1"], TYPICAL, build, jobs=2)
+    written = characterise.characterise(["INV_1"], [TYPICAL], build, jobs=2)
     figures = json.loads(Path(written[0]).read_text())
     arc = figures["arcs"][0]
     slews, loads = grid.slews(), grid.loads(1.0)

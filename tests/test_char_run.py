@@ -15,6 +15,9 @@ from avstore.char.run import RunError
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 RECORDED = CASES / "INV_1.A_Y.ngspice.out"
 TYPICAL = "typ_1p20V_25C"
+SLOW = "slow_1p08V_125C"
+CORNERS = [TYPICAL, SLOW]
+NAMES = ["INV_1", "DFF_TGMS_1"]
 FIELDS = ["point"] + [f"{name}{edge}" for edge in (1, 2)
                       for name in ("delay", "slew", "charge", "input", "level")]
 FIRST_RESULT = "avstore point=0 "
@@ -130,26 +133,34 @@ def budget_file(tmp_path):
     return write
 
 
-def test_budget_at_and_over_limit(budget_file):
-    path = budget_file("[combinational]\nmax_runs = 51\n")
-    assert budget.check("combinational", TYPICAL, 51, path=path) == 51
-    print("51 runs of 51: passed")
-    with pytest.raises(BudgetError, match="plans 52 ngspice runs, over its budget of 51") as error:
-        budget.check("combinational", TYPICAL, 52, path=path)
-    print(f"52 runs of 51: {error.value}")
+def test_budget_at_and_over_count(budget_file):
+    path = budget_file("[characterisation]\nmax_runs = 51\n")
+    parts = {f"{TYPICAL}/INV_1": 30, f"{SLOW}/INV_1": 21}
+    assert budget.check("characterisation", parts, path=path) == 51
+    print(f"{parts}: 51 runs of 51 passed")
+    parts[f"{SLOW}/INV_1"] += 1
+    with pytest.raises(BudgetError, match="plans 52 ngspice runs, over its count of 51") as error:
+        budget.check("characterisation", parts, path=path)
+    print(f"{parts}: {error.value}")
 
 
 @pytest.mark.parametrize("text, says", [
-    ("[sequential]\nmax_runs = 51\n", "no max_runs for step combinational"),
-    ("[combinational]\nmax_runs = \"51\"\n", "no max_runs for step combinational"),
-    ("[combinational]\nruns = 51\n", "no max_runs for step combinational"),
-    ("[combinational\nmax_runs = 51\n", "not readable"),
-    ("[combinational]\nmax_runs = 51\nmax_runs = 52\n", "not readable"),
-], ids=["other_step", "text_count", "other_key", "open_bracket", "twice"])
+    ("[signoff]\nmax_runs = 51\n", "no max_runs .* for stage characterisation"),
+    ("[characterisation]\nmax_runs = \"51\"\n", "no max_runs .* for stage characterisation"),
+    ("[characterisation]\nmax_runs = 51.0\n", "no max_runs .* for stage characterisation"),
+    ("[characterisation]\nmax_runs = true\n", "no max_runs .* for stage characterisation"),
+    ("[characterisation]\nmax_runs = 0\n", "no max_runs .* for stage characterisation"),
+    ("[characterisation]\nruns = 51\n", "no max_runs .* for stage characterisation"),
+    ("characterisation = 51\n", "no max_runs .* for stage characterisation"),
+    ("[characterisation\nmax_runs = 51\n", "not readable"),
+    ("[characterisation]\nmax_runs = 51\nmax_runs = 52\n", "not readable"),
+    ("", "no max_runs .* for stage characterisation"),
+], ids=["other_stage", "text_count", "float_count", "boolean_count", "zero_count", "other_key", "no_table",
+        "open_bracket", "twice", "empty"])
 def test_budget_file_faults(budget_file, text, says):
     path = budget_file(text)
     with pytest.raises(BudgetError, match=says) as error:
-        budget.check("combinational", TYPICAL, 1, path=path)
+        budget.check("characterisation", {f"{TYPICAL}/INV_1": 1}, path=path)
     print(f"{text.splitlines()}: {error.value}")
     assert str(path) in str(error.value)
 
@@ -157,32 +168,32 @@ def test_budget_file_faults(budget_file, text, says):
 def test_budget_file_missing(tmp_path):
     path = tmp_path / "absent.toml"
     with pytest.raises(BudgetError, match="not found") as error:
-        budget.check("combinational", TYPICAL, 1, path=path)
+        budget.check("characterisation", {f"{TYPICAL}/INV_1": 1}, path=path)
     print(f"missing file: {error.value}")
 
 
-def test_kit_budget_has_combinational():
-    limit = budget.limits()["combinational"]["max_runs"]
-    print(f"budget.toml: combinational max_runs = {limit}")
-    assert isinstance(limit, int) and limit > 0
+def test_unknown_stage_in_the_kit_budget():
+    with pytest.raises(BudgetError, match="for stage characterization") as error:
+        budget.check("characterization", {f"{TYPICAL}/INV_1": 1})
+    print(f"misspelt stage: {error.value}")
+
+
+@pytest.mark.parametrize("runs", [-1, 1.5, None], ids=["negative", "fraction", "none"])
+def test_budget_part_that_is_no_count(budget_file, runs):
+    path = budget_file("[characterisation]\nmax_runs = 51\n")
+    with pytest.raises(BudgetError, match="not a count") as error:
+        budget.check("characterisation", {f"{TYPICAL}/INV_1": 10, f"{SLOW}/INV_1": runs}, path=path)
+    print(f"part of {runs!r} runs: {error.value}")
 
 
 @pytest.fixture
 def small_build(tmp_path):
-    """A build folder holding only the INV_1 stand-in netlist."""
+    """A build folder holding only the INV_1 and DFF_TGMS_1 stand-in netlists."""
     build = tmp_path / "build"
     (build / "extracted").mkdir(parents=True)
     shutil.copyfile(CASES / "INV_1.spice", build / "extracted" / "INV_1.spice")
+    shutil.copyfile(CASES / "sequential" / "DFF_TGMS_1.spice", build / "extracted" / "DFF_TGMS_1.spice")
     return build
-
-
-@pytest.fixture
-def tight_budget(small_build, budget_file):
-    corner = corners.get(TYPICAL)
-    planned = characterise.plan(["INV_1"], corner, small_build)
-    runs = sum(deck.analyses for _, decks in planned.values() for deck in decks)
-    print(f"INV_1 plans {runs} runs; the budget allows {runs - 1}")
-    return budget_file(f"[combinational]\nmax_runs = {runs - 1}\n")
 
 
 @pytest.fixture
@@ -204,17 +215,59 @@ def check_no_run(small_build, started):
     assert not (small_build / "char").exists()
 
 
-def test_characterise_over_budget_patched_path(monkeypatch, small_build, tight_budget, tripwire):
-    monkeypatch.setattr(budget, "BUDGET", tight_budget)
-    with pytest.raises(BudgetError, match="over its budget") as error:
-        characterise.characterise(["INV_1"], TYPICAL, small_build, jobs=1)
-    print(f"characterise: {error.value}")
+def planned_alone(names, build):
+    """Runs of each cell at each corner, each planned on its own."""
+    found = {}
+    for corner_name in CORNERS:
+        for name in names:
+            planned = characterise.plan([name], corners.get(corner_name), build)
+            found[f"{corner_name}/{name}"] = sum(characterise.planned_runs(deck) for deck in planned[name][1])
+    return found
+
+
+@pytest.fixture
+def shared(small_build):
+    """Runs of two cells at two corners, each planned on its own, and FO4's at each corner."""
+    alone = {}
+    for corner_name in CORNERS:
+        for name in NAMES:
+            planned = characterise.plan([name], corners.get(corner_name), small_build)
+            alone[f"{corner_name}/{name}"] = sum(characterise.planned_runs(deck) for deck in planned[name][1])
+    reserved = {f"{corner_name}/fo4": 1 for corner_name in CORNERS}
+    total = sum(alone.values()) + sum(reserved.values())
+    print(f"planned alone: {alone}, reserved {reserved}, {total} in all")
+    assert len(alone) == 4 and min(alone.values()) > 0
+    return reserved, total
+
+
+def characterise_stage(small_build, reserved):
+    characterise.characterise(NAMES, CORNERS, small_build, jobs=1, reserved=reserved)
+
+
+def test_stage_one_run_over_its_count(monkeypatch, small_build, budget_file, shared, tripwire):
+    reserved, total = shared
+    monkeypatch.setattr(budget, "BUDGET", budget_file(f"[characterisation]\nmax_runs = {total - 1}\n"))
+    with pytest.raises(BudgetError, match=f"plans {total} ngspice runs, over its count of {total - 1}") as error:
+        characterise_stage(small_build, reserved)
+    print(f"count {total - 1}: {error.value}")
     check_no_run(small_build, tripwire)
 
 
-def test_characterise_over_budget(monkeypatch, small_build, tight_budget, tripwire):
-    monkeypatch.setattr(budget, "check", functools.partial(budget.check, path=tight_budget))
-    with pytest.raises(BudgetError, match="over its budget") as error:
-        characterise.characterise(["INV_1"], TYPICAL, small_build, jobs=1)
-    print(f"characterise: {error.value}")
+def test_stage_at_its_count_starts(monkeypatch, small_build, budget_file, shared, tripwire):
+    """The sum of the cells and corners planned alone is exactly what the stage needs."""
+    reserved, total = shared
+    path = budget_file(f"[characterisation]\nmax_runs = {total}\n")
+    monkeypatch.setattr(budget, "check", functools.partial(budget.check, path=path))
+    with pytest.raises(RuntimeError, match="ngspice run started"):
+        characterise_stage(small_build, reserved)
+    print(f"count {total}: ngspice runs started for {tripwire}")
+    assert tripwire
+
+
+def test_stage_with_a_garbled_budget_file(monkeypatch, small_build, budget_file, shared, tripwire):
+    reserved, _ = shared
+    monkeypatch.setattr(budget, "BUDGET", budget_file("[characterisation]\nmax_runs = \n"))
+    with pytest.raises(BudgetError, match="not readable") as error:
+        characterise_stage(small_build, reserved)
+    print(f"garbled file: {error.value}")
     check_no_run(small_build, tripwire)

@@ -209,19 +209,22 @@ def test_garbled_search_output(tmp_path, change, says):
     assert str(deck.path) in str(error.value)
 
 
-def test_constraint_step_over_budget(tmp_path, monkeypatch):
+def test_flipflop_over_the_stage_count(tmp_path, monkeypatch):
     (tmp_path / "extracted").mkdir()
     shutil.copyfile(STAND_IN, tmp_path / "extracted" / f"{NAME}.spice")
+    planned = characterise.plan([NAME], corners.get(TYPICAL), tmp_path)[NAME][1]
+    runs = sum(characterise.planned_runs(deck) for deck in planned)
     table = tmp_path / "budget.toml"
-    table.write_text("[combinational]\nmax_runs = 600\n[flipflop]\nmax_runs = 120\n[constraint]\nmax_runs = 100\n")
+    table.write_text(f"[characterisation]\nmax_runs = {runs - 1}\n")
     monkeypatch.setattr(budget, "BUDGET", table)
 
     def no_runs(decks, jobs=None):
         raise AssertionError("ngspice was started")
     monkeypatch.setattr(run, "run_all", no_runs)
-    with pytest.raises(BudgetError, match="step constraint") as error:
-        characterise.characterise([NAME], TYPICAL, tmp_path)
-    print(f"error: {error.value}")
+    with pytest.raises(BudgetError, match="stage characterisation") as error:
+        characterise.characterise([NAME], [TYPICAL], tmp_path)
+    print(f"{NAME} plans {runs} runs, {sum(deck.runs for deck in planned if hasattr(deck, 'search'))} of them "
+          f"in searches; count {runs - 1}: {error.value}")
     assert not (tmp_path / "char").exists()
 
 

@@ -118,7 +118,7 @@ def stand_in(tmp_path_factory):
     (build / "views").mkdir()
     shutil.copyfile(CASES / "statetable" / "CEL2_1.spice", build / "extracted" / "CEL2_1.spice")
     (build / "views" / "CEL2_1.lef").write_text("MACRO CEL2_1\n  SIZE 7.2 BY 3.36 ;\nEND CEL2_1\n")
-    written = characterise.characterise(["CEL2_1"], TYPICAL, build, jobs=2)
+    written = characterise.characterise(["CEL2_1"], [TYPICAL], build, jobs=2)
     return json.loads(Path(written[0]).read_text()), build
 
 

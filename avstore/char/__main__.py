@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from avstore import rules as kit_rules
-from avstore.char import CharError, characterise, corners, liberty, verilog
+from avstore.char import CharError, characterise, corners, fo4, liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = Path(os.environ.get("AVSTORE_BUILD", ROOT / "build"))
@@ -43,8 +43,9 @@ def main(argv=None):
     names = arguments.cells or all_cells()
     try:
         if arguments.step == "run":
-            for corner in corner_names(arguments.corner):
-                characterise.characterise(names, corner, BUILD)
+            # FO4 runs after the cells in the same stage, so its runs are counted here too
+            found = corner_names(arguments.corner)
+            characterise.characterise(names, found, BUILD, reserved={f"{corner}/fo4": fo4.RUNS for corner in found})
         elif arguments.step == "liberty":
             for corner in corner_names(arguments.corner):
                 results = [BUILD / "char" / corner / name / "results.json" for name in all_cells()]

@@ -7,6 +7,7 @@ from pathlib import Path
 from avstore.char import CharError, budget, cells, combinational, corners, run, sequential, statetable
 
 ROOT = Path(__file__).resolve().parents[2]
+STAGE = "characterisation"
 
 
 def netlist_ports(path, name):
@@ -71,40 +72,52 @@ def results(cell, corner, decks, runs, area):
     return figures
 
 
-def step(cell, deck):
-    """Budget step of a deck: flip-flop searches and other flip-flop runs are counted apart."""
-    if cell.kind == "statetable":
-        return "statetable"
-    if cell.kind != "flipflop":
-        return "combinational"
-    return "constraint" if hasattr(deck, "search") else "flipflop"
+def planned_runs(deck):
+    """Most ngspice runs a deck can make: a search its bound, any other deck its analyses."""
+    return getattr(deck, "runs", deck.analyses)
 
 
-def characterise(names, corner_name, build, jobs=None):
-    corner = corners.get(corner_name)
-    planned = plan(names, corner, build)
-    decks = [deck for _, cell_decks in planned.values() for deck in cell_decks]
-    # combinational runs are counted for the corner, other runs for each cell at the corner
-    counts = {}
-    for name, (cell, cell_decks) in planned.items():
-        for deck in cell_decks:
-            kind = step(cell, deck)
-            key = (kind, corner.name) if kind == "combinational" else (kind, f"{corner.name} {name}")
-            counts[key] = counts.get(key, 0) + (deck.analyses if kind == "combinational" else deck.runs)
-    budget.check("combinational", corner.name, counts.pop(("combinational", corner.name), 0))
-    for (name, where), runs in sorted(counts.items()):
-        budget.check(name, where, runs)
+def made_runs(deck, result):
+    """Runs a deck made: a search counts its own, any other deck makes what it planned."""
+    if hasattr(deck, "search"):
+        return int(sum(point["runs"] for point in result.points))
+    return planned_runs(deck)
+
+
+def characterise(names, corner_names, build, jobs=None, reserved=None):
+    """Every cell at every corner in one pool, once the whole stage fits its run count.
+
+    reserved gives, by label, the runs that other steps of the stage plan, such as FO4.
+    """
+    planned = {}
+    for corner_name in corner_names:
+        corner = corners.get(corner_name)
+        planned[corner.name] = (corner, plan(names, corner, build))
+
+    # every cell at every corner draws on the one count of the stage
+    parts = {f"{corner_name}/{name}": sum(planned_runs(deck) for deck in decks)
+             for corner_name, (_, cells_planned) in planned.items() for name, (_, decks) in cells_planned.items()}
+    parts.update(reserved or {})
+    budget.check(STAGE, parts)
+
+    decks = [deck for _, cells_planned in planned.values() for _, cell_decks in cells_planned.values()
+             for deck in cell_decks]
     runs = run.run_all(decks, jobs)
+    made = sum(made_runs(deck, runs[deck.label]) for deck in decks)
+    seconds = sum(runs[deck.label].seconds for deck in decks)
+    print(f"char: {made} ngspice runs made of {sum(parts.values())} planned, {seconds:.0f} s of CPU", flush=True)
+
     written = []
-    for name, (cell, cell_decks) in planned.items():
-        area = cells.area(name, Path(build) / "views" / f"{name}.lef")
-        if cell.kind == "flipflop":
-            figures = sequential.results(cell, corner, cell_decks, runs, area)
-        elif cell.kind == "statetable":
-            figures = statetable.results(cell, corner, cell_decks, runs, area)
-        else:
-            figures = results(cell, corner, cell_decks, runs, area)
-        path = Path(build) / "char" / corner.name / name / "results.json"
-        path.write_text(json.dumps(figures, indent=1) + "\n")
-        written.append(path)
+    for corner_name, (corner, cells_planned) in planned.items():
+        for name, (cell, cell_decks) in cells_planned.items():
+            area = cells.area(name, Path(build) / "views" / f"{name}.lef")
+            if cell.kind == "flipflop":
+                figures = sequential.results(cell, corner, cell_decks, runs, area)
+            elif cell.kind == "statetable":
+                figures = statetable.results(cell, corner, cell_decks, runs, area)
+            else:
+                figures = results(cell, corner, cell_decks, runs, area)
+            path = Path(build) / "char" / corner_name / name / "results.json"
+            path.write_text(json.dumps(figures, indent=1) + "\n")
+            written.append(path)
     return written

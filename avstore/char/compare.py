@@ -295,7 +295,8 @@ def measure(name, corner_name, build, jobs=None):
     first_round = list(coarse.values()) + [energy] + leakage
     for deck in first_round:
         deck.label = f"{corner.name}/{name}/{deck.folder.name}"
-    budget.check("compare", corner.name, sum(deck.analyses for deck in first_round) + len(sweeps) * 13)
+    planned = sum(deck.analyses for deck in first_round) + len(sweeps) * 13
+    budget.check("compare", {f"{corner.name}/{name}": planned})
     runs = run.run_all(first_round, jobs)
 
     fine = {}

@@ -23,6 +23,8 @@ INPUT_RAMP = 50e-12
 HALF_PERIOD = 1e-9
 MAX_STEP = 1e-12
 SETTLE_SHARE = 0.02
+# one transient a corner
+RUNS = 1
 FIELDS = ["fall", "rise", "fall_slew", "rise_slew", "low", "high"]
 
 
@@ -106,7 +108,7 @@ def deck(corner, netlist, folder):
             f"targ v({output_net}) val={number(high)} {direction}=1",
             f"meas tran {level} find v({output_net}) at={number(before_edge)}"]
     lines += [result_line(FIELDS)] + control_end()
-    return Deck("fo4", folder, "\n".join(lines) + "\n", 1, FIELDS)
+    return Deck("fo4", folder, "\n".join(lines) + "\n", RUNS, FIELDS)
 
 
 def figures(corner, values, source):
@@ -124,12 +126,13 @@ def figures(corner, values, source):
             "rise_slew_ps": values["rise_slew"] * 1e12, "fall_slew_ps": values["fall_slew"] * 1e12}
 
 
-def measure(corner_name, build, netlist=None):
+def measure(corner_name, build, netlist=None, stage="characterisation"):
+    """FO4 at one corner, its run counted in stage: the characterisation, or a bench of signoff run."""
     corner = corners.get(corner_name)
     folder = Path(build) / "char" / corner.name / "fo4"
     bench = deck(corner, netlist or netlist_path(build), folder)
     bench.label = f"{corner.name}/fo4"
-    budget.check("fo4", corner.name, bench.analyses)
+    budget.check(stage, {bench.label: bench.analyses})
     result = run.run_all([bench])[bench.label]
     found = figures(corner, result.points[0], bench.path)
 
@@ -152,7 +155,8 @@ def main(argv=None):
         parser.error("--figures takes exactly one --corner")
     try:
         for name in names:
-            found = measure(name, arguments.build, arguments.netlist)
+            stage = "bench" if arguments.figures else "characterisation"
+            found = measure(name, arguments.build, arguments.netlist, stage)
             if arguments.figures:
                 for key, value in found.items():
                     print(f"{key} = {value:.3f}", flush=True)

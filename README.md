@@ -119,7 +119,7 @@ A flip-flop gets CLK-to-Q delay and slew tables (7 x 7), setup and hold tables f
 
 A statetable cell (CEL2_1) has no function of its inputs alone, so every run first walks the inputs from a vector whose state the table forces, one input at a time, to the vector and state it measures. An arc is simulated wherever one edge of an input moves the state, each side state in a timing group of its own with its `when` and only the edges that it shows: A and B each have a rising group (the other input high) and a falling one (the other input low), and RESET_B has a group for A and B high with both edges and a falling group for each state in which A and B differ with Q stored high. The Verilog model turns each group into a conditional path. Each input also gets its internal energy in every state in which it rises and falls with Q held, after one conditioning pulse, because a node that floats at the operating point (the reset stack's middle node) would otherwise charge on the first edge. Leakage is taken in every stable state, held for 2 us as for the flip-flops. The configuration gives `signoff` a vector sequence that passes through every arc and toggles each input twice in one state.
 
-Each step has a maximum number of ngspice runs in avstore/char/budget.toml, set from a run time measured on two cores, and a step that plans more stops before the first run. A run is one table point, one leakage state, one search step or one FO4 transient.
+The characterisation stage has one count of ngspice runs in avstore/char/budget.toml, shared by every cell at both CI corners and by FO4. `python -m avstore.char run` plans every cell at every corner first and stops before the first run when they add up to more than the count (see CI stage times). A run is one table point, one leakage state, one search step or one FO4 transient, and a search is counted at the most runs it can make.
 
 ngspice may reach the operating point of a bistable cell only by gmin stepping. The runner accepts a gmin stepping that reports its completion and fails a run on any other message.
 
