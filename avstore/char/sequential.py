@@ -560,7 +560,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
               "        let phase = 2"]
     if floor is not None:
         lines.append(f"        let trial = trial + ({number(floor)} - trial) * (trial lt {number(floor)})")
-    # an end that lies on the boundary's side closes the bracket; any other is widened beyond
+    # an end on the boundary's side closes the bracket, and any other end is moved twice as far out
     lines += ["      else",
               "        if phase eq 2",
               "          if pass eq (toward gt 0)",
