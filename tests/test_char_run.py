@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from avstore.char import __main__ as char_main
 from avstore.char import budget, characterise, corners, run
 from avstore.char.budget import BudgetError
 from avstore.char.deck import Deck
@@ -271,3 +272,16 @@ def test_stage_with_a_garbled_budget_file(monkeypatch, small_build, budget_file,
         characterise_stage(small_build, reserved)
     print(f"garbled file: {error.value}")
     check_no_run(small_build, tripwire)
+
+
+@pytest.mark.parametrize("argv", [["run", "--corner", SLOW, "INV_1", "TAP"], ["run", "INV_1", "TAP", "--corner", SLOW]],
+                         ids=["corner_first", "cells_first"])
+def test_run_command_takes_corner_and_cells_in_any_order(monkeypatch, argv):
+    called = []
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **keywords: called.append((args, keywords)))
+    status = char_main.main(argv)
+    print(f"{argv}: status {status}, characterise called with {called}")
+    assert status == 0
+    (names, corner_names, _), keywords = called[0]
+    assert (names, corner_names) == (["INV_1", "TAP"], [SLOW])
+    assert keywords["reserved"] == {f"{SLOW}/fo4": 1}

@@ -39,7 +39,8 @@ def main(argv=None):
     parser.add_argument("step", choices=("run", "liberty", "verilog", "views"))
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the specification)")
     parser.add_argument("cells", nargs="*", help="cells (default: every cell with a description)")
-    arguments = parser.parse_args(argv)
+    # make char passes --corner before the cells, which parse_args would leave over
+    arguments = parser.parse_intermixed_args(argv)
     names = arguments.cells or all_cells()
     try:
         if arguments.step == "run":
