@@ -24,7 +24,7 @@ Findings
      - On two cores, the constraint runs of four flip-flops at two corners take about 36 CPU-minutes and a coarse study of 4,800 runs per corner takes 24 minutes in one session, so CI overruns 60 minutes.
      - serious
      - Bisections start from the neighbouring table point, setup is stepped at 20 ps and then 5 ps, the CI study grid holds at most 1,000 runs per corner, adder energy comes from OpenSTA with one ngspice cross-check, and every step has a run count set from a measured run time. Transients bound the maximum step.
-     - CI stage times, printed by ``make test`` and .ci/run. The run counts of the characterisation steps are in avstore/char/budget.toml, and tests/test_char_run.py shows that a step one run over its count stops before any ngspice run and writes no run folder. The study's counts are not built yet.
+     - CI stage times, printed by ``make test`` and .ci/run. The run count of the characterisation stage is in avstore/char/budget.toml (see S1), and tests/test_char_run.py shows that a stage one run over its count stops before any ngspice run and writes no run folder. The study's counts are not built yet.
    * - R3
      - A WPMS sizing that never flips at the slow corner gives no D-to-Q crossing and a tiny energy, and a failed measure leaves a stale value, so the point lands on the envelope. A setup window set at typical misses the minimum at slow.
      - serious
@@ -454,6 +454,26 @@ These findings come from a review of the central set, the characterisation engin
      - moderate
      - The row cel2_reset has a minimum of 0 ps beside its maximum of 1000 ps.
      - spec in ``signoff run``
+
+Review of the study's plan and the CI budget
+--------------------------------------------
+
+The study's part of the plan and the CI budget were reviewed once more before the study began, by a reviewer given only the statement of work and the plan. Its first finding, S1, is fixed here. S2 to S5 concern the study and the supply-noise benches and are recorded with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - Projected from measured rates, the twelve cells and the study take about 55 minutes on two cores, and the counts kept for each cell and step allowed about 69, so no count failed before the hour did.
+     - serious
+     - The README gives a stage table for the whole library. The characterisation stage has one run count, sized to its 28-minute line from the measured time of a run and shared by every cell at both corners and FO4. The constraint searches make 22 % fewer runs, and no constraint of DFF_TGMS_1 or DFF_IPP_1 moved by more than 0.9 ps, so the count leaves room for the six cells still to come. The bench decks of ``signoff run`` keep their count of one run each, and the study's count comes with the study.
+     - The stage counts in avstore/char/budget.toml; tests/test_char_run.py and tests/test_char_sequential.py, in which a stage one run over its count stops before any ngspice run.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -136,7 +136,7 @@ def test_simulated_takes_each_edge_to_its_table():
 
 def test_missing_liberty_file_fails(tmp_path):
     with pytest.raises(CharError, match="not found"):
-        centres.check(["INV_1"], TYPICAL, tmp_path)
+        centres.check(["INV_1"], [TYPICAL], tmp_path)
 
 
 def test_garbled_liberty_file_fails(tmp_path):
@@ -144,7 +144,7 @@ def test_garbled_liberty_file_fails(tmp_path):
     views.mkdir()
     (views / f"avstore_{TYPICAL}.lib").write_text("library (avstore) { cell (INV_1) { pin (Y) {\n")
     with pytest.raises(CharError, match="not readable"):
-        centres.check(["INV_1"], TYPICAL, tmp_path)
+        centres.check(["INV_1"], [TYPICAL], tmp_path)
 
 
 @pytest.fixture(scope="module")
@@ -155,9 +155,9 @@ def stand_in(tmp_path_factory):
     (build / "views").mkdir()
     shutil.copyfile(CASES / "INV_1.spice", build / "extracted" / "INV_1.spice")
     shutil.copyfile(ROOT / "cells" / "INV_1" / "INV_1.lef", build / "views" / "INV_1.lef")
-    results = characterise.characterise(["INV_1"], TYPICAL, build, jobs=2)
+    results = characterise.characterise(["INV_1"], [TYPICAL], build, jobs=2)
     liberty.write(TYPICAL, results, build / "views" / f"avstore_{TYPICAL}.lib")
-    return build, centres.check(["INV_1"], TYPICAL, build, jobs=2)
+    return build, centres.check(["INV_1"], [TYPICAL], build, jobs=2)
 
 
 def test_stand_in_centres_cover_every_table(stand_in):

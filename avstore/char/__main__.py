@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from avstore import rules as kit_rules
-from avstore.char import CharError, characterise, corners, liberty, verilog
+from avstore.char import CharError, characterise, corners, fo4, liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = Path(os.environ.get("AVSTORE_BUILD", ROOT / "build"))
@@ -39,12 +39,14 @@ def main(argv=None):
     parser.add_argument("step", choices=("run", "liberty", "verilog", "views"))
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the specification)")
     parser.add_argument("cells", nargs="*", help="cells (default: every cell with a description)")
-    arguments = parser.parse_args(argv)
+    # make char passes --corner before the cells, which parse_args would leave over
+    arguments = parser.parse_intermixed_args(argv)
     names = arguments.cells or all_cells()
     try:
         if arguments.step == "run":
-            for corner in corner_names(arguments.corner):
-                characterise.characterise(names, corner, BUILD)
+            # FO4 runs after the cells in the same stage, so its runs are counted here too
+            found = corner_names(arguments.corner)
+            characterise.characterise(names, found, BUILD, reserved={f"{corner}/fo4": fo4.RUNS for corner in found})
         elif arguments.step == "liberty":
             for corner in corner_names(arguments.corner):
                 results = [BUILD / "char" / corner / name / "results.json" for name in all_cells()]

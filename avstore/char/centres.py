@@ -175,28 +175,35 @@ def compare(cell, corner_name, figures, listed, points):
     return compared
 
 
-def check(names, corner_name, build, jobs=None):
-    """Centre comparisons of every named cell with delay tables at one corner."""
-    corner = corners.get(corner_name)
-    path = Path(build) / "views" / f"{liberty.LIBRARY}_{corner_name}.lib"
-    library = read(path)
-    planned = plan(names, corner, build)
-    budget.check("centres", corner_name, sum(deck.analyses for _, deck in planned))
-    runs = run.run_all([deck for _, deck in planned], jobs)
-    by_cell = {}
-    for cell, deck in planned:
-        by_cell.setdefault(cell.name, (cell, []))[1].append(simulated(cell, deck, runs[deck.label].points))
+def check(names, corner_names, build, jobs=None):
+    """Centre comparisons of every named cell with delay tables at every named corner, in one pool."""
+    planned = {}
+    for corner_name in corner_names:
+        path = Path(build) / "views" / f"{liberty.LIBRARY}_{corner_name}.lib"
+        planned[corner_name] = (path, read(path), plan(names, corners.get(corner_name), build))
+    parts = {}
+    for corner_name, (_, _, pairs) in planned.items():
+        for cell, deck in pairs:
+            label = f"{cell.name} at {corner_name}"
+            parts[label] = parts.get(label, 0) + deck.analyses
+    budget.check("centres", parts)
+    runs = run.run_all([deck for _, _, pairs in planned.values() for _, deck in pairs], jobs)
     compared = []
-    for name, (cell, found) in by_cell.items():
-        if cell.kind == "combinational":
-            figures = {}
-            for output in cell.outputs:
-                for pin in cell.functions[output].inputs:
-                    figures.update(slowest([entry for entry in found if next(iter(entry))[:2] == (output, pin)]))
-        else:
-            figures = {key: values for entry in found for key, values in entry.items()}
-        compared += compare(cell, corner_name, figures, listed_tables(library, name, path),
-                            centre_points(cell))
+    for corner_name, (path, library, pairs) in planned.items():
+        by_cell = {}
+        for cell, deck in pairs:
+            by_cell.setdefault(cell.name, (cell, []))[1].append(simulated(cell, deck, runs[deck.label].points))
+        for name, (cell, found) in by_cell.items():
+            if cell.kind == "combinational":
+                figures = {}
+                for output in cell.outputs:
+                    for pin in cell.functions[output].inputs:
+                        figures.update(slowest([entry for entry in found
+                                                if next(iter(entry))[:2] == (output, pin)]))
+            else:
+                figures = {key: values for entry in found for key, values in entry.items()}
+            compared += compare(cell, corner_name, figures, listed_tables(library, name, path),
+                                centre_points(cell))
     return compared
 
 
@@ -225,13 +232,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m avstore.char.centres")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the specification)")
     parser.add_argument("cells", nargs="*", help="cells (default: every cell with a description)")
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_intermixed_args(argv)
     names = arguments.cells or sorted(path.name for path in (ROOT / "cells").iterdir()
                                       if (path / f"{path.name}.toml").is_file())
     try:
-        compared = []
-        for corner_name in arguments.corner or list(corners.load()):
-            compared += check(names, corner_name, BUILD)
+        compared = check(names, arguments.corner or list(corners.load()), BUILD)
         lines = summary(compared)
     except (CharError, kit_rules.KitError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -128,11 +128,11 @@ No centre is a miss. The worst, INV_1's rise at the typical corner, uses 0.80 of
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
-A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order. A point with three searched neighbours starts from a 10 ps bracket around the plane through them, and any other point from a bracket around the result of the point before it. A bracket that does not hold is widened up to four times. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
+A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a guess made from the points before it. A point with three searched neighbours is guessed on the plane through them, corrected from the third row on by the change across the row above, scaled to its own slew step, and its bracket reaches 8 ps to either side. A point in line with the two points before it, along the first row or down a column, is guessed on the straight line through them, 128 ps to either side, and any other point from the point before it, in a bracket that grows with the slew change. Every half width is a power of two of 1 ps, so bisection ends at exactly 1 ps. A search tries its guess first and then the bracket end on the side where the boundary lies, and an end that does not hold is moved twice as far out, up to four times a point and as many times in a table as it has points, plus four. A hold search makes its reference run once for each clock slew, because the run stops before its far data edge. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1, which moved its setup time by 5 ps, so each setup point makes its own. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
 
 A statetable cell (CEL2_1) has no function of its inputs alone, so every run first walks the inputs from a vector whose state the table forces, one input at a time, to the vector and state it measures. An arc is simulated wherever one edge of an input moves the state, each side state in a timing group of its own with its `when` and only the edges that it shows: A and B each have a rising group (the other input high) and a falling one (the other input low), and RESET_B has a group for A and B high with both edges and a falling group for each state in which A and B differ with Q stored high. The Verilog model turns each group into a conditional path. Each input also gets its internal energy in every state in which it rises and falls with Q held, after one conditioning pulse, because a node that floats at the operating point (the reset stack's middle node) would otherwise charge on the first edge. Leakage is taken in every stable state, held for 2 us as for the flip-flops. The configuration gives `signoff` a vector sequence that passes through every arc and toggles each input twice in one state.
 
-Each step has a maximum number of ngspice runs in avstore/char/budget.toml, set from a run time measured on two cores, and a step that plans more stops before the first run. A run is one table point, one leakage state, one search step or one FO4 transient.
+The characterisation stage has one count of ngspice runs in avstore/char/budget.toml, shared by every cell at both CI corners and by FO4. `python -m avstore.char run` plans every cell at every corner first and stops before the first run when they add up to more than the count (see CI stage times). A run is one table point, one leakage state, one search step or one FO4 transient, and a search is counted at the most runs it can make.
 
 ngspice may reach the operating point of a bistable cell only by gmin stepping. The runner accepts a gmin stepping that reports its completion and fails a run on any other message.
 
@@ -171,16 +171,35 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-These times come from one run of .ci/run on commit f3a036a, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`. The install time is mostly pip downloading the Python packages. Most of the characterisation time is the two flip-flops' setup, hold and pulse-width searches, six a flip-flop and corner of about 45 to 70 s of CPU each (1420 s of CPU for both flip-flops at both corners). CEL2_1's 479 runs a corner took 191 s of CPU at the typical corner and 230 s at the slow one. The comparison bench is not part of CI; `make compare` runs it.
+CI must finish within an hour on two cores, and the hour is shared out among the stages for the whole library, all twelve cells and the study, from the times measured on the cells built so far. Each stage must keep to its line. The measured times come from one run of .ci/run on commit 8a33fd8, held to two cores, which took 1116 s in all.
 
-| stage | time |
-|---|---|
-| install | 37 s |
-| layout, abstracts and extraction | 6 s |
-| characterisation, both corners, with Liberty, Verilog, datasheets and FO4 | 949 s |
-| block through OpenROAD-flow-scripts | 41 s |
-| signoff, with the planted fault and the benches | 108 s |
-| pytest | 89 s |
-| whole run | 1230 s |
+| stage | line on two cores | measured | share of the line used |
+|---|---|---|---|
+| install | 1.5 min | 37 s | 41 % |
+| layout, abstracts and extraction | 1 min | 6 s | 10 % |
+| characterisation of all twelve cells at two corners, with Liberty, Verilog, datasheets and FO4 | 28 min | 862 s | 44 % of the run count |
+| routed block | 2.5 min | 42 s | 28 % |
+| study CI grid, two sessions side by side | 8 min | not built | none |
+| signoff run, with the planted fault and the benches | 10 min | 81 s | 14 % |
+| pytest | 5 min | 88 s | 29 % |
+| margin | 4 min | | |
+| whole run | 60 min | 1116 s | 31 % |
 
-`signoff run` ended SIGNOFF OPEN in that run. lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt and faults passed, and goals was open with every item on signoff/pending. Inside `signoff run`, each bench runs once per corner: no_logic, fo4, ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. pytest passed 460 tests, and five are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1, CEL2_1's delay between grid points at both corners and CEL2_1's missing RESET_B pulse width at both corners (see the Design review).
+The install time is mostly pip downloading the Python packages. The comparison bench is not part of CI; `make compare` runs it.
+
+The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 10300 runs, the 28 minutes over 0.163 s a planned run. That time is the 0.188 s that a run took in the .ci/run above, scaled by the share of planned runs that are made (3894 of 4502 at commit 88e3c51), because a search is planned at the most runs it can make. The cells built so far plan 4502 runs, 44 % of the count, and at 0.163 s a run they take about 12 of the 28 minutes. From commit 06e32e4 on, the constraint searches make 22 % fewer runs. The stage took 511 s at commit 88e3c51 under `taskset -c 4,5`, on a quieter machine, where the decks that did not change ran 1.3 to 1.6 times as fast as in the .ci/run, so the count keeps to the slower run.
+
+The six cells still to come should plan about 4600 runs at both corners, which leaves about 1200 runs, or 3 minutes, of the count.
+
+| cell | runs a corner | reckoned as |
+|---|---|---|
+| INV_4, BUF_2 | 51 each | INV_1, one delay table and two leakage states |
+| TIEHL | 1 | TAP, one leakage state |
+| DFF_TGPL_1, DFF_USP_1 | 859 each | DFF_TGMS_1 and DFF_IPP_1, whose plans do not depend on the circuit |
+| MUTEX2_1 | about 479 | CEL2_1, if its statetable has as many arcs |
+
+The count holds the stage to its line while a run costs what it cost on average in the measurement. Delay-table points cost more than that (a CLK-to-Q point took 1.24 s of CPU in the .ci/run, a CEL2_1 point 0.43 s, a search step 0.30 s and an INV_1 point 0.07 s), so the count must be measured again when the tables grow. With 9 x 9 delay tables, the twelve cells would plan about 1650 runs more, over the count.
+
+The other stages have no run count, and `make test` prints the time of each. Most of the signoff line is taken by the tool's own checks, which no count of ours can bound, so the bench decks of `signoff run` keep their count of one run per deck and corner (`[bench]`), which FO4's bench and tests/test_cel2_benches.py read. Inside `signoff run` each bench runs once per corner: no_logic, fo4, ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. The mutex benches, whose skew sweep and mismatch samples make about 3,200 transients, will need a count of their own within the signoff line, and the study stage gets its count with the study, from its own measured run time.
+
+`signoff run` ended SIGNOFF OPEN in the .ci/run above: 13 checks passed, goals was open with every item on signoff/pending, and lock did not apply. pytest passed 460 tests, and five are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1, CEL2_1's delay between grid points at both corners and CEL2_1's missing RESET_B pulse width at both corners (see the Design review).
