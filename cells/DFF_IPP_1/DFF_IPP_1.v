@@ -18,10 +18,10 @@ module DFF_IPP_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q : D)) = (0.4124, 0.3371);
-    $setuphold(posedge CLK, posedge D, -0.0844, 0.1305, notifier);
-    $setuphold(posedge CLK, negedge D, -0.1109, 0.2266, notifier);
-    $width(posedge CLK, 0.1984, 0, notifier);
-    $width(negedge CLK, 0.1689, 0, notifier);
+    $setuphold(posedge CLK, posedge D, -0.0840, 0.1310, notifier);
+    $setuphold(posedge CLK, negedge D, -0.1110, 0.2270, notifier);
+    $width(posedge CLK, 0.1980, 0, notifier);
+    $width(negedge CLK, 0.1690, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

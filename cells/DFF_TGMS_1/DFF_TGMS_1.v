@@ -18,10 +18,10 @@ module DFF_TGMS_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q : D)) = (0.2452, 0.2682);
-    $setuphold(posedge CLK, posedge D, 0.0578, -0.0211, notifier);
-    $setuphold(posedge CLK, negedge D, 0.0625, 0.0070, notifier);
-    $width(posedge CLK, 0.1238, 0, notifier);
-    $width(negedge CLK, 0.1324, 0, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0580, -0.0210, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0620, 0.0070, notifier);
+    $width(posedge CLK, 0.1240, 0, notifier);
+    $width(negedge CLK, 0.1320, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
