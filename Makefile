@@ -18,7 +18,7 @@ LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/av
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 FLIPFLOPS := DFF_TGMS_1 DFF_IPP_1
 
-.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres compare characterisation platform block block-report signoff pytest pending test clean
+.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres study compare characterisation platform block block-report signoff pytest pending test clean
 
 all: lef extract verilog datasheets
 
@@ -51,6 +51,8 @@ RUN_DATASHEETS = $(PYTHON) -m avstore.char.datasheet $(LIBRARIES) --gds-dir buil
 	$(if $(CELL),$(CELL),$$($(PYTHON) -m avstore.layout cells))
 RUN_FO4 = $(PYTHON) -m avstore.char.fo4 $(CORNERS)
 RUN_CENTRES = $(PYTHON) -m avstore.char.centres $(CORNERS) $(CELL)
+GRID ?= coarse
+RUN_STUDY = $(PYTHON) -m avstore.study run --grid $(GRID) $(CORNERS)
 RUN_COMPARE = $(PYTHON) -m avstore.char.compare $(CORNERS) $(FLIPFLOPS) sg13g2_dfrbp_1 --report
 
 char: lef extract
@@ -67,6 +69,10 @@ datasheets: verilog
 
 fo4: extract
 	$(RUN_FO4)
+
+# the study's sessions of one grid, one a corner, written to build/study/CORNER/points.csv
+study: fo4
+	$(RUN_STUDY)
 
 # every table cell's centre simulated against bilinear interpolation in build/views' Liberty files
 centres: liberty

@@ -202,10 +202,11 @@ def test_unreadable_capacitor_fails(tmp_path, line):
 
 def test_extracted_total_reads_suffixes(tmp_path):
     netlist = tmp_path / "cell.spice"
-    netlist.write_text("* cell\nC1 a VSS 1.5f\nC2 a b 2e-16\nc3 b VSS 0.3p\nX1 a b VSS VSS sg13_lv_nmos w=1u\n")
+    netlist.write_text("* cell\nC1 a VSS 1.5f\nC2 a b 2e-16\nc3 b VSS 0.3p\nC4 VDD VSS 5f\n"
+                       "X1 a b VSS VSS sg13_lv_nmos w=1u\n")
     total = wiring.extracted_total(netlist)
-    print(f"1.5 fF + 0.2 fF + 300 fF read as {total:.4f} fF")
-    assert total == pytest.approx(301.7, abs=1e-9)
+    print(f"1.5 fF + 0.2 fF on both of its nets + 300 fF, and no supply-to-supply 5 fF, read as {total:.4f} fF")
+    assert total == pytest.approx(301.9, abs=1e-9)
 
 
 # transients

@@ -27,6 +27,9 @@ KNOWN = [re.compile(pattern) for pattern in (
     rf"Shared ngspice pages|Text \(code\) pages|Library pages) = +{NUMBER} MB\.",
     rf"Stack = +{NUMBER} bytes\.",
 )]
+# a failed measure that a deck lists in may_fail leaves its sentinel, and the deck judges it
+MEASURE_FAILED = re.compile(r"meas tran (\w+) .* failed!")
+MEASURE_ERROR = re.compile(r"Error: measure +(\w+) +\S.*")
 GMIN_START = "Note: Starting dynamic gmin stepping"
 GMIN_DONE = "Note: Dynamic gmin stepping completed"
 PEAK = re.compile(rf"Maximum ngspice program size = +({NUMBER}) MB\.")
@@ -49,6 +52,7 @@ class Run:
 def parse(deck, stdout, stderr, status):
     """Points from one run's output; any unknown or failing line fails the deck."""
     where = f"deck {deck.path}"
+    may_fail = getattr(deck, "may_fail", set())
     if status != 0:
         raise RunError(f"{where}: ngspice exited with status {status}")
     # a bistable cell's operating point may need gmin stepping; only a completed one is accepted
@@ -59,6 +63,8 @@ def parse(deck, stdout, stderr, status):
             stepping = 1
         elif text == GMIN_DONE and stepping == 1:
             stepping = 0
+        elif _listed_failure(MEASURE_ERROR, text, may_fail):
+            continue
         elif text:
             raise RunError(f"{where}: ngspice wrote to stderr: {text}")
     if stepping:
@@ -67,6 +73,8 @@ def parse(deck, stdout, stderr, status):
     peak = None
     for number, line in enumerate(stdout.splitlines(), 1):
         text = line.strip()
+        if _listed_failure(MEASURE_FAILED, text, may_fail):
+            continue
         if FAILURE.search(text):
             raise RunError(f"{where}: line {number}: {text}")
         size = PEAK.fullmatch(text)
@@ -81,6 +89,11 @@ def parse(deck, stdout, stderr, status):
     if peak is None:
         raise RunError(f"{where}: ngspice did not report its program size")
     return points, peak
+
+
+def _listed_failure(pattern, text, may_fail):
+    found = pattern.fullmatch(text)
+    return bool(found) and found.group(1) in may_fail
 
 
 def _point(where, number, text, fields):

@@ -146,7 +146,12 @@ def net_widths(path, overrides=None):
 
 
 def extracted_total(path):
-    """Sum of every capacitor of an extracted netlist, in fF."""
+    """Wiring that the signal nets of an extracted netlist see, in fF.
+
+    Each capacitor counts once for every net other than a supply that it touches, so a coupling
+    capacitor between two signal nets loads both. signoff's CELL.wiring_fF counts it once, and with
+    that total the topologies read CLK-to-Q up to 19 % faster than the extracted cells.
+    """
     total = 0.0
     count = 0
     for number, line in _lines(path, "extracted netlist"):
@@ -156,7 +161,8 @@ def extracted_total(path):
         match = VALUE.fullmatch(fields[3]) if len(fields) >= 4 else None
         if not match:
             raise WiringError(f"{path}:{number}: capacitor value not understood: {line.strip()}")
-        total += float(match[1]) * SCALES[match[2].lower()]
+        loaded = sum(net not in SUPPLIES for net in fields[1:3])
+        total += float(match[1]) * SCALES[match[2].lower()] * loaded
         count += 1
     if not count:
         raise WiringError(f"{path} holds no capacitor")

@@ -32,8 +32,8 @@
 .param ipp_wp_q = 1.12
 
 * wiring in fF per um of device width on a net
-* value from python -m avstore.study.wiring at commit 805ad06
-.param ipp_wiring = 0.55816
+* value from python -m avstore.study.wiring at commit f8be7ff
+.param ipp_wiring = 0.77411
 
 * pre_layout=0 as in the extracted cell, so the model adds no estimate of its own beside Cw
 .subckt ipp CLK D Q VDD VSS

@@ -30,8 +30,8 @@
 .param tgms_input = 1
 
 * wiring in fF per um of device width on a net
-* value from python -m avstore.study.wiring at commit 805ad06
-.param tgms_wiring = 0.61454
+* value from python -m avstore.study.wiring at commit f8be7ff
+.param tgms_wiring = 0.87136
 
 * pre_layout=0 as in the extracted cell, so the model adds no estimate of its own beside Cw
 .subckt tgms CLK D Q VDD VSS
