@@ -139,6 +139,11 @@ test: venv
 	fi; \
 	if [ $$status = 0 ]; then \
 	  start=$$(date +%s); \
+	  $(PYTHON) -m avstore.study run --grid ci || status=1; \
+	  echo "stage study: $$(( $$(date +%s) - start )) s"; \
+	fi; \
+	if [ $$status = 0 ]; then \
+	  start=$$(date +%s); \
 	  signoff run $(CONFIG) || status=1; \
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
 	fi; \

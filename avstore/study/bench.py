@@ -156,9 +156,11 @@ def bench_run(vdd, inverted_name):
         for supply, source in (("cell", "Vcell"), ("clock", "Vclock"), ("data", "Vdata")):
             lines += measured(f"{supply}{edge}", f"meas tran {supply}{edge} integ i({source}) "
                                                  f"from=$&start{edge} to=$&end{edge}")
+    # Q holds from its own clock edge to the next, because with a negative setup the cycle's energy
+    # window opens before the clock edge, while the last transition's tail may still be on Q
     for edge in (1, 3):
-        lines += measured(f"q_max{edge}", f"meas tran q_max{edge} max v(q) from=$&start{edge} to=$&end{edge}")
-        lines += measured(f"q_min{edge}", f"meas tran q_min{edge} min v(q) from=$&start{edge} to=$&end{edge}")
+        lines += measured(f"q_max{edge}", f"meas tran q_max{edge} max v(q) from=$&t_clock{edge} to=$&settled{edge}")
+        lines += measured(f"q_min{edge}", f"meas tran q_min{edge} min v(q) from=$&t_clock{edge} to=$&settled{edge}")
     names = [name for name in MEASURES if not name.startswith("c_")]
     lines += keep(names, "run_") + ["destroy all"] + restore(names, "run_")
 
@@ -213,6 +215,7 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "  alterparam clock_um = $&clock_now", "  alterparam mode = 1",
               "  let steps = 0", "  let lost = 0", "  let first_lost = 0", "  let best_delay = 1",
               "  let best_lead = 0", "  let best_step = -1", "  let step = 0", "  let going = 1",
+              "  let exhausted = 0",
               "  let start_lead = lead_of[point]"]
     lines += ["  " + line for line in best]
 
@@ -237,6 +240,7 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "    end",
               "    let step = step + 1",
               "    if step ge coarse_limit",
+              "      let exhausted = going",
               "      let going = 0",
               "    end",
               "  end"]
@@ -264,6 +268,9 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "  if best_step eq 0",
               "    let status = 2",
               "  end",
+              "  if exhausted",
+              "    let status = 3",
+              "  end",
               "  if best_step lt 0",
               "    let status = 1",
               "  end",
@@ -279,4 +286,4 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
     return deck
 
 
-COARSE_LIMIT = 12
+COARSE_LIMIT = 16

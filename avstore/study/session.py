@@ -13,7 +13,8 @@ GLITCH_SHARE = 0.1
 COLUMNS = ["topology", "sizing", "widths", "d_cap_ff", "load_um", "load_ff", "status", "reason", "setup_ps",
            "lead_ps", "dq_ps", "dq_fo4", "dq_rise_ps", "dq_fall_ps", "energy_fj", "energy_cell_fj",
            "energy_clock_fj", "energy_data_fj", "clock_driver_um", "steps", "lost_steps", "first_lost_ps"]
-STATUS = {1: "no step captured D", 2: "the least D-to-Q lies at the early end of the window"}
+STATUS = {1: "no step captured D", 2: "the least D-to-Q lies at the early end of the window",
+          3: "the D-to-Q delay still fell at the last coarse step"}
 
 
 def fo4(corner_name, build):
@@ -125,3 +126,35 @@ def sessions(planned, corner_names, build, stage="study", jobs=None):
             print(f"study: {corner_name}: {entry['topology']} {entry['sizing']} at {entry['load_um']} um: "
                   f"{entry['status']}, {entry['reason']}", flush=True)
     return written
+
+
+def read(path):
+    """Rows of a points.csv; a missing file or one with other columns fails."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            rows = list(reader)
+            columns = reader.fieldnames
+    except FileNotFoundError:
+        raise StudyError(f"study points {path} not found; run make study") from None
+    if columns != COLUMNS:
+        raise StudyError(f"study points {path} have the columns {columns}, not the study's")
+    return rows
+
+
+def summary(rows, corner_name):
+    """Table rows: for each topology, its points, valid points, fastest and least-energy valid points."""
+    found = []
+    for name in sorted({entry["topology"] for entry in rows}):
+        entries = [entry for entry in rows if entry["topology"] == name]
+        valid = [entry for entry in entries if entry["status"] == "valid"]
+        if not valid:
+            found.append([name, corner_name, str(len(entries)), "0", "", "", "", ""])
+            continue
+        fastest = min(valid, key=lambda entry: (float(entry["dq_fo4"]), float(entry["energy_fj"])))
+        thrifty = min(valid, key=lambda entry: (float(entry["energy_fj"]), float(entry["dq_fo4"])))
+        found.append([name, corner_name, str(len(entries)), str(len(valid)),
+                      f"{float(fastest['dq_fo4']):.2f}", f"{float(fastest['energy_fj']):.1f}",
+                      f"{float(thrifty['dq_fo4']):.2f}", f"{float(thrifty['energy_fj']):.1f}"])
+    return found
