@@ -57,7 +57,7 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | command | what it does |
 |---|---|
 | `make` | builds the cell GDS, the LEF abstracts, the extracted netlists, the Liberty files, the Verilog models and the datasheets |
-| `make test` | rebuilds every cell from source, characterises it at both corners, measures FO4, runs `signoff run signoff/avstore.toml` whole and pytest, and prints the pending list |
+| `make test` | rebuilds every cell from source, characterises it at both corners, measures FO4, routes the block, runs the study's CI grid at both corners, runs `signoff run signoff/avstore.toml` whole and pytest, and prints the pending list |
 | `make gds CELL=INV_1` | builds one cell's GDS in build/gds (every cell without CELL=) |
 | `make lef` | writes the abstracts and the library LEF to build/views |
 | `make views` | copies the generated views to their committed places |
@@ -67,6 +67,8 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | `make verilog` | writes build/views/CELL.v from the typical Liberty file |
 | `make datasheets` | draws build/datasheets/CELL.pdf |
 | `make fo4` | measures FO4 at each corner |
+| `make centres` | simulates the centre of every cell of every delay and slew table and compares it with the Liberty files in build/views |
+| `make study` | runs the study's coarse grid, one ngspice session a corner, into build/study/CORNER/points.csv (`GRID=ci` for the CI grid) |
 | `make block` | places and routes the block of every row cell with OpenROAD-flow-scripts into build/block |
 | `make block-report` | times the routed block and estimates its power at both corners, written to doc/block.rst |
 | `make platform` | writes the ORFS platform files from the row template to build/views/platform |
@@ -148,6 +150,10 @@ FO4 is the delay of the kit's sg13g2_inv_1 driving four copies of itself, the la
 | slow_1p08V_125C | 95.13 ps | 94.14 ps | 96.11 ps |
 
 tests/test_fo4.py checks each edge against a five-stage FO4 ring written independently, which agrees within 0.5 %, and against a hand estimate from the extracted capacitances and the device currents at VDD/2, which lies within a factor of 1.6.
+
+## Study
+
+The register-topology study sizes the storage elements of the reference paper for SG13G2 and measures each sizing's least D-to-Q delay and energy per cycle with the paper's bench. doc/study.rst describes the bench, the setup sweep, the status of a point and the grids, and gives the results. Its code is avstore/study, its netlists, grids and targets are in study/, and it shares the characterisation's deck parts, runner and output parser.
 
 ## Using the library in a block
 
