@@ -213,7 +213,7 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "  alterparam clock_um = $&clock_now", "  alterparam mode = 1",
               "  let steps = 0", "  let lost = 0", "  let first_lost = 0", "  let best_delay = 1",
               "  let best_lead = 0", "  let best_step = -1", "  let step = 0", "  let going = 1",
-              "  let start_lead = lead_of[point]"]
+              "  let start_lead = lead_of[point]", "  let latest = start_lead"]
     lines += ["  " + line for line in best]
 
     # coarse steps, from the earliest lead, until the delay rises again or capture is lost
@@ -221,6 +221,9 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               f"    let lead_now = start_lead - {number(COARSE_STEP)} * step"]
     lines += ["    " + line for line in run_lines]
     lines += ["    let steps = steps + 1",
+              "    if lead_now lt latest",
+              "      let latest = lead_now",
+              "    end",
               "    if captured",
               "      if delay_now lt best_delay",
               "        let best_delay = delay_now", "        let best_lead = lead_now", "        let best_step = step",
@@ -249,6 +252,9 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "      let lead_now = centre + fine_offsets[fine]"]
     lines += ["      " + line for line in run_lines]
     lines += ["      let steps = steps + 1",
+              "      if lead_now lt latest",
+              "        let latest = lead_now",
+              "      end",
               "      if captured",
               "        if delay_now lt best_delay",
               "          let best_delay = delay_now", "          let best_lead = lead_now",
@@ -266,6 +272,12 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "  end",
               "  if best_step lt 0",
               "    let status = 1",
+              "  end",
+              # a least at the latest lead run has no later step that closes the bracket
+              "  if best_step gt 0",
+              "    if best_lead le latest",
+              "      let status = 3",
+              "    end",
               "  end",
               "  let lead = best_lead", "  let clock_um = clock_now"]
     lines += ["  " + line for line in restore(kept, "best_")]

@@ -13,7 +13,8 @@ GLITCH_SHARE = 0.1
 COLUMNS = ["topology", "sizing", "widths", "d_cap_ff", "load_um", "load_ff", "status", "reason", "setup_ps",
            "lead_ps", "dq_ps", "dq_fo4", "dq_rise_ps", "dq_fall_ps", "energy_fj", "energy_cell_fj",
            "energy_clock_fj", "energy_data_fj", "clock_driver_um", "steps", "lost_steps", "first_lost_ps"]
-STATUS = {1: "no step captured D", 2: "the least D-to-Q lies at the early end of the window"}
+STATUS = {1: "no step captured D", 2: "the least D-to-Q lies at the early end of the window",
+          3: "the least D-to-Q lies at the late end of the window"}
 
 
 def fo4(corner_name, build):
