@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 from pathlib import Path
 
 from avstore.char import budget, corners, run
@@ -22,11 +23,17 @@ def fo4(corner_name, build):
     path = Path(build) / "char" / corner_name / "fo4" / "fo4.json"
     try:
         record = json.loads(path.read_text())
-        return (record["fo4_ps"] * 1e-12, (record["rise_slew_ps"] + record["fall_slew_ps"]) / 2 * 1e-12)
+        figures = {name: record[name] for name in ("fo4_ps", "rise_slew_ps", "fall_slew_ps")}
     except FileNotFoundError:
         raise StudyError(f"FO4 of {corner_name} not found in {path}; run make fo4") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise StudyError(f"FO4 record {path} is not readable: {error}") from None
+
+    # a zero, negative or missing figure would pass on to every delay in FO4 and to the ramps
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise StudyError(f"FO4 record {path} is not readable: {name} is {value!r}, not a positive number")
+    return figures["fo4_ps"] * 1e-12, (figures["rise_slew_ps"] + figures["fall_slew_ps"]) / 2 * 1e-12
 
 
 def plan(corner, planned, fo4_s, slew_s, folder):
