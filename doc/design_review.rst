@@ -24,12 +24,12 @@ Findings
      - On two cores, the constraint runs of four flip-flops at two corners take about 36 CPU-minutes and a coarse study of 4,800 runs per corner takes 24 minutes in one session, so CI overruns 60 minutes.
      - serious
      - Bisections start from the neighbouring table point, setup is stepped at 20 ps and then 5 ps, the CI study grid holds at most 1,000 runs per corner, adder energy comes from OpenSTA with one ngspice cross-check, and every step has a run count set from a measured run time. Transients bound the maximum step.
-     - CI stage times, printed by ``make test`` and .ci/run. The run count of the characterisation stage is in avstore/char/budget.toml (see S1), and tests/test_char_run.py shows that a stage one run over its count stops before any ngspice run and writes no run folder. The study's counts are not built yet.
+     - CI stage times, printed by ``make test`` and .ci/run. The run count of the characterisation stage is in avstore/char/budget.toml (see S1), and tests/test_char_run.py shows that a stage one run over its count stops before any ngspice run and writes no run folder. The study's CI grid has its own count, ``[study_ci]``, 1920 planned runs for the two sessions, sized from their measured time to the 8-minute line, and ``make study`` stops a grid over its count before the first run.
    * - R3
      - A WPMS sizing that never flips at the slow corner gives no D-to-Q crossing and a tiny energy, and a failed measure leaves a stale value, so the point lands on the envelope. A setup window set at typical misses the minimum at slow.
      - serious
      - Every point gets a status, result vectors are cleared first, all four transitions must end at the right level, a minimum at the window edge is a failure, and an unparsed row fails the run.
-     - Not built yet (the study sessions, with tests for a sizing that never captures and a window that misses the minimum).
+     - tests/test_study_bench.py: a sizing that never captures is invalid, a failed measure after a valid point leaves its sentinel and the point is invalid, a least at the early end and one past the late end of the window are invalid, and late steps that lose capture close the bracket. The windows start in FO4 of each corner (study/grids.toml), so a window set at typical moves with the slow corner's FO4.
    * - R4
      - A TGPL pulse generator cut to one inverter still writes when D arrives long before the edge, so the logic check may pass the planted fault.
      - serious
@@ -64,7 +64,7 @@ Findings
      - ngspice keeps every transient plot of a control loop (about 1.2 MB a run), so 4,800 runs hold about 6 GB in one session and a full grid dies.
      - serious
      - Each point saves only the vectors it measures and is followed by ``destroy all``. Each temperature of the sweep runs in its own session.
-     - tests/test_char_memory.py: a 200-point loop in the characterisation decks' pattern peaks at the same 23.6 MB as a 20-point loop, and the same loop without ``destroy all`` peaks 9.6 MB higher, which the test must see. The study sessions are not built yet.
+     - tests/test_char_memory.py: a 200-point loop in the characterisation decks' pattern peaks at the same 23.6 MB as a 20-point loop, and the same loop without ``destroy all`` peaks 9.6 MB higher, which the test must see. tests/test_study_bench.py runs a study session of 20 and of 200 points: the peaks are 23.652 MB and 23.660 MB, and the same 200 points without ``destroy all`` peak at 39.9 MB, which the test must see.
    * - R11
      - A Via1 pad (0.21 um) on track 1 comes within 0.175 um of a 0.28 um rail, short of M1.b (0.18 um).
      - moderate
@@ -89,7 +89,7 @@ Findings
      - The study's schematics carry no wiring, so a drawn cell sits above its own envelope.
      - moderate
      - Internal nets carry wiring capacitance scaled with their widths and calibrated on the extracted cell's wiring figure.
-     - Not built yet (the study topologies, with the comparison of a library cell and its envelope point).
+     - tests/test_study_bench.py puts the parameterised TGMS and IPP and the extracted DFF_TGMS_1 and DFF_IPP_1 through the same bench at the library sizing and four INV_1 inputs. D-to-Q agrees within 10 % at both corners (TGMS +2.5 %, IPP -8.0 % at the typical corner) and IPP's energy within 15 % (-9.8 %). TGMS draws about 19 % less energy than DFF_TGMS_1 at both corners, a listed miss (strict xfail). The wiring counts a coupling capacitor on both of its nets; counted once, as ``signoff``'s CELL.wiring_fF counts it, CLK-to-Q read up to 19 % fast.
    * - R16
      - ``make test`` takes most of an hour, so a three-hour task allows one full run.
      - moderate
@@ -458,7 +458,7 @@ These findings come from a review of the central set, the characterisation engin
 Review of the study's plan and the CI budget
 --------------------------------------------
 
-The study's part of the plan and the CI budget were reviewed once more before the study began, by a reviewer given only the statement of work and the plan. Its first finding, S1, is fixed here. S2 to S5 concern the study and the supply-noise benches and are recorded with them.
+The study's part of the plan and the CI budget were reviewed once more before the study began, by a reviewer given only the statement of work and the plan. S1 to S3 are fixed here. S4 and S5 concern the supply-noise benches and will be recorded with them.
 
 .. list-table::
    :header-rows: 1
@@ -474,6 +474,16 @@ The study's part of the plan and the CI budget were reviewed once more before th
      - serious
      - The README gives a stage table for the whole library. The characterisation stage has one run count, sized to its 28-minute line from the measured time of a run and shared by every cell at both corners and FO4. The constraint searches make 22 % fewer runs, and no constraint of DFF_TGMS_1 or DFF_IPP_1 moved by more than 0.9 ps, so the count leaves room for the six cells still to come. The bench decks of ``signoff run`` keep their count of one run each, and the study's count comes with the study.
      - The stage counts in avstore/char/budget.toml; tests/test_char_run.py and tests/test_char_sequential.py, in which a stage one run over its count stops before any ngspice run.
+   * - S2
+     - TGMS without its input inverter presents no gate to D, only a transmission gate's diffusion and an inner gate through it, so a point's input size, given as the gate width D sees, puts the same netlist in every input-size class. The composite step also needs each adder input's load in fF.
+     - serious
+     - A point's input size is its D capacitance, measured as charge over swing at both clock levels, the larger kept, and the interface load is measured in fF. points.csv holds both.
+     - d_cap_ff and load_ff in build/study/CORNER/points.csv; tests/test_study_bench.py, where TGMS's D capacitance lies within -25 % and +5 % of a hand sum (-20 % at both corners, because the load inverter that gives the capacitance per um carries the model's own overlap estimate and the topology's devices do not)
+   * - S3
+     - DFF_TGMS_1's setup is about 60 ps, so a 20 ps step at 40 ps loses capture. Judged by the point's status rules, that step rejects the library sizing, and dropped, it makes 60 ps the window's end, which fails too.
+     - moderate
+     - A step that loses capture closes the bracket on the late side and is counted and recorded, never judged. A point fails only if no step captures, or if its least lies at the early end of the window or at the latest lead tried.
+     - tests/test_study_bench.py (lost steps on the rise and the fall side leave the point valid, with lost_steps and first_lost_ps written)
 
 Cases from the second review of the plan
 ----------------------------------------

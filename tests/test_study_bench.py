@@ -40,7 +40,7 @@ NEVER_PS = 5000.0
 # as D-to-Q is the setup plus a clock-to-Q.
 EARLY_SETUP_PS = 400.0
 EARLY_PS = 450.0
-LATE_SETUP_PS = 30.0
+LATE_SETUP_PS = -100.0
 LATE_WINDOW_FO4 = 5.0
 
 # D capacitance in fF with the clock low and the extra while it is high, in both orders
@@ -52,8 +52,7 @@ D_CAP_FF = 0.01
 GLITCH_MV = 2.0
 
 # Second simulation, at the library sizing and four INV_1 inputs. Each window starts two to six
-# coarse steps ahead of the least D-to-Q at both corners, to keep the sweep short; the 3.5 and
-# 1.5 FO4 of study/grids.toml end short of the least at the slow corner.
+# coarse steps ahead of the least D-to-Q at both corners, to keep the sweep short.
 SECOND_WINDOWS_FO4 = {"tgms": 2.0, "ipp": -1.0}
 PAIRS = {"tgms": "DFF_TGMS_1", "ipp": "DFF_IPP_1"}
 DELAY_SHARE = 0.10

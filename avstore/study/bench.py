@@ -119,7 +119,9 @@ def probe_run(vdd):
     for name, (source, start) in windows.items():
         lines += measured(name, f"meas tran {name} integ i({source}) from={number(start - 0.05e-9)} "
                                 f"to={number(start + PROBE_WINDOW)}")
-    lines += [f"let {name} = -{name} / {number(vdd)}" for name in ("c_d_low", "c_d_high", "c_clock", "c_load")]
+    # charge over swing, and a failed measure keeps its sentinel rather than becoming a capacitance
+    lines += [f"let {name} = ({name} eq {number(SENTINEL)}) * {number(SENTINEL)} - ({name} ne {number(SENTINEL)}) * "
+              f"{name} / {number(vdd)}" for name in ("c_d_low", "c_d_high", "c_clock", "c_load")]
     lines += keep(("c_d_low", "c_d_high", "c_clock", "c_load"), "probe_")
     lines += ["destroy all"] + restore(("c_d_low", "c_d_high", "c_clock", "c_load"), "probe_")
     return lines
