@@ -118,4 +118,116 @@ The paper's 130 nm process has an FO4 of 45 ps. Its figures are shown for compar
 Results
 -------
 
-RESULTS
+The figures below come from ``make study`` (the coarse grid) on commit a19bbc6, with the two sessions side by side under ``taskset -c 2,3``. The typical session took 2514 s and the slow one 3195 s, 53 minutes in all. A row gives, for one topology and load, the valid points and the two ends of their spread: the point with the least D-to-Q and the point with the least energy per cycle, each with its own sizing in points.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - topology
+     - load (um)
+     - valid points
+     - fastest valid point
+     - least-energy valid point
+   * - typ_1p20V_25C
+     - TGMS
+     - 1.86
+     - 36 of 36
+     - 4.24 FO4, 33.7 fJ
+     - 4.88 FO4, 27.8 fJ
+   * - typ_1p20V_25C
+     - TGMS
+     - 3.72
+     - 36 of 36
+     - 4.38 FO4, 34.4 fJ
+     - 5.04 FO4, 28.5 fJ
+   * - typ_1p20V_25C
+     - TGMS
+     - 14.88
+     - 36 of 36
+     - 4.72 FO4, 51.9 fJ
+     - 5.91 FO4, 32.6 fJ
+   * - typ_1p20V_25C
+     - TGMS
+     - 29.76
+     - 36 of 36
+     - 5.11 FO4, 57.4 fJ
+     - 7.09 FO4, 38.0 fJ
+   * - typ_1p20V_25C
+     - IPP
+     - 1.86
+     - 18 of 18
+     - 4.63 FO4, 50.4 fJ
+     - 5.32 FO4, 45.5 fJ
+   * - typ_1p20V_25C
+     - IPP
+     - 3.72
+     - 18 of 18
+     - 4.78 FO4, 51.1 fJ
+     - 5.47 FO4, 46.2 fJ
+   * - typ_1p20V_25C
+     - IPP
+     - 14.88
+     - 18 of 18
+     - 5.29 FO4, 59.2 fJ
+     - 6.30 FO4, 50.3 fJ
+   * - typ_1p20V_25C
+     - IPP
+     - 29.76
+     - 18 of 18
+     - 5.69 FO4, 64.7 fJ
+     - 7.20 FO4, 56.1 fJ
+   * - slow_1p08V_125C
+     - TGMS
+     - 1.86
+     - 36 of 36
+     - 4.35 FO4, 27.1 fJ
+     - 5.12 FO4, 22.4 fJ
+   * - slow_1p08V_125C
+     - TGMS
+     - 3.72
+     - 36 of 36
+     - 4.49 FO4, 27.7 fJ
+     - 5.28 FO4, 22.9 fJ
+   * - slow_1p08V_125C
+     - TGMS
+     - 14.88
+     - 36 of 36
+     - 4.79 FO4, 41.6 fJ
+     - 6.08 FO4, 26.1 fJ
+   * - slow_1p08V_125C
+     - TGMS
+     - 29.76
+     - 33 of 36
+     - 5.16 FO4, 45.8 fJ
+     - 6.76 FO4, 31.5 fJ
+   * - slow_1p08V_125C
+     - IPP
+     - 1.86
+     - 18 of 18
+     - 4.74 FO4, 37.4 fJ
+     - 5.33 FO4, 36.1 fJ
+   * - slow_1p08V_125C
+     - IPP
+     - 3.72
+     - 18 of 18
+     - 4.88 FO4, 37.9 fJ
+     - 5.47 FO4, 36.7 fJ
+   * - slow_1p08V_125C
+     - IPP
+     - 14.88
+     - 18 of 18
+     - 5.47 FO4, 47.2 fJ
+     - 5.97 FO4, 42.1 fJ
+   * - slow_1p08V_125C
+     - IPP
+     - 29.76
+     - 11 of 18
+     - 5.79 FO4, 54.4 fJ
+     - 6.84 FO4, 49.6 fJ
+
+Every invalid point is at the slow corner and the largest load, sixteen INV_1 inputs. Q of those sizings, with an output inverter of INV_1's size, does not reach 10 % of its rail before the end of the 1 ns cycle, so no step counts as a capture.
+
+At every load the fastest TGMS is one without its input inverter, whose D sees the master's transmission gate directly, and the least energy comes from the smallest forward devices. IPP's least-energy point costs 14 to 18 fJ a cycle more than TGMS's at each load and corner. Least D-to-Q delays are 4.2 to 7.2 FO4, where the paper reports, for example, 1 FO4 for its TGPL without I6 with a large input and a 2.5 um output. The grids scale the library's widths by at most 2, and the output inverter by at most 3.
+
+The parameterised TGMS reads 19 % less energy per cycle than the extracted DFF_TGMS_1 at the library sizing, a listed miss of tests/test_study_bench.py, while its D-to-Q and the IPP's figures agree within 10 %. Energies of TGMS points are therefore low by about that much.
