@@ -10,6 +10,7 @@ EDGES = 5
 STOP = FIRST_EDGE + EDGES * PERIOD + 0.5e-9
 MAX_STEP = 5e-12
 COARSE_STEP = 20e-12
+COARSE_LIMIT = 16
 FINE_OFFSETS = (-15e-12, -10e-12, -5e-12, 5e-12, 10e-12, 15e-12)
 # the capacitance run: D rises with the clock low, the clock rises, D rises again with it high
 PROBE_EDGE = 40e-12
@@ -31,7 +32,6 @@ MEASURES = (["c_d_low", "c_d_high", "c_clock", "c_load"]
             + [f"{supply}{edge}" for supply in ("cell", "clock", "data") for edge in range(1, EDGES)])
 FIELDS = (["point", "status", "steps", "lost", "first_lost", "lead", "clock_um"]
           + [name for name in MEASURES])
-CAPTURE_FIELDS = ("t_data_rise", "t_data_fall", "t_q_rise", "t_q_fall", "level2", "level4")
 
 
 def inverter(name, nmos_um, pmos_um):
@@ -202,7 +202,8 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
     best = [f"set best_{name} = \"{number(SENTINEL)}\"" for name in kept]
     copy = [f"set best_{name} = \"$&{name}\"" for name in kept]
 
-    lines += [".control", "set num_threads=1"]
+    lines += [".control", "set num_threads=1", f"let coarse_limit = {COARSE_LIMIT}",
+              vector("fine_offsets", list(FINE_OFFSETS))]
     # a one-value vector is read as a scalar that cannot be indexed, so each gets a spare end
     lines += [vector(name, values + [values[-1]]) for name, values in vectors.items()]
     lines += ["let point = 0", f"while point lt {len(points)}",
@@ -286,13 +287,8 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "  let lead = best_lead", "  let clock_um = clock_now"]
     lines += ["  " + line for line in restore(kept, "best_")]
     lines += ["  " + result_line(FIELDS), "  let point = point + 1", "end"] + control_end()
-    # the limit on coarse steps and the fine offsets are constants of the loop
-    at = lines.index(".control") + 2
-    lines[at:at] = [f"let coarse_limit = {COARSE_LIMIT}", vector("fine_offsets", list(FINE_OFFSETS))]
     deck = Deck(f"study_{corner.name}", folder, "\n".join(lines) + "\n", len(points), FIELDS)
     deck.may_fail = set(MEASURES)
     deck.runs = len(points) * (1 + COARSE_LIMIT + len(FINE_OFFSETS))
     return deck
 
-
-COARSE_LIMIT = 16
