@@ -7,28 +7,29 @@ LENGTH = 0.13
 
 def draw(t):
     cell = Cell("INV_1", sites=3, template=t)
-    half = t.strap / 2
 
-    # one gate, source on the left, drain under the Y column
+    # one gate, drain under the Y column on the left, source on the right
     gate = t.activ_keepout + t.half_span(LENGTH)
     nmos = cell.nmos("MN0", x=gate, w=0.74, l=LENGTH)
     pmos = cell.pmos("MP0", x=gate, w=1.12, l=LENGTH)
-    source, drain = nmos.diffusions()
+    drain, source = nmos.diffusions()
+    cell.gate(nmos, pmos)
 
-    # gate poly joined across the well edge, out to the input contact
-    a_x = t.column(2)
-    a_y = (t.track(3) + t.track(4)) / 2
-    pad = t.poly_pad / 2
-    cell.poly(gate - LENGTH / 2, nmos.y_top, gate + LENGTH / 2, pmos.y_bottom)
-    cell.poly(gate - LENGTH / 2, a_y - pad, a_x, a_y + pad)
+    # take A off the gate on the source side, so that no poly runs under Y
+    a_x = t.column(1)
+    a_y = t.track(3)
+    cell.poly(gate - LENGTH / 2, a_y - LENGTH / 2, a_x, a_y + LENGTH / 2)
     cell.poly_contact(a_x, a_y)
-    cell.pin_on_column("A", 2, 3, 4)
+    # the pin ends a contact end cap past the contact, which sits on its corner
+    pad = t.pad / 2
+    cell.pin("A", a_x - t.contact / 2 - t.endcap, a_y - pad, t.column(2) + pad, a_y + pad)
 
     # sources to the rails
-    cell.metal1(source - half, 0, source + half, nmos.y_centre)
-    cell.metal1(source - half, pmos.y_centre, source + half, t.row_height)
+    cell.strap(source, 0, nmos.y_centre)
+    cell.strap(source, pmos.y_centre, t.row_height)
 
-    # drains joined on the output pin
-    cell.pin_on_column("Y", 1, 1, 7)
-    cell.metal1(t.column(1), nmos.y_centre, drain + half, pmos.y_centre)
+    # drains joined by a narrow strap at the cell side, clear of the gate poly
+    strap_x = t.metal1_keepout + t.contact / 2
+    cell.strap(strap_x, nmos.y_centre, pmos.y_centre, half=t.contact / 2)
+    cell.pin_on_column("Y", 0, 4, 6)
     return cell
