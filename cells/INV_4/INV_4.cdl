@@ -1,0 +1,7 @@
+* INV_4 schematic: four fingers of INV_1's devices
+
+.SUBCKT INV_4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=4
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=4.48u l=0.13u ng=4
+.ENDS
