@@ -18,7 +18,7 @@ def script(devices, folder):
         name = device.cell_name()
         generator = DRAW[device.kind]
         overrides = (f"w {device.w} l {device.l} nf {device.fingers} m 1 guard 0 doports 0 "
-                     "viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 full_metal 1")
+                     f"viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 full_metal 1 diffcov {device.coverage}")
         lines += [
             "",
             f"load {name} -quiet",

@@ -23,6 +23,7 @@ class Device:
     fingers: int
     y_bottom: float
     template: row_template.Template
+    coverage: int = 100
 
     @property
     def y_top(self):
@@ -73,12 +74,13 @@ class Device:
                 round(gates[-1] + self.half_span, 4), round(self.y_centre + half, 4))
 
     def key(self):
-        return (self.kind, self.w, self.l, self.fingers)
+        return (self.kind, self.w, self.l, self.fingers, self.coverage)
 
     def cell_name(self):
         w = f"{self.w:.3f}".rstrip("0").rstrip(".").replace(".", "p")
         l = f"{self.l:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-        return f"{self.kind}mos_w{w}_l{l}_nf{self.fingers}"
+        coverage = "" if self.coverage == 100 else f"_cov{self.coverage}"
+        return f"{self.kind}mos_w{w}_l{l}_nf{self.fingers}{coverage}"
 
 
 @dataclass
@@ -106,11 +108,14 @@ class Cell:
         return self.template.row_height
 
     # devices
-    def _device(self, name, kind, x, w, l, fingers):
+    def _device(self, name, kind, x, w, l, fingers, coverage):
         if any(device.name == name for device in self.devices):
             raise SourceError(f"{self.name}: device {name} placed twice")
         if w <= 0 or l <= 0 or fingers < 1:
             raise SourceError(f"{self.name}: device {name} has no size")
+        if not 20 <= coverage <= 100:
+            raise SourceError(f"{self.name}: device {name} asks for {coverage} % contact coverage, "
+                              f"outside the generator's 20 to 100 %")
         t = self.template
         # a flared device keeps its whole Activ inside the row
         inset = max(0.0, (t.flare_width - w) / 2)
@@ -118,7 +123,7 @@ class Cell:
             y_bottom = round(t.nmos_bottom + inset, 4)
         else:
             y_bottom = round(t.pmos_top - inset - w, 4)
-        device = Device(name, kind, x, w, l, fingers, y_bottom, t)
+        device = Device(name, kind, x, w, l, fingers, y_bottom, t, coverage)
         self._check_device(device)
         self.devices.append(device)
         return device
@@ -133,11 +138,13 @@ class Cell:
         if device.kind == "p" and bottom < t.pmos_bottom - 1e-6:
             raise SourceError(f"{self.name}: {device.name} is wider than the PMOS row")
 
-    def nmos(self, name, x, w, l=LENGTH, fingers=1):
-        return self._device(name, "n", x, w, l, fingers)
+    def nmos(self, name, x, w, l=LENGTH, fingers=1, coverage=100):
+        """An NMOS on the bottom row whose contacts span coverage % of its width, which shortens their Metal1."""
+        return self._device(name, "n", x, w, l, fingers, coverage)
 
-    def pmos(self, name, x, w, l=LENGTH, fingers=1):
-        return self._device(name, "p", x, w, l, fingers)
+    def pmos(self, name, x, w, l=LENGTH, fingers=1, coverage=100):
+        """A PMOS on the top row, its contacts as for nmos."""
+        return self._device(name, "p", x, w, l, fingers, coverage)
 
     def rail_lane(self, device):
         """Move a device away from its rail far enough for a Metal1 lane between them; return the lane's height.
