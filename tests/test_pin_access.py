@@ -32,8 +32,8 @@ def test_inv_1_access_points(inv_1):
     cell, gds, cdl = inv_1
     found = abstract.check_access(cell.template, "INV_1", gds, cdl)
     print(f"INV_1 access points: {found}")
-    assert found["A"] == [(2, 3), (2, 4)]
-    assert len(found["Y"]) == 7
+    assert found["A"] == [(1, 3), (2, 3)]
+    assert found["Y"] == [(0, 4), (0, 5), (0, 6)]
 
 
 @pytest.mark.parametrize("tracks, expected", [((3, 4), 2), ((3, 3), 1)], ids=["two_tracks", "one_track"])
