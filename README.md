@@ -4,7 +4,7 @@ avstore is a small standard-cell library for IHP SG13G2, on an 8-track row of it
 
 ## Cells
 
-Six cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
+Nine cells are drawn now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and, once it is characterised, its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
 
 | cell | function | ports | width (sites) | area (um2) |
 |---|---|---|---|---|
@@ -14,8 +14,15 @@ Six cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl)
 | DFF_TGMS_1 | Q = D at the rising edge of CLK | CLK, D, Q, VDD, VSS | 27 | 43.55 |
 | DFF_IPP_1 | Q = D at the rising edge of CLK | CLK, D, Q, VDD, VSS | 30 | 48.38 |
 | CEL2_1 | Muller C-element: Q follows A and B when they agree and holds while they differ; RESET_B low forces Q low | A, B, RESET_B, Q, VDD, VSS | 14 | 22.58 |
+| INV_4 | Y = !A, four times the drive of INV_1 | A, Y, VDD, VSS | 6 | 9.68 |
+| BUF_2 | X = A, twice the drive of INV_1 | A, X, VDD, VSS | 5 | 8.06 |
+| TIEHL | HI = 1 and LO = 0, for inputs tied to a constant | HI, LO, VDD, VSS | 4 | 6.45 |
 
-Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (INV_4, BUF_2, TIEHL, DFF_TGPL_1, DFF_USP_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the mutex benches, three of the four planted faults and the study, none of which is built yet.
+Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. INV_4, BUF_2 and TIEHL are drawn and have their LEF abstracts, and their Liberty tables and Verilog models come with their first characterisation. The rest of the cell list (DFF_TGPL_1, DFF_USP_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the mutex benches, three of the four planted faults and the study, none of which is built yet.
+
+INV_4 is INV_1's two devices drawn as four fingers each on one diffusion. BUF_2 is an inverter of INV_1's size driving an inverter of twice that size, all on one diffusion. Its first stage is as wide as one output finger because devices of unequal width cannot share a diffusion (Gat.d), and on a diffusion of its own a smaller first stage makes the cell 2.55 um wide, more than the five sites (2.4 um) that the area bound allows. The first stage's PMOS has shortened contacts (90 % coverage), which leaves room for the A pin's Via1 pad on track 4 beside it.
+
+TIEHL holds an internal node high through a PMOS whose gate is a second node, and that node low through an NMOS whose gate is the first. HI is the drain of a PMOS driven from the low node and LO the drain of an NMOS driven from the high node, so neither pin reaches a gate or a rail. tests/test_tiehl.py walks the Metal1 of HI and of LO in the cell GDS and fails if either reaches its rail.
 
 DFF_TGMS_1 is the transmission-gate master-slave flip-flop of the reference paper's Section III.D, sized for 1.2 V devices. Two inverters make the clock phases clkn and clkp inside the cell, an inverter takes D, each latch holds its state with an inverter and a transmission gate, and an inverter of INV_1's size drives Q. The master is transparent while CLK is low and the slave while CLK is high. It is 27 sites wide, over its target of 20 (see signoff/pending) and within the area of the kit's sg13g2_dfrbp_1. Nine short Metal2 links close its routing, and the LEF gives all of its Metal2 as an obstruction. doc/kit_comparison.rst sets it beside sg13g2_dfrbp_1.
 
@@ -167,7 +174,7 @@ The block of the library itself (block/) is a chain of eight of each flip-flop t
 6. Add the cell to `cells` and `[[rebuilt]]` entries for its LEF and Verilog in signoff/avstore.toml, and remove its rows from signoff/pending (its `unbuilt:` rows and its area goal).
 7. Run `make gds CELL=NAME`, `make lef`, `make extract`, `make views` and `make signoff`.
 
-The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, and Activ keeps 0.105 um from the cell sides. A source that breaks either stops with an error naming the device. Use fingers for wider devices.
+The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, and Activ keeps 0.105 um from the cell sides. A source that breaks either stops with an error naming the device. Use fingers for wider devices. Where a wire must pass close to the end of a contact column, `coverage` (a percentage of the device width, 100 by default) shortens the device's diffusion contacts and their Metal1. At 90 % a 1.12 um PMOS keeps its three contacts and its Metal1 ends 0.05 um sooner at each end.
 
 ## CI stage times
 
