@@ -59,8 +59,9 @@ def cell_view(figures):
         raise CharError(f"{figures['cell']}: no leakage figure at {figures['corner']}")
     view["cell_leakage"] = value(statistics.fmean(powers))
     if figures["kind"] in ("combinational", "flipflop", "statetable"):
+        # a cell without inputs has one state, which cell_leakage_power gives alone
         view["leakage"] = [{"when": state_when(entry["state"]), "value": value(entry["power"])}
-                           for entry in figures["leakage"]]
+                           for entry in figures["leakage"] if entry["state"]]
     for pin, data in figures["pins"].items():
         if data["direction"] == "input":
             rise, fall = data["rise"], data["fall"]

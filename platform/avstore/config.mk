@@ -12,12 +12,15 @@ export SC_LEF = $(AVSTORE_ROOT)/lef/avstore.lef
 export TYP_LIB_FILES = $(AVSTORE_ROOT)/lib/avstore_typ_1p20V_25C.lib
 export SLOW_LIB_FILES = $(AVSTORE_ROOT)/lib/avstore_slow_1p08V_125C.lib
 export LIB_FILES ?= $(TYP_LIB_FILES)
-export GDS_FILES = $(AVSTORE_ROOT)/build/gds/CEL2_1.gds \
+export GDS_FILES = $(AVSTORE_ROOT)/build/gds/BUF_2.gds \
+  $(AVSTORE_ROOT)/build/gds/CEL2_1.gds \
   $(AVSTORE_ROOT)/build/gds/DFF_IPP_1.gds \
   $(AVSTORE_ROOT)/build/gds/DFF_TGMS_1.gds \
   $(AVSTORE_ROOT)/build/gds/FILL1.gds \
   $(AVSTORE_ROOT)/build/gds/INV_1.gds \
-  $(AVSTORE_ROOT)/build/gds/TAP.gds
+  $(AVSTORE_ROOT)/build/gds/INV_4.gds \
+  $(AVSTORE_ROOT)/build/gds/TAP.gds \
+  $(AVSTORE_ROOT)/build/gds/TIEHL.gds
 export KLAYOUT_TECH_FILE = $(KIT_ROOT)/libs.tech/klayout/tech/sg13g2.lyt
 # the .lyt names its layer map without a folder, so the map is given by its full path
 export GDS_LAYER_MAP = $(KIT_ROOT)/libs.tech/klayout/tech/sg13g2.map
