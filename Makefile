@@ -15,7 +15,7 @@ CORNER ?=
 CORNERS := $(foreach corner,$(CORNER),--corner $(corner))
 LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/avstore_$(corner).lib)
 # kit cells that the benches measure, extracted as avstore's own
-KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_inv_4 sg13g2_buf_2
 FLIPFLOPS := DFF_TGMS_1 DFF_IPP_1
 
 .PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres study compare characterisation platform block block-report signoff pytest pending test clean

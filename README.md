@@ -68,7 +68,7 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | `make gds CELL=INV_1` | builds one cell's GDS in build/gds (every cell without CELL=) |
 | `make lef` | writes the abstracts and the library LEF to build/views |
 | `make views` | copies the generated views to their committed places |
-| `make extract` | writes the extracted netlists of avstore's cells and of the kit's sg13g2_inv_1 to build/extracted with `signoff extract` |
+| `make extract` | writes the extracted netlists of avstore's cells and of the kit cells that the benches measure (sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_inv_4 and sg13g2_buf_2) to build/extracted with `signoff extract` |
 | `make char CORNER=typ_1p20V_25C CELL=INV_1` | characterises cells at a corner (every cell and both corners without CELL= and CORNER=) |
 | `make liberty` | writes build/views/avstore_CORNER.lib from the characterisation results |
 | `make verilog` | writes build/views/CELL.v from the typical Liberty file |
