@@ -17,6 +17,8 @@ LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/av
 # kit cells that the benches measure, extracted as avstore's own
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_inv_4 sg13g2_buf_2
 FLIPFLOPS := DFF_TGMS_1 DFF_IPP_1
+# each of ours before the kit cell it is compared with
+DRIVERS := INV_4 sg13g2_inv_4 BUF_2 sg13g2_buf_2
 
 .PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres study compare characterisation platform block block-report signoff pytest pending test clean
 
@@ -53,7 +55,7 @@ RUN_FO4 = $(PYTHON) -m avstore.char.fo4 $(CORNERS)
 RUN_CENTRES = $(PYTHON) -m avstore.char.centres $(CORNERS) $(CELL)
 GRID ?= coarse
 RUN_STUDY = $(PYTHON) -m avstore.study run --grid $(GRID) $(CORNERS)
-RUN_COMPARE = $(PYTHON) -m avstore.char.compare $(CORNERS) $(FLIPFLOPS) sg13g2_dfrbp_1 --report
+RUN_COMPARE = $(PYTHON) -m avstore.char.compare $(CORNERS) $(FLIPFLOPS) sg13g2_dfrbp_1 --drivers $(DRIVERS) --report
 
 char: lef extract
 	$(RUN_CHAR)
@@ -100,7 +102,7 @@ block-report:
 platform: venv
 	$(PYTHON) -m avstore.platform --out build/views/platform $$($(PYTHON) -m avstore.layout cells)
 
-# the flip-flops beside the kit's sg13g2_dfrbp_1, written to the committed report
+# the flip-flops, inverter and buffer beside the kit's own, written to the committed report
 compare: lef extract
 	$(RUN_COMPARE) doc/kit_comparison.rst
 

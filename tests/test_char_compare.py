@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from avstore import rules as kit_rules
-from avstore.char import CharError, compare, corners, run
+from avstore.char import CharError, compare, corners, drivers, run
 
 ROOT = Path(__file__).resolve().parents[1]
 # port lists only: enough for the decks' timing, never simulated
@@ -268,9 +268,16 @@ def fabricated_figures():
     return figures
 
 
+def driver_figures():
+    """One value for every figure of the inverter and buffer section, which has tests of its own."""
+    return [{"cell": name, "corner": corner_name, **{key: 1.0 / scale for _, key, _, scale, _, _ in drivers.ROWS}}
+            for corner_name in corners.load() for name in drivers.cell_names()]
+
+
 def tables(text):
-    """Rows of each corner's list-table, keyed by the corner name of the section heading."""
+    """Rows of each corner's list-table in the flip-flop section, keyed by the corner name of its heading."""
     lines = text.splitlines()
+    lines = lines[:lines.index(drivers.TITLE)]
     found = {}
     for index in range(len(lines) - 1):
         underline = lines[index + 1]
@@ -290,7 +297,7 @@ def tables(text):
 
 def test_report_holds_every_row():
     figures = fabricated_figures()
-    text = compare.report(figures, STUB_BUILD, "abc1234")
+    text = compare.report(figures, STUB_BUILD, "abc1234", driver_figures())
     found = tables(text)
     names = list(corners.load())
     print(f"corners in the report: {list(found)}, expected {names}")
@@ -328,7 +335,7 @@ def test_report_missing_figure(case):
         figures.remove(entry)
         key = compare.ROWS[0][1]
     with pytest.raises(CharError) as error:
-        compare.report(figures, STUB_BUILD, "abc1234")
+        compare.report(figures, STUB_BUILD, "abc1234", driver_figures())
     print(f"{case}: {error.value}")
     for word in (key, KIT_CELL, corner_name):
         assert word in str(error.value), f"the error does not name {word}"
