@@ -77,7 +77,7 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | `make block` | places and routes the block of every row cell with OpenROAD-flow-scripts into build/block |
 | `make block-report` | times the routed block and estimates its power at both corners, written to doc/block.rst |
 | `make platform` | writes the ORFS platform files from the row template to build/views/platform |
-| `make compare` | measures every flip-flop and the kit's sg13g2_dfrbp_1 with one bench and writes doc/kit_comparison.rst |
+| `make compare` | measures every flip-flop beside the kit's sg13g2_dfrbp_1, and INV_4 and BUF_2 beside sg13g2_inv_4 and sg13g2_buf_2, and writes doc/kit_comparison.rst |
 | `make signoff` | runs `signoff run signoff/avstore.toml` |
 
 The test command is `make test`. Both `make` and `make test` first install the Python environment they need in .venv, from requirements.txt with Python 3.11. CI runs .ci/run, which also installs Debian packages where they are missing, stops with a message naming any missing machine tool or kit, and then runs `make test`.
@@ -105,7 +105,7 @@ The findings of the design review and the template changes found by sign-off are
 
 ## Characterisation
 
-Every figure of the Liberty files comes from ngspice runs on the netlist that `signoff extract` writes, which is also the netlist that the arcs check simulates again. Logic cells are extracted with C only (see signoff/pending for the reason), and so is the kit's inverter that the FO4 bench uses.
+Every figure of the Liberty files comes from ngspice runs on the netlist that `signoff extract` writes, which is also the netlist that the arcs check simulates again. Logic cells are extracted with C only (see signoff/pending for the reason), and so are the kit cells that the FO4 bench and `make compare` measure.
 
 Each run has its own folder, build/char/CORNER/CELL/RUN, holding its deck, a .spiceinit that loads the kit's OSDI models by absolute path, and ngspice's output. One deck holds every point of a table in one control loop, so ngspice starts once per table. Each point saves only the vectors it measures and is followed by `destroy all`. Decks run with one thread each, in a pool as wide as the cores that the process may use. A run that exits with an error, writes to stderr, prints a failed measure, a convergence message or any line the parser does not know, or returns a wrong number of points fails the whole step, and the message names the deck.
 
@@ -147,14 +147,18 @@ The planted fault tests/faults/tgms_slave_phases.patch gives DFF_TGMS_1's slave 
 
 TAP and FILL1 have no logic. The bench benches/no_logic.sp stands in for the logic and arcs checks and holds the current from VDD to VSS through each extracted cell to at most 1 pA, which a short or a stray device would break. It cannot see a missing tie, because an extracted TAP holds only capacitance either way. tests/test_tap_ties.py checks the ties instead: the extracted TAP must hold no net that Magic names as an untied well or substrate, as the extracted FILL1 does.
 
-FO4 is the delay of the kit's sg13g2_inv_1 driving four copies of itself, the last stage of a chain in which every stage carries the same load, measured with a 1 ps maximum step. The study gives its delays in this unit. `signoff run` measures it at both corners through the bench `fo4` and reports it as the figures spec.fo4_typ and spec.fo4_slow.
+FO4 is the delay of the kit's sg13g2_inv_1 driving four copies of itself, the last stage of a chain in which every stage carries the same load, measured with a 1 ps maximum step. The study gives its delays in this unit. The same chain is built of INV_1 beside it, and INV_1 must be no slower than the kit's inverter at either corner. Both chains hang on one input ramp in one transient, so the bench still makes one run a corner (8 s of CPU). `signoff run` measures both at each corner through the bench `fo4`, reports the kit's FO4 as spec.fo4_typ and spec.fo4_slow and INV_1's as spec.fo4_inv_1_typ and spec.fo4_inv_1_slow, and holds INV_1's FO4 less the kit's to at most 0 ps through the goals fo4_inv_1_over_kit_typ_ps and fo4_inv_1_over_kit_slow_ps, because a spec row can be bounded only by a number.
 
-| corner | FO4 | rise | fall |
-|---|---|---|---|
-| typ_1p20V_25C | 59.95 ps | 59.42 ps | 60.48 ps |
-| slow_1p08V_125C | 95.13 ps | 94.14 ps | 96.11 ps |
+| corner | cell | FO4 | rise | fall |
+|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 59.95 ps | 59.42 ps | 60.48 ps |
+| typ_1p20V_25C | INV_1 | 59.82 ps | 59.29 ps | 60.34 ps |
+| slow_1p08V_125C | sg13g2_inv_1 | 95.13 ps | 94.14 ps | 96.11 ps |
+| slow_1p08V_125C | INV_1 | 94.90 ps | 93.90 ps | 95.89 ps |
 
-tests/test_fo4.py checks each edge against a five-stage FO4 ring written independently, which agrees within 0.5 %, and against a hand estimate from the extracted capacitances and the device currents at VDD/2, which lies within a factor of 1.6.
+These figures come from `make fo4` on commit 6d5a8d4, and `signoff run signoff/avstore.toml --only spec` on the same commit gave the same means. INV_1 is 0.13 ps faster than the kit's inverter at the typical corner and 0.23 ps at the slow one.
+
+tests/test_fo4.py checks each edge of both chains against a five-stage FO4 ring written independently, which agrees within 0.5 %, and against a hand estimate from the extracted capacitances and the device currents at VDD/2, which lies within a factor of 1.6. It also fails if INV_1's FO4 is above the kit's at either corner.
 
 ## Using the library in a block
 
@@ -207,6 +211,6 @@ The six cells still to come should plan about 5000 runs at both corners, which l
 
 The count holds the stage to its line while a run costs what it cost on average in the measurement. Delay-table points cost more than that (a CLK-to-Q point took 1.24 s of CPU in the .ci/run on commit 8a33fd8, a CEL2_1 point 0.43 s, a search step 0.30 s and an INV_1 point 0.07 s), so the count must be measured again when the tables grow.
 
-The other stages have no run count, and `make test` prints the time of each. Most of the signoff line is taken by the tool's own checks, which no count of ours can bound, so the bench decks of `signoff run` keep their count of one run per deck and corner (`[bench]`), which FO4's bench and tests/test_cel2_benches.py read. Inside `signoff run` each bench runs once per corner: no_logic, fo4, ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. The mutex benches, whose skew sweep and mismatch samples make about 3,200 transients, will need a count of their own within the signoff line.
+The other stages have no run count, and `make test` prints the time of each. Most of the signoff line is taken by the tool's own checks, which no count of ours can bound, so the bench decks of `signoff run` keep their count of one run per deck and corner (`[bench]`), which FO4's bench and tests/test_cel2_benches.py read. Inside `signoff run` each bench runs once per corner: no_logic, fo4 (both chains in one transient), ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. The mutex benches, whose skew sweep and mismatch samples make about 3,200 transients, will need a count of their own within the signoff line.
 
 `signoff run` ended SIGNOFF OPEN in the .ci/run above: 14 checks passed, and goals was open with every item on signoff/pending. pytest passed 521 tests, and three are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1 and CEL2_1's missing RESET_B pulse width at both corners (see the Design review).
