@@ -10,15 +10,20 @@ import jinja2
 
 from avstore import rules as kit_rules
 from avstore import template as row_template
+from avstore.char import CharError, cells as descriptions
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = Path(os.environ.get("AVSTORE_BUILD", ROOT / "build"))
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "platform"
-FILES = ("config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl", "setRC.tcl", "skip_resize.tcl", "skip_cts.tcl")
+FILES = ("config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl", "setRC.tcl")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 TAP_CELL = "TAP"
 FILL_CELL = "FILL1"
+BUFFER_CELL = "BUF_2"
+TIE_CELL = "TIEHL"
+# Load on each output that Yosys's ABC maps for, about four INV_1 inputs.
+ABC_LOAD_FF = 12
 # Upper-layer straps of the power grid, Metal4 across the rows and Metal5 along them. The
 # pitch and the small offset keep a strap inside a core only a little wider than a flip-flop.
 STRAP_WIDTH = 1.2
@@ -93,7 +98,37 @@ def tracks(template, tech_lef_text):
     return found
 
 
-def render(template=None, tech_lef_text=None, cells=None):
+def buffer_pins(cell):
+    """Input and output of a one-input cell whose output follows its input."""
+    if cell.kind != "combinational" or len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        raise PlatformError(f"{cell.name} is not a buffer: inputs {cell.inputs}, outputs {cell.outputs}")
+    source, drain = cell.inputs[0], cell.outputs[0]
+    if cell.functions[drain].text.strip() != source:
+        raise PlatformError(f"{cell.name} is not a buffer: {drain} = {cell.functions[drain].text}")
+    return source, drain
+
+
+def tie_pins(cell):
+    """The tie-high and tie-low outputs of a cell without inputs."""
+    constants = {cell.functions[pin].text.strip(): pin for pin in cell.outputs} if cell.kind == "combinational" else {}
+    if cell.inputs or sorted(constants) != ["0", "1"] or len(cell.outputs) != 2:
+        raise PlatformError(f"{cell.name} is not a tie cell with one output at 1 and one at 0")
+    return constants["1"], constants["0"]
+
+
+def cell_roles(cells, root=ROOT):
+    """Pins of the platform's buffer and tie cell, which must be among the cells."""
+    missing = [name for name in (BUFFER_CELL, TIE_CELL) if name not in cells]
+    if missing:
+        raise PlatformError(f"the platform needs {', '.join(missing)}, and the cell list lacks it")
+    try:
+        buffer, tie = descriptions.load(BUFFER_CELL, root), descriptions.load(TIE_CELL, root)
+    except CharError as error:
+        raise PlatformError(str(error)) from None
+    return buffer_pins(buffer), tie_pins(tie)
+
+
+def render(template=None, tech_lef_text=None, cells=None, root=ROOT):
     """Every platform file as text, from the row template."""
     if template is None:
         template = row_template.get()
@@ -102,9 +137,12 @@ def render(template=None, tech_lef_text=None, cells=None):
     tech_lef_text = uncommented(tech_lef_text)
     if not cells:
         raise PlatformError("no cells given for the platform's GDS list")
+    (buffer_in, buffer_out), (tie_high, tie_low) = cell_roles(cells, root)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     values = {"site": row_template.SITE_NAME, "tap": TAP_CELL, "fill": FILL_CELL, "cells": cells,
+              "buffer": BUFFER_CELL, "buffer_in": buffer_in, "buffer_out": buffer_out, "tie": TIE_CELL,
+              "tie_high": tie_high, "tie_low": tie_low, "abc_load": number(ABC_LOAD_FF),
               "tap_distance": number(template.tap_distance), "rail_width": number(template.rail_width),
               "row_height": number(template.row_height), "tracks": tracks(template, tech_lef_text),
               "strap_width": number(STRAP_WIDTH), "strap_pitch": number(STRAP_PITCH),

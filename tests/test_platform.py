@@ -2,12 +2,15 @@
 
 import dataclasses
 import re
+import shutil
+from pathlib import Path
 
 import pytest
 
 from avstore import platform, template as row_template
 
-CELLS = ["DFF_TGMS_1", "FILL1", "INV_1", "TAP"]
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["BUF_2", "DFF_TGMS_1", "FILL1", "INV_1", "INV_4", "TAP", "TIEHL"]
 
 
 def tracks(text):
@@ -55,3 +58,46 @@ def test_commented_value_is_not_read():
     value = platform.via_resistance(platform.uncommented(text), "Via3")
     print(f"Via3 resistance {value} kohm")
     assert value == pytest.approx(0.02)
+
+
+def test_buffer_and_tie_cells_read_back(row):
+    text = platform.render(row, cells=CELLS)["config.mk"]
+    found = dict(re.findall(r"^export (\w+) \??= (.+)$", text, re.MULTILINE))
+    print({name: found.get(name) for name in ("CTS_BUF_LIST", "MIN_BUF_CELL_AND_PORTS", "TIEHI_CELL_AND_PORT",
+                                              "TIELO_CELL_AND_PORT", "ABC_DRIVER_CELL")})
+    assert found["CTS_BUF_LIST"] == "BUF_2" and found["MIN_BUF_CELL_AND_PORTS"] == "BUF_2 A X"
+    assert found["TIEHI_CELL_AND_PORT"] == "TIEHL HI" and found["TIELO_CELL_AND_PORT"] == "TIEHL LO"
+    assert found["ABC_DRIVER_CELL"] == "BUF_2"
+    # the flow runs its own resizer and clock tree
+    assert not {"PRE_RESIZE_TCL", "PRE_CTS_TCL", "SKIP_CTS_REPAIR_TIMING", "DONT_BUFFER_PORTS"} & set(found)
+    assert set(platform.render(row, cells=CELLS)) == {"config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl",
+                                                      "setRC.tcl"}
+
+
+@pytest.mark.parametrize("missing", ["BUF_2", "TIEHL"])
+def test_list_without_buffer_or_tie_fails(row, missing):
+    with pytest.raises(platform.PlatformError, match=f"needs {missing}") as error:
+        platform.render(row, cells=[name for name in CELLS if name != missing])
+    print(error.value)
+
+
+def test_tie_pins_follow_the_functions(row, tmp_path):
+    # a tie cell whose HI is low and LO high gives its pins the other way round
+    shutil.copytree(ROOT / "cells" / "TIEHL", tmp_path / "cells" / "TIEHL")
+    shutil.copytree(ROOT / "cells" / "BUF_2", tmp_path / "cells" / "BUF_2")
+    path = tmp_path / "cells" / "TIEHL" / "TIEHL.toml"
+    path.write_text(path.read_text().replace('HI = "1"', 'HI = "0"').replace('LO = "0"', 'LO = "1"'))
+    text = platform.render(row, cells=CELLS, root=tmp_path)["config.mk"]
+    found = re.search(r"^export TIEHI_CELL_AND_PORT = (.+)$", text, re.MULTILINE).group(1)
+    print(f"tie high with the functions swapped: {found}")
+    assert found == "TIEHL LO"
+
+
+def test_inverter_as_buffer_fails(row, tmp_path):
+    shutil.copytree(ROOT / "cells" / "TIEHL", tmp_path / "cells" / "TIEHL")
+    shutil.copytree(ROOT / "cells" / "BUF_2", tmp_path / "cells" / "BUF_2")
+    path = tmp_path / "cells" / "BUF_2" / "BUF_2.toml"
+    path.write_text(path.read_text().replace('X = "A"', 'X = "!A"'))
+    with pytest.raises(platform.PlatformError, match="not a buffer") as error:
+        platform.render(row, cells=CELLS, root=tmp_path)
+    print(error.value)
