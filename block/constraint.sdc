@@ -6,7 +6,7 @@ set_output_delay 0.2 -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 
 # the C-element pipeline hands off without the clock
-set handshake_in [get_ports -quiet {req_in_* ack_in_* reset_b_*}]
+set handshake_in [get_ports -quiet {req_in_* ack_in_*}]
 set handshake_out [get_ports -quiet {req_out_* ack_out_*}]
 if {[llength $handshake_in]} {
   set_false_path -from $handshake_in

@@ -18,14 +18,43 @@ def copy_cells(tmp_path, names):
     return tmp_path
 
 
+def pins_of(text):
+    """Cell and pin-to-net map of every instance of a netlist."""
+    found = {}
+    for cell, instance in INSTANCE.findall(text):
+        line = re.search(rf"\b{instance}\s+\((.*)\);", text).group(1)
+        found[instance] = (cell, dict(re.findall(r"\.(\w+)\((\w+)\)", line)))
+    return found
+
+
 def test_every_built_cell_is_used():
     names = block.row_cells()
     text = block.netlist(names)
     used = {cell for cell, _ in INSTANCE.findall(text)}
-    physical = {name for name, cell in block.describe(names).items() if cell.kind in block.PHYSICAL}
-    print(f"cells {names}: the netlist instantiates {sorted(used)}, the flow places {sorted(physical)}")
-    assert used | physical == set(names)
-    assert {"TAP", "FILL1"} <= physical
+    flow = block.flow_cells(block.describe(names))
+    print(f"cells {names}: the netlist instantiates {sorted(used)}, the flow places {sorted(flow)}")
+    assert used | flow == set(names)
+    assert flow == {"TAP", "FILL1", "BUF_2"}
+    assert {"INV_1", "INV_4", "TIEHL"} <= used
+
+
+def test_clock_buffer_is_the_platforms():
+    # the generator leaves BUF_2 to the clock tree, so the committed platform must build the tree of it
+    config = (ROOT / "platform" / "avstore" / "config.mk").read_text()
+    found = re.search(r"^export CTS_BUF_LIST \??= (.+)$", config, re.MULTILINE).group(1).split()
+    print(f"platform clock tree cells {found}, the generator's {block.CLOCK_BUFFER}")
+    assert found == [block.CLOCK_BUFFER]
+
+
+def test_chains_take_their_data_through_inv_4():
+    instances = pins_of(block.netlist(block.row_cells()))
+    for name in ("DFF_TGMS_1", "DFF_IPP_1"):
+        cell, pins = instances[f"{name}_inverter0"]
+        first = instances[f"{name}_stage0"][1]
+        print(f"{name}: {cell} from {pins['A']} to {pins['Y']}, first stage D {first['D']}")
+        assert cell == "INV_4" and pins["A"] == f"din_{name}" and first["D"] == pins["Y"]
+        later = [instances[f"{name}_inverter{index}"][0] for index in range(1, block.CHAIN + 1)]
+        assert set(later) == {"INV_1"}
 
 
 def test_no_net_joins_two_flipflops():
@@ -68,22 +97,47 @@ def test_pipeline_acknowledges_through_the_next_stage():
     text = block.netlist(block.row_cells())
     stages = {}
     inverters = {}
-    for cell, instance in INSTANCE.findall(text):
-        pins = dict(re.findall(r"\.(\w+)\((\w+)\)", re.search(rf"\b{instance}\s+\((.*)\);", text).group(1)))
+    ties = {}
+    for instance, (cell, pins) in pins_of(text).items():
         if cell == "CEL2_1":
             stages[int(instance.rsplit("stage", 1)[1])] = pins
         elif instance.startswith("CEL2_1_ack"):
             inverters[pins["Y"]] = pins["A"]
+        elif cell == "TIEHL":
+            ties[pins["HI"]] = instance
     print(f"{len(stages)} stages: " + "; ".join(f"{index}: A {pins['A']}, B {pins['B']}, Q {pins['Q']}"
-                                                for index, pins in sorted(stages.items())))
+                                                for index, pins in sorted(stages.items())) + f"; ties {ties}")
     assert sorted(stages) == list(range(block.PIPELINE))
+    assert len(ties) == 1 and "reset_b" not in " ".join(re.findall(r"^\s+input (\w+);", text, re.MULTILINE))
     for index, pins in stages.items():
         request = stages[index - 1]["Q"] if index else "req_in_CEL2_1"
         later = stages[index + 1]["Q"] if index + 1 < block.PIPELINE else "ack_in_CEL2_1"
         assert pins["A"] == request
         assert inverters[pins["B"]] == later
-        assert pins["RESET_B"] == "reset_b_CEL2_1"
+        assert pins["RESET_B"] in ties
     assert stages[0]["Q"] == "ack_out_CEL2_1" and stages[block.PIPELINE - 1]["Q"] == "req_out_CEL2_1"
+
+
+def test_pipeline_without_tie_cell_fails(tmp_path):
+    names = ["INV_1", "TAP", "FILL1", "DFF_TGMS_1", "CEL2_1"]
+    root = copy_cells(tmp_path, names)
+    with pytest.raises(block.BlockError, match="lacks it") as error:
+        block.netlist(names, root)
+    print(error.value)
+
+
+def test_cell_without_place_fails(tmp_path):
+    # a second buffer has no place in the netlist, and the flow's clock tree takes BUF_2 alone
+    names = ["INV_1", "TAP", "FILL1", "DFF_TGMS_1", "BUF_2"]
+    root = copy_cells(tmp_path, names)
+    shutil.copytree(root / "cells" / "BUF_2", root / "cells" / "BUF_4")
+    for path in (root / "cells" / "BUF_4").iterdir():
+        path.rename(path.with_name(path.name.replace("BUF_2", "BUF_4")))
+    for path in (root / "cells" / "BUF_4").iterdir():
+        path.write_text(path.read_text().replace("BUF_2", "BUF_4"))
+    with pytest.raises(block.BlockError, match="no place for BUF_4") as error:
+        block.netlist(names + ["BUF_4"], root)
+    print(error.value)
 
 
 def test_statetable_cell_that_is_not_a_c_element_fails(tmp_path):
