@@ -166,9 +166,63 @@ report_worst_slack -min -digits 4
 set_power_activity -input -activity {activity}
 report_power -digits 6
 report_net -digits 6 {clock}
+report_clock_latency -digits 4
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+set core [$block getCoreArea]
+puts "core area [expr {{double([$core dx]) * [$core dy] / $micron / $micron}}]"
+foreach inst [$block getInsts] {{
+  set master [$inst getMaster]
+  dict incr counts [$master getName]
+  dict set areas [$master getName] [expr {{double([$master getWidth]) * [$master getHeight] / $micron / $micron}}]
+}}
+foreach name [lsort [dict keys $counts]] {{
+  puts "cell $name [dict get $counts $name] [dict get $areas $name]"
+}}
+# CTS marks its nets as clock nets; a balancing load drives nothing
+set tree {{}}
+foreach inst [$block getInsts] {{
+  set drives 0
+  set drives_clock 0
+  set on_clock 0
+  foreach iterm [$inst getITerms] {{
+    set net [$iterm getNet]
+    if {{$net eq "NULL"}} {{
+      continue
+    }}
+    set clock [expr {{[$net getSigType] eq "CLOCK"}}]
+    if {{[$iterm isOutputSignal]}} {{
+      set drives 1
+      set drives_clock [expr {{$drives_clock || $clock}}]
+    }} elseif {{[$iterm isInputSignal] && $clock}} {{
+      set on_clock 1
+    }}
+  }}
+  if {{$drives_clock || ($on_clock && !$drives)}} {{
+    dict incr tree [[$inst getMaster] getName]
+  }}
+}}
+foreach name [lsort [dict keys $tree]] {{
+  puts "tree $name [dict get $tree $name]"
+}}
 exit
 """
 ACTIVITY = 0.25
+FILL_TEXT = [
+    "Taps cut every row into segments. tapcell places a TAP every 76 sites along a row, twice the tap "
+    "distance, so a segment between two taps holds about 72 sites, and the flip-flops are wide against it: "
+    "DFF_TGMS_1 takes 27 sites and DFF_IPP_1 30. An earlier probe, made on the platform before it had a "
+    "clock tree and not repeated for this report, placed and routed a mesh of 500 flip-flops of both types "
+    "with an INV_1 between each two. It routed with no DRC violation at 65 % and at 70 % core utilisation. "
+    "At 75 % detailed placement failed, because once the segments had filled, the gaps left were 26 sites "
+    "or fewer, narrower than either flip-flop. A block of these flip-flops can therefore be filled to 70 % "
+    "of its core at most, and 65 % leaves room for the port buffers, hold buffers and clock tree that the "
+    "flow adds.",
+    "",
+    "A core as small as this block's loses a noticeable share of its area when it is rounded to whole rows "
+    "and sites. block/config.mk gives a core margin of two rows, which keeps the core's lower corner on the "
+    "grid, so that only the upper edges are rounded.",
+]
 CLOCK = "clk"
 
 
@@ -211,8 +265,24 @@ def clock_period(text, source):
         raise BlockError(f"{source}: unreadable clock_period {found.group(1)!r}") from None
 
 
+def core_utilisation(text, source):
+    """CORE_UTILIZATION in per cent from the block's config.mk."""
+    found = re.search(r"^export CORE_UTILIZATION\s*\??=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise BlockError(f"{source} sets no CORE_UTILIZATION")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise BlockError(f"{source}: unreadable CORE_UTILIZATION {found.group(1)!r}") from None
+
+
 def parse_analysis(text, source):
-    """Slack in ns, power in W, instance count and clock net capacitance in F from the analysis output."""
+    """Slack, clock latency and skew in ns, power in W, clock net capacitance in F, and the cells.
+
+    The latency is the rising edge's, least and greatest over the clock pins, and the skew their
+    difference, as report_clock_latency gives them. Cells are counted by master, with their area in
+    um2, and so are the cells of the clock tree.
+    """
     setup = re.search(r"^worst slack max (\S+)$", text, re.MULTILINE)
     hold = re.search(r"^worst slack min (\S+)$", text, re.MULTILINE)
     total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
@@ -221,43 +291,79 @@ def parse_analysis(text, source):
     value = r"([0-9.]+(?:e[-+]?\d+)?)(?:-([0-9.]+(?:e[-+]?\d+)?))?"
     pins = re.search(rf"^\s*Pin capacitance:\s*{value}\s*$", text, re.MULTILINE)
     wire = re.search(rf"^\s*Wire capacitance:\s*{value}\s*$", text, re.MULTILINE)
+    rising = re.search(r"^rise -> rise$(.*?)^\s*(\S+)\s+(\S+)\s+latency$\s*^\s*(\S+)\s+skew$", text,
+                       re.MULTILINE | re.DOTALL)
+    core = re.search(r"^core area (\S+)$", text, re.MULTILINE)
+    cells = re.findall(r"^cell (\w+) (\d+) (\S+)$", text, re.MULTILINE)
+    tree = re.findall(r"^tree (\w+) (\d+)$", text, re.MULTILINE)
     missing = [name for name, found in (("setup slack", setup), ("hold slack", hold), ("total power", total),
                                         ("instance count", count), ("clock pin capacitance", pins),
-                                        ("clock wire capacitance", wire)) if not found]
+                                        ("clock wire capacitance", wire), ("rising clock latency", rising),
+                                        ("core area", core), ("cell count", cells), ("clock tree", tree))
+               if not found]
     if missing:
         raise BlockError(f"{source}: no {', '.join(missing)}")
     try:
-        return {"setup": float(setup.group(1)), "hold": float(hold.group(1)), "power": float(total.group(1)),
-                "instances": int(count.group(1)),
-                "clock_capacitance": (float(pins.group(2) or pins.group(1))
-                                      + float(wire.group(2) or wire.group(1))) * 1e-12}
+        figures = {"setup": float(setup.group(1)), "hold": float(hold.group(1)), "power": float(total.group(1)),
+                   "instances": int(count.group(1)),
+                   "clock_capacitance": (float(pins.group(2) or pins.group(1))
+                                         + float(wire.group(2) or wire.group(1))) * 1e-12,
+                   "latency": (float(rising.group(2)), float(rising.group(3))), "skew": float(rising.group(4)),
+                   "core_area": float(core.group(1)),
+                   "cells": {name: (int(number), float(area)) for name, number, area in cells},
+                   "tree": {name: int(number) for name, number in tree}}
     except ValueError as error:
         raise BlockError(f"{source}: unreadable figure: {error}") from None
+    if sum(number for number, _ in figures["cells"].values()) != figures["instances"]:
+        raise BlockError(f"{source}: the cell counts do not add up to {figures['instances']} instances")
+    return figures
 
 
-def report(figures, commit, period, instances):
+def report(figures, commit, period, utilisation):
+    """doc/block.rst from the figures of every corner, which share one database."""
+    first = next(iter(figures.values()))
+    cells, tree, core = first["cells"], first["tree"], first["core_area"]
+    placed = sum(number * area for name, (number, area) in cells.items() if name != platform.FILL_CELL)
     lines = [".. Generated by avstore.block (make block-report); do not edit.", "",
              "Routed block", "============", "",
-             f"The block {DESIGN} chains {CHAIN} flip-flops of each type on one clock, with an INV_1 before "
+             f"The block {DESIGN} chains {CHAIN} flip-flops of each type on one clock, with an inverter before "
              f"every flip-flop and after the last, beside a four-phase pipeline of {PIPELINE} CEL2_1, each stage "
-             "acknowledged by the next through an INV_1. It is placed and routed by OpenROAD-flow-scripts on "
-             "platform/avstore (``make block``). TAP cells are its taps and endcaps and FILL1 fills the rows. "
-             "There is no clock buffer in the library yet, so the clock is routed as a signal net with no tree. "
-             f"It holds {instances} instances, and ``signoff run`` checks it with the kit's DRC and with LVS.", "",
-             f"OpenROAD's timing and power below use the library's Liberty at each corner, the SDC's clock of "
-             f"{period:g} ns with propagated clock wiring, wire parasitics estimated from placement with "
-             "platform/avstore/setRC.tcl (the routed wires are not extracted), and "
-             f"{ACTIVITY:g} transitions per clock period on every input. OpenROAD's power holds the cells' "
-             "internal, switching and leakage power, but not the charge of a net driven from a port, so the "
-             "clock net's C V^2 f, from its pin and wire capacitance, is given beside it. The pipeline's "
-             "handshake ports are false paths, so its loops, which OpenROAD breaks, do not enter the slack.", "",
-             f"The figures were made by ``make block-report`` from commit {commit}.", "",
+             f"acknowledged by the next through an INV_1. {DRIVER} takes each chain's data from its port, and "
+             f"{TIE} holds the pipeline's RESET_B high. OpenROAD-flow-scripts places and routes it on "
+             f"platform/avstore (``make block``) at a core utilisation of {utilisation:g} % (CORE_UTILIZATION in "
+             f"block/config.mk). The flow buffers the ports with {CLOCK_BUFFER}, builds a clock tree of "
+             f"{CLOCK_BUFFER}, repairs hold at both corners with {CLOCK_BUFFER}, gives every tied input a {TIE} "
+             "of its own, places TAP as taps and endcaps and fills the rows with FILL1. ``signoff run`` checks "
+             "the routed block with the kit's DRC and with LVS, and that it uses every row cell.", "",
+             f"The core is {core:.1f} um2. The cells other than the fillers take {placed:.1f} um2 of it "
+             f"({100 * placed / core:.1f} %), with the taps, port buffers, hold buffers and clock tree that the "
+             "flow adds.", "",
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - corner", "     - worst setup slack (ns)", "     - worst hold slack (ns)",
-             "     - power of the cells (uW)", "     - power of the clock net (uW)"]
+             "   * - cell", "     - instances", "     - of which in the clock tree"]
+    for name, (number, _) in sorted(cells.items()):
+        lines += [f"   * - {name}", f"     - {number}", f"     - {tree.get(name, 0)}"]
+    lines += ["   * - all", f"     - {first['instances']}", f"     - {sum(tree.values())}", "",
+              f"OpenROAD's timing and power below use the library's Liberty at each corner, the SDC's clock of "
+              f"{period:g} ns propagated through the tree, wire parasitics estimated from placement with "
+              "platform/avstore/setRC.tcl (the routed wires are not extracted), and "
+              f"{ACTIVITY:g} transitions per clock period on every input. The insertion delay is the rising "
+              "clock's latency from the clock port to a flip-flop's clock pin, least and greatest over the "
+              "flip-flops, and the skew is their difference. OpenROAD's power holds the cells' internal, "
+              "switching and leakage power, but not the charge of a net driven from a port, so the C V^2 f of "
+              "the net from the clock port to the tree's root buffer, from its pin and wire capacitance, is "
+              "given beside it. The pipeline's handshake ports are false paths, so its loops, which OpenROAD "
+              "breaks, do not enter the slack.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - corner", "     - worst setup slack (ns)", "     - worst hold slack (ns)",
+              "     - clock insertion delay (ns)", "     - clock skew (ns)",
+              "     - power of the cells (uW)", "     - power of the clock net (uW)"]
     for corner, values in figures.items():
+        least, greatest = values["latency"]
         lines += [f"   * - {corner}", f"     - {values['setup']:.3f}", f"     - {values['hold']:.3f}",
+                  f"     - {least:.3f} to {greatest:.3f}", f"     - {values['skew']:.4f}",
                   f"     - {values['power'] * 1e6:.1f}", f"     - {values['clock_power'] * 1e6:.1f}"]
+    lines += ["", f"The figures were made by ``make block`` and ``make block-report`` from commit {commit}.", "",
+              "How full a block can be", "-----------------------", "", *FILL_TEXT]
     return "\n".join(lines) + "\n"
 
 
@@ -284,15 +390,19 @@ def main(argv=None):
 def write_report(path):
     sdc = ROOT / "block" / "constraint.sdc"
     period = clock_period(sdc.read_text(), sdc)
+    config = ROOT / "block" / "config.mk"
+    utilisation = core_utilisation(config.read_text(), config)
     figures = {}
     for corner, values in corners.load().items():
         figures[corner] = analyse(corner, values.vdd, period)
+        least, greatest = figures[corner]["latency"]
         print(f"block {corner}: setup slack {figures[corner]['setup']:.3f} ns, hold slack "
-              f"{figures[corner]['hold']:.3f} ns, power {figures[corner]['power'] * 1e6:.1f} uW", flush=True)
-    counts = {values["instances"] for values in figures.values()}
+              f"{figures[corner]['hold']:.3f} ns, clock insertion delay {least:.3f} to {greatest:.3f} ns, "
+              f"skew {figures[corner]['skew']:.4f} ns, power {figures[corner]['power'] * 1e6:.1f} uW", flush=True)
+    counts = {repr(sorted(values["cells"].items())) for values in figures.values()}
     if len(counts) != 1:
-        raise BlockError(f"the corners read different instance counts: {sorted(counts)}")
-    Path(path).write_text(report(figures, source_commit(ROOT), period, counts.pop()))
+        raise BlockError("the corners read different cell counts")
+    Path(path).write_text(report(figures, source_commit(ROOT), period, utilisation))
     print(f"block: {path}", flush=True)
     return 0
 
