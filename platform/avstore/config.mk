@@ -40,6 +40,12 @@ export TIEHI_CELL_AND_PORT = TIEHL HI
 export TIELO_CELL_AND_PORT = TIEHL LO
 export ABC_DRIVER_CELL = BUF_2
 export ABC_LOAD_IN_FF ?= 12
+# ABC takes the clock period in ps, and the SDC gives it in the Liberty's ns.
+ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
+  ifneq ($(wildcard $(SDC_FILE)),)
+    export ABC_CLOCK_PERIOD_IN_PS := $(shell sed -nE "s/^set\s+clk_period\s+(\S+).*|.*-period\s+(\S+).*/\1\2/p" $(SDC_FILE) | head -1 | awk '{print $$1 * 1000}')
+  endif
+endif
 
 # Timing and its repair see both corners of the library, so that hold is repaired where the
 # flip-flops' hold times are longest (slow) as well as at the typical corner.
