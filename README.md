@@ -158,11 +158,13 @@ tests/test_fo4.py checks each edge against a five-stage FO4 ring written indepen
 
 ## Using the library in a block
 
-platform/avstore is a platform for OpenROAD-flow-scripts. Its config.mk uses the kit's technology LEF as it is, lef/avstore.lef, the Liberty files of lib/ and the cell GDS of build/gds (run `make gds` first). make_tracks.tcl puts Metal1 and Metal2 on the row template's grid and the upper layers at the technology LEF's pitches, tapcell.tcl places TAP as tap and endcap at the template's tap distance, pdn.tcl draws Metal1 followpins as wide as the rails with Metal4 and Metal5 straps 1.2 um wide at a 12 um pitch, and setRC.tcl gives wire parasitics from the technology LEF's sheet values. `make platform` writes these files from avstore/template.py, so no template number is typed twice, and `make views` copies them to platform/avstore.
+platform/avstore is a platform for OpenROAD-flow-scripts. Its config.mk uses the kit's technology LEF as it is, lef/avstore.lef, the Liberty files of lib/ and the cell GDS of build/gds (run `make gds` first). make_tracks.tcl puts Metal1 and Metal2 on the row template's grid and the upper layers at the technology LEF's pitches, tapcell.tcl places TAP as tap and endcap at the template's tap distance, pdn.tcl draws Metal1 followpins as wide as the rails with Metal4 and Metal5 straps 1.2 um wide at a 12 um pitch, and setRC.tcl gives wire parasitics from the technology LEF's sheet values. `make platform` writes these files from avstore/template.py and the cell descriptions, so no template number or pin name is typed twice, and `make views` copies them to platform/avstore.
 
-To use it for a block of your own, write a design config.mk that sets `PLATFORM = avstore` and `PLATFORM_DIR` to this folder's platform/avstore, and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=your/config.mk` with PDK_ROOT set. Until BUF_2 and TIEHL exist, the library has no buffer and no tie cell, so the design must come as a netlist of library cells with no constants, given as `SYNTH_NETLIST_FILES` so that Yosys is skipped. The platform itself passes over the resizer and the clock tree (skip_resize.tcl and skip_cts.tcl) and routes the clock as a signal net. tests/test_platform_flow.py takes a three-cell netlist through the clock-tree stage with nothing but these settings.
+To use it for a block of your own, write a design config.mk that sets `PLATFORM = avstore` and `PLATFORM_DIR` to this folder's platform/avstore, and run `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=your/config.mk` with PDK_ROOT set. The platform gives ORFS BUF_2 as the buffer of synthesis, the resizer and the clock tree, and TIEHL for constants, HI for a 1 and LO for a 0. INV_1 and INV_4 are the inverters that Yosys and the resizer choose from. ORFS builds the clock tree and repairs setup and hold at both corners of lib/ (`CORNERS = typ slow`).
 
-The block of the library itself (block/) is a chain of eight of each flip-flop type on one clock, with an INV_1 before every flip-flop and after the last, and a four-phase pipeline of four CEL2_1, each acknowledged by the next stage through an INV_1. avstore.block writes it from the cells that are built, and finds the C-element's data and reset pins from its statetable. Each stage closes a loop with its neighbour's acknowledge, which OpenROAD reports and breaks for timing, and block/constraint.sdc makes the handshake ports false paths. `make block` places and routes it with a fixed seed, and `signoff run` checks its GDS with the kit's DRC and with LVS, and that it uses every row cell as now drawn. doc/block.rst gives its timing and power.
+Yosys can map RTL made of inverters, buffers, constants and D flip-flops on the rising clock edge, which become DFF_TGMS_1, the smaller flip-flop. The library has no gate with two inputs yet, so ABC stops (`ABC failed with status 6`) on any logic function of two or more inputs, and so on a flip-flop with an enable or a synchronous reset, which needs a multiplexer or a gate. Yosys stops on a flip-flop with an asynchronous set or reset, because no cell has one. There is no falling-edge flip-flop either, and Yosys maps one to DFF_TGMS_1 behind an inverter on its clock, so it is clocked later by that inverter's delay. tests/test_platform_flow.py takes tests/cases/flow/registers.v, two stages of two registers with inverters and a constant output, through Yosys, the clock tree and routing with nothing but these settings, and checks that the routed design has a clock tree of BUF_2, both TIEHL outputs in use and no routing violation.
+
+The block of the library itself (block/) is a chain of eight of each flip-flop type on one clock, with an inverter before every flip-flop and after the last, and a four-phase pipeline of four CEL2_1, each acknowledged by the next stage through an INV_1. INV_4 takes each chain's data from its port and TIEHL holds the pipeline's RESET_B high. The flow adds BUF_2 as the clock tree and as port and hold buffers, so the routed block uses every row cell. avstore.block writes the netlist from the cells that are built, and finds the C-element's data and reset pins from its statetable. Each stage closes a loop with its neighbour's acknowledge, which OpenROAD reports and breaks for timing, and block/constraint.sdc makes the handshake ports false paths. `make block` places it at 65 % core utilisation (CORE_UTILIZATION in block/config.mk) and routes it with a fixed seed, and `signoff run` checks its GDS with the kit's DRC and with LVS, and that it uses every row cell as now drawn. doc/block.rst gives its cells, timing, clock tree and power, and how full a block of these cells can be placed.
 
 ## Writing a new cell
 
