@@ -18,7 +18,7 @@ LIBRARIES := $(foreach corner,typ_1p20V_25C slow_1p08V_125C,--lib build/views/av
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 FLIPFLOPS := DFF_TGMS_1 DFF_IPP_1
 
-.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres study compare characterisation platform block block-report signoff pytest pending test clean
+.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres study compare characterisation platform block probe block-report signoff pytest pending test clean
 
 all: lef extract verilog datasheets
 
@@ -91,6 +91,20 @@ RUN_BLOCK = rm -rf $(BLOCK) && mkdir -p $(BLOCK) \
 
 block: lef
 	$(RUN_BLOCK)
+
+# how full a block can be: PROBE_FLIPFLOPS flip-flops in chains, routed at PROBE_UTILISATION % of the core
+PROBE_FLIPFLOPS ?= 500
+PROBE_UTILISATION ?= 70
+PROBE := build/probe/$(PROBE_FLIPFLOPS)_$(PROBE_UTILISATION)
+probe: lef
+	rm -rf $(PROBE) && mkdir -p $(PROBE) \
+	&& $(PYTHON) -m avstore.block --probe $(PROBE_FLIPFLOPS) --out $(PROBE)/avstore_probe.v
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  AVSTORE_ROOT=$(CURDIR) BLOCK_NETLIST=$(CURDIR)/$(PROBE)/avstore_probe.v WORK_HOME=$(CURDIR)/$(PROBE)/work \
+	  DESIGN_NAME=avstore_probe CORE_UTILIZATION=$(PROBE_UTILISATION) PLACE_DENSITY_LB_ADDON=0.2 \
+	  NUM_CORES=$(shell nproc) route > $(PROBE)/orfs.out 2>&1; \
+	echo "probe of $(PROBE_FLIPFLOPS) flip-flops at $(PROBE_UTILISATION) %: ORFS exited $$?"; \
+	grep -h "Effective utilization\|ERROR\|Number of violations" $(PROBE)/orfs.out $(PROBE)/work/logs/avstore/avstore_probe/base/5_2_route.log 2>/dev/null | tail -4
 
 # timing and power of the routed block at every corner, written to the committed report
 block-report:

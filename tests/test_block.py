@@ -151,3 +151,22 @@ def test_statetable_cell_that_is_not_a_c_element_fails(tmp_path):
     with pytest.raises(block.BlockError, match="not a two-input C-element") as error:
         block.netlist(["INV_1", "TAP", "FILL1", "DFF_TGMS_1", "CEL2_1"], root)
     print(error.value)
+
+
+def test_probe_takes_the_types_in_turn():
+    text = block.probe_netlist(60, block.row_cells())
+    instances = pins_of(text)
+    stages = {int(name[len("stage"):]): (cell, pins) for name, (cell, pins) in instances.items()
+              if name.startswith("stage")}
+    types = [stages[index][0] for index in sorted(stages)]
+    inverters = [cell for name, (cell, _) in instances.items() if not name.startswith("stage")]
+    print(f"{len(stages)} flip-flops ({types.count('DFF_TGMS_1')} DFF_TGMS_1, {types.count('DFF_IPP_1')} "
+          f"DFF_IPP_1), {len(inverters)} inverters")
+    assert sorted(stages) == list(range(60)) and set(inverters) == {"INV_1"}
+    assert types.count("DFF_TGMS_1") == types.count("DFF_IPP_1") == 30
+    assert all(first != second for first, second in zip(types, types[1:]))
+    # three chains of 25, 25 and 10, each with an inverter after its last flip-flop
+    assert len(inverters) == 60 + 3
+    for index, (cell, pins) in stages.items():
+        driver = next(other for other, ends in instances.values() if ends.get("Y") == pins["D"])
+        assert driver == "INV_1"
