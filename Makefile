@@ -104,7 +104,10 @@ probe: lef
 	  DESIGN_NAME=avstore_probe CORE_UTILIZATION=$(PROBE_UTILISATION) PLACE_DENSITY_LB_ADDON=0.2 \
 	  NUM_CORES=$(shell nproc) route > $(PROBE)/orfs.out 2>&1; \
 	echo "probe of $(PROBE_FLIPFLOPS) flip-flops at $(PROBE_UTILISATION) %: ORFS exited $$?"; \
-	grep -h "Effective utilization\|ERROR\|Number of violations" $(PROBE)/orfs.out $(PROBE)/work/logs/avstore/avstore_probe/base/5_2_route.log 2>/dev/null | tail -4
+	grep -h "Effective utilization\|ERROR\|Number of violations" $(PROBE)/orfs.out $(PROBE)/work/logs/avstore/avstore_probe/base/5_2_route.log 2>/dev/null | tail -4; \
+	for failed in $(PROBE)/work/results/avstore/avstore_probe/base/3_5_place_dp-failed.odb $(PROBE)/work/results/avstore/avstore_probe/base/4_1_error.odb; do \
+	  if [ -f $$failed ]; then $(PYTHON) -m avstore.block --gaps $$failed; fi; \
+	done
 
 # timing and power of the routed block at every corner, written to the committed report
 block-report:

@@ -193,6 +193,59 @@ def c_element_pins(cell):
     raise BlockError(f"the block generator has no place for {cell.name}, which is not a two-input C-element")
 
 
+GAPS = """read_db {odb}
+set block [ord::get_db_block]
+foreach row [$block getRows] {{
+  set box [$row getBBox]
+  puts "row [$box yMin] [$box xMin] [$box xMax] [[$row getSite] getWidth]"
+}}
+foreach inst [$block getInsts] {{
+  lassign [$inst getLocation] x y
+  puts "inst $y $x [[$inst getMaster] getWidth]"
+}}
+exit
+"""
+
+
+def row_gaps(text, source):
+    """Free sites of every row and the widest run of them, from the GAPS listing."""
+    rows = {int(y): (int(left), int(right), int(site))
+            for y, left, right, site in re.findall(r"^row (-?\d+) (-?\d+) (-?\d+) (\d+)$", text, re.MULTILINE)}
+    if not rows:
+        raise BlockError(f"{source}: no rows")
+    spans = {}
+    for y, x, width in re.findall(r"^inst (-?\d+) (-?\d+) (\d+)$", text, re.MULTILINE):
+        spans.setdefault(int(y), []).append((int(x), int(x) + int(width)))
+    gaps = []
+    for y, (left, right, site) in rows.items():
+        edge = left
+        for start, end in sorted(spans.get(y, [])):
+            if start > edge:
+                gaps.append((start - edge) // site)
+            edge = max(edge, end)
+        if right > edge:
+            gaps.append((right - edge) // site)
+    total = sum((right - left) // site for left, right, site in rows.values())
+    return {"free": sum(gaps), "sites": total, "widest": max(gaps, default=0)}
+
+
+def measure_gaps(odb):
+    """Free sites and the widest gap of a placed database, printed."""
+    odb = Path(odb)
+    if not odb.is_file():
+        raise BlockError(f"{odb} not found")
+    script = odb.with_name(odb.stem + "_gaps.tcl")
+    script.write_text(GAPS.format(odb=odb.resolve()))
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                            env=kit_rules.tool_env())
+    if result.returncode:
+        raise BlockError(f"openroad exited {result.returncode} on {script}: {result.stderr[-500:]}")
+    found = row_gaps(result.stdout, odb)
+    print(f"gaps in {odb.name}: {found['free']} of {found['sites']} sites free "
+          f"({100 * found['free'] / found['sites']:.1f} %), the widest {found['widest']} sites", flush=True)
+    return 0
+
+
 ANALYSIS = """read_db {odb}
 read_liberty {liberty}
 read_sdc {sdc}
@@ -412,11 +465,14 @@ def main(argv=None):
     parser.add_argument("--report", help="analyse the routed block at every corner and write this report")
     parser.add_argument("--probe", type=int, metavar="COUNT",
                         help="write the fill probe of COUNT flip-flops instead of the block")
+    parser.add_argument("--gaps", metavar="ODB", help="count the free sites of a placed database and its widest gap")
     parser.add_argument("cells", nargs="*", help="row cells to use (default: every cell with a description)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.report:
             return write_report(arguments.report)
+        if arguments.gaps:
+            return measure_gaps(arguments.gaps)
         if arguments.probe is not None:
             text = probe_netlist(arguments.probe, arguments.cells or row_cells())
         else:

@@ -170,3 +170,20 @@ def test_probe_takes_the_types_in_turn():
     for index, (cell, pins) in stages.items():
         driver = next(other for other, ends in instances.values() if ends.get("Y") == pins["D"])
         assert driver == "INV_1"
+
+
+def test_gaps_by_hand():
+    # two rows of 100 sites of 480 units; the first holds cells on sites 0-3, 10-37 and 30-40 (an
+    # overlap, as a failed placement leaves it) and 90-100, the second one cell on sites 50-77
+    text = "\n".join(["row 0 0 48000 480", "row 3360 0 48000 480", "inst 0 0 1440", "inst 0 4800 12960",
+                      "inst 0 14400 4800", "inst 0 43200 4800", "inst 3360 24000 12960"])
+    found = block.row_gaps(text, "case")
+    print(found)
+    # free: 7 + 50 in the first row, 50 + 23 in the second
+    assert found == {"free": 130, "sites": 200, "widest": 50}
+
+
+def test_gaps_without_rows_fail():
+    with pytest.raises(block.BlockError, match="no rows") as error:
+        block.row_gaps("inst 0 0 1440\n", "case")
+    print(error.value)
