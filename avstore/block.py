@@ -303,13 +303,29 @@ ACTIVITY = 0.25
 FILL_TEXT = [
     "Taps cut every row into segments. tapcell places a TAP every 76 sites along a row, twice the tap "
     "distance, so a segment between two taps holds about 72 sites, and the flip-flops are wide against it: "
-    "DFF_TGMS_1 takes 27 sites and DFF_IPP_1 30. An earlier probe, made on the platform before it had a "
-    "clock tree and not repeated for this report, placed and routed a mesh of 500 flip-flops of both types "
-    "with an INV_1 between each two. It routed with no DRC violation at 65 % and at 70 % core utilisation. "
-    "At 75 % detailed placement failed, because once the segments had filled, the gaps left were 26 sites "
-    "or fewer, narrower than either flip-flop. A block of these flip-flops can therefore be filled to 70 % "
-    "of its core at most, and 65 % leaves room for the port buffers, hold buffers and clock tree that the "
-    "flow adds.",
+    "DFF_TGMS_1 takes 27 sites and DFF_IPP_1 30. ``make probe PROBE_UTILISATION=U`` places and routes 500 "
+    "flip-flops of both types in turn, in chains of 25 with an INV_1 before each, with this block's config.mk "
+    "at a core utilisation of U %, and counts the free sites of a placement that fails. CORE_UTILIZATION is "
+    "the area of the netlist's cells over the core's, before the flow adds taps and buffers.",
+    "",
+    ".. list-table::",
+    "   :header-rows: 1",
+    "",
+    "   * - core utilisation",
+    "     - result",
+    "   * - 65 %",
+    "     - routed with no detailed-routing violation, after the flow had added 40 port buffers, 74 clock "
+    "buffers and 57 hold buffers; the cells other than fillers took 78 % of the core",
+    "   * - 70 %",
+    "     - detailed placement failed on 2 flip-flops, with 22.8 % of the sites free and the widest gap 26 sites",
+    "   * - 75 %",
+    "     - detailed placement failed on 17 flip-flops, with 19.1 % of the sites free and the widest gap 25 sites",
+    "",
+    "When detailed placement fails, a fifth of the core is still free, but only in gaps narrower than either "
+    "flip-flop. Place a block of these flip-flops at 65 % core utilisation or less. An earlier probe, made on "
+    "the platform before it had a clock tree, had routed at 70 % too, which this one does not bear out. The "
+    "figures come from ``make probe`` with PROBE_UTILISATION 65, 70 and 75 on commit 54d0fb5, which took "
+    "133 s, 23 s and 25 s with one OpenROAD thread.",
     "",
     "A core as small as this block's loses a noticeable share of its area when it is rounded to whole rows "
     "and sites. block/config.mk gives a core margin of two rows, which keeps the core's lower corner on the "

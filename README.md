@@ -75,6 +75,7 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | `make datasheets` | draws build/datasheets/CELL.pdf |
 | `make fo4` | measures FO4 at each corner |
 | `make block` | places and routes the block of every row cell with OpenROAD-flow-scripts into build/block |
+| `make probe PROBE_UTILISATION=70` | places and routes 500 flip-flops of both types at that core utilisation into build/probe, to find how full a block can be (see doc/block.rst) |
 | `make block-report` | times the routed block and estimates its power at both corners, written to doc/block.rst |
 | `make platform` | writes the ORFS platform files from the row template to build/views/platform |
 | `make compare` | measures every flip-flop and the kit's sg13g2_dfrbp_1 with one bench and writes doc/kit_comparison.rst |
