@@ -20,7 +20,7 @@ FLIPFLOPS := DFF_TGMS_1 DFF_IPP_1
 # each of ours before the kit cell it is compared with
 DRIVERS := INV_4 sg13g2_inv_4 BUF_2 sg13g2_buf_2
 
-.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres study compare characterisation platform block block-report signoff pytest pending test clean
+.PHONY: all venv gds lef views extract char liberty verilog datasheets fo4 centres study compare characterisation platform block probe block-report signoff pytest pending test clean
 
 all: lef extract verilog datasheets
 
@@ -93,6 +93,23 @@ RUN_BLOCK = rm -rf $(BLOCK) && mkdir -p $(BLOCK) \
 
 block: lef
 	$(RUN_BLOCK)
+
+# how full a block can be: PROBE_FLIPFLOPS flip-flops in chains, routed at PROBE_UTILISATION % of the core
+PROBE_FLIPFLOPS ?= 500
+PROBE_UTILISATION ?= 70
+PROBE := build/probe/$(PROBE_FLIPFLOPS)_$(PROBE_UTILISATION)
+probe: lef
+	rm -rf $(PROBE) && mkdir -p $(PROBE) \
+	&& $(PYTHON) -m avstore.block --probe $(PROBE_FLIPFLOPS) --out $(PROBE)/avstore_probe.v
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  AVSTORE_ROOT=$(CURDIR) BLOCK_NETLIST=$(CURDIR)/$(PROBE)/avstore_probe.v WORK_HOME=$(CURDIR)/$(PROBE)/work \
+	  DESIGN_NAME=avstore_probe CORE_UTILIZATION=$(PROBE_UTILISATION) PLACE_DENSITY_LB_ADDON=0.2 \
+	  NUM_CORES=$(shell nproc) route > $(PROBE)/orfs.out 2>&1; \
+	echo "probe of $(PROBE_FLIPFLOPS) flip-flops at $(PROBE_UTILISATION) %: ORFS exited $$?"; \
+	grep -h "Effective utilization\|ERROR\|Number of violations" $(PROBE)/orfs.out $(PROBE)/work/logs/avstore/avstore_probe/base/5_2_route.log 2>/dev/null | tail -4; \
+	for failed in $(PROBE)/work/results/avstore/avstore_probe/base/3_5_place_dp-failed.odb $(PROBE)/work/results/avstore/avstore_probe/base/4_1_error.odb; do \
+	  if [ -f $$failed ]; then $(PYTHON) -m avstore.block --gaps $$failed; fi; \
+	done
 
 # timing and power of the routed block at every corner, written to the committed report
 block-report:
