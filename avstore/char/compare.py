@@ -407,20 +407,7 @@ def report(figures, build, commit, driver_figures):
         "under build/char/CORNER/compare/CELL/ that each figure comes from.",
         "",
     ]
-    for corner_name in corner_names:
-        corner = corners.get(corner_name)
-        heading = f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"
-        lines += [heading, "-" * len(heading), "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - figure"] + [f"     - {name}" for name in cells_found] + ["     - run"]
-        for label, key, unit, scale, form, runs in ROWS:
-            lines.append(f"   * - {label} ({unit})")
-            for name in cells_found:
-                entry = table.get((name, corner_name))
-                if entry is None or key not in entry:
-                    raise CharError(f"no figure {key} for {name} at {corner_name}")
-                lines.append(f"     - {form.format(entry[key] * scale)}")
-            lines.append(f"     - {runs}")
-        lines.append("")
+    lines += drivers.corner_tables(cells_found, corner_names, table, ROWS)
     lines += drivers.section(driver_figures, commit)
     return "\n".join(lines)
 

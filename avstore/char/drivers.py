@@ -224,12 +224,18 @@ def section(figures, commit):
         "under build/char/CORNER/compare/CELL/ that each figure comes from.",
         "",
     ]
+    return lines + corner_tables(names, corner_names, table, ROWS)
+
+
+def corner_tables(names, corner_names, table, rows):
+    """One list-table a corner: a row for each figure, a column for each cell and the run it came from."""
+    lines = []
     for corner_name in corner_names:
         corner = corners.get(corner_name)
         heading = f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"
         lines += [heading, "-" * len(heading), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - figure"] + [f"     - {name}" for name in names] + ["     - run"]
-        for label, key, unit, scale, form, runs in ROWS:
+        for label, key, unit, scale, form, runs in rows:
             lines.append(f"   * - {label} ({unit})")
             for name in names:
                 entry = table.get((name, corner_name))

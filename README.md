@@ -4,7 +4,7 @@ avstore is a small standard-cell library for IHP SG13G2, on an 8-track row of it
 
 ## Cells
 
-Nine cells are drawn now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and, once it is characterised, its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
+Nine cells are built now. Each lives in cells/CELL/ with its schematic (CELL.cdl), its layout source (CELL.py), its characterisation description (CELL.toml), its LEF abstract (CELL.lef) and its Verilog model (CELL.v). The Liberty files are lib/avstore_typ_1p20V_25C.lib and lib/avstore_slow_1p08V_125C.lib, and `make datasheets` draws one datasheet page per cell in build/datasheets.
 
 | cell | function | ports | width (sites) | area (um2) |
 |---|---|---|---|---|
@@ -18,7 +18,9 @@ Nine cells are drawn now. Each lives in cells/CELL/ with its schematic (CELL.cdl
 | BUF_2 | X = A, twice the drive of INV_1 | A, X, VDD, VSS | 5 | 8.06 |
 | TIEHL | HI = 1 and LO = 0, for inputs tied to a constant | HI, LO, VDD, VSS | 4 | 6.45 |
 
-Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. INV_4, BUF_2 and TIEHL are drawn and have their LEF abstracts, and their Liberty tables and Verilog models come with their first characterisation. The rest of the cell list (DFF_TGPL_1, DFF_USP_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the mutex benches, three of the four planted faults and the study, none of which is built yet.
+Areas are the CELL.area_um2 figures of `signoff run signoff/avstore.toml`. The rest of the cell list (DFF_TGPL_1, DFF_USP_1 and MUTEX2_1) stands in signoff/pending. So do the fast corner, the mutex benches, three of the four planted faults and the parts of the study that are not built yet (three topologies, the envelopes, the adder, the composite curve and the supply noise).
+
+TIEHL has no inputs, and the logic check of `signoff run` judges it: its extracted netlist must hold HI at 1 and LO at 0, as its Liberty functions and Verilog model say. It has no timing arc, and its Liberty gives one leakage figure.
 
 INV_4 is INV_1's two devices drawn as four fingers each on one diffusion. BUF_2 is an inverter of INV_1's size driving an inverter of twice that size, all on one diffusion. Its first stage is as wide as one output finger because devices of unequal width cannot share a diffusion (Gat.d), and on a diffusion of its own a smaller first stage makes the cell 2.55 um wide, more than the five sites (2.4 um) that the area bound allows. The first stage's PMOS has shortened contacts (90 % coverage), which leaves room for the A pin's Via1 pad on track 4 beside it.
 
