@@ -24,7 +24,7 @@ Findings
      - On two cores, the constraint runs of four flip-flops at two corners take about 36 CPU-minutes and a coarse study of 4,800 runs per corner takes 24 minutes in one session, so CI overruns 60 minutes.
      - serious
      - Bisections start from the neighbouring table point, setup is stepped at 20 ps and then 5 ps, the CI study grid holds at most 1,000 runs per corner, adder energy comes from OpenSTA with one ngspice cross-check, and every step has a run count set from a measured run time. Transients bound the maximum step.
-     - CI stage times, printed by ``make test`` and .ci/run. The run count of the characterisation stage is in avstore/char/budget.toml (see S1), and tests/test_char_run.py shows that a stage one run over its count stops before any ngspice run and writes no run folder. The study's CI grid has its own count, ``[study_ci]``, 1920 planned runs for the two sessions, sized from their measured time to the 8-minute line, and ``make study`` stops a grid over its count before the first run.
+     - CI stage times, printed by ``make test`` and .ci/run. The run count of the characterisation stage is in avstore/char/budget.toml (see S1), and tests/test_char_run.py shows that a stage one run over its count stops before any ngspice run and writes no run folder. The study's CI grid has its own count, ``[study_ci]``, 1390 planned runs for the two sessions, sized from their measured time to the 8-minute line, and ``make study`` stops a grid over its count before the first run.
    * - R3
      - A WPMS sizing that never flips at the slow corner gives no D-to-Q crossing and a tiny energy, and a failed measure leaves a stale value, so the point lands on the envelope. A setup window set at typical misses the minimum at slow.
      - serious

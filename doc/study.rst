@@ -90,8 +90,8 @@ One ngspice session runs every point of a corner in one control loop, with ``alt
      - grid
      - points a corner
    * - ``make study GRID=ci``
-     - the CI grid: two loads, and six sizings of each topology and input
-     - 36
+     - the CI grid: two loads, and four sizings of each topology and input
+     - 24
    * - ``make study``
      - the coarse grid: four loads from one to sixteen INV_1 inputs, two or three inputs and nine or twelve sizings
      - 216
