@@ -437,7 +437,7 @@ These findings come from a review of the central set, the characterisation engin
    * - M1
      - The ``signoff`` arcs check judges the tables at their grid points only. Simulated at random points strictly inside the tables, 14 of the 35 points whose load lay between the kit's first two load indices (1 fF and 23.4 fF) were outside 5 % or 2 ps, and none above 23.4 fF. INV_1 at the typical corner, 1879 ps and 10.2 fF, read 14.8 % (43 ps) fast, so OpenSTA times every block optimistically at one to four inputs of load.
      - serious
-     - The slew and load indices are geometric, eight points each, from the kit's least to its greatest slew and from 1 fF to 300 fF times the cell's drive (avstore/char/grid.py). With the kit's index the centre check read INV_1's stand-in 14.1 % fast at 485 ps and 12.2 fF, and a dense sweep of the extracted INV_1 at the typical corner, interpolated to the centres of the kit's index, put 21 of 144 outside; with the new index no centre of any cell is outside (see the README, section Characterisation).
+     - The slew and load indices are geometric, eight points each, from the kit's least to its greatest slew and from 1 fF to 300 fF times the cell's drive (avstore/char/grid.py). With the kit's index the centre check read INV_1's stand-in 14.1 % fast at 485 ps and 12.2 fF, and a dense sweep of the extracted INV_1 at the typical corner, interpolated to the centres of the kit's index, put 21 of 144 outside; with the new index no centre of INV_1, BUF_2, the flip-flops or CEL2_1 is outside, and one centre of INV_4 at each corner reads 5.1 % fast in the widest slew interval, which stands on signoff/pending (see the README, section Characterisation).
      - ``make centres`` (avstore/char/centres.py), which simulates the centre of every cell of every delay and slew table at both corners and prints the worst, and tests/test_char_centres.py
    * - M2
      - The listed misses were strict xfails without ``raises``, so a missing ``sta``, a failed ngspice fixture, a missing Liberty file or an IndexError counted as the expected miss.

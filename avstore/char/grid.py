@@ -10,8 +10,9 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 # Geometric indices from the kit's least to its greatest slew and load. The kit's own load
-# index jumps from 1 fF to 23.4 fF, where bilinear interpolation read INV_1 up to 14 % fast; with
-# eight points each, every table cell's centre stays within 5 % or 2 ps (make centres).
+# index jumps from 1 fF to 23.4 fF, where bilinear interpolation read INV_1 up to 14 % fast. With
+# eight points each, make centres finds every table cell's centre within 5 % or 2 ps but one of
+# INV_4 at each corner, in the widest slew interval.
 SLEW_POINTS = 8
 LOAD_POINTS = 8
 DIGITS = 4

@@ -131,12 +131,14 @@ The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typic
 
 | cell | centres at each corner | worst at typ_1p20V_25C | worst at slow_1p08V_125C |
 |---|---|---|---|
-| INV_1 | 196 | -4.0 %, A to Y cell_rise at 1876 ps and 95.8 fF | -3.9 %, A to Y cell_rise at 1876 ps and 42.4 fF |
+| INV_1 | 196 | -4.0 %, A to Y cell_rise at 1876 ps and 95.8 fF | -4.0 %, A to Y cell_rise at 1876 ps and 42.4 fF |
+| INV_4 | 196 | -5.1 %, A to Y cell_rise at 1876 ps and 297 fF, a miss | -5.1 %, A to Y cell_rise at 1876 ps and 108 fF, a miss |
+| BUF_2 | 196 | +2.3 %, A to X rise_transition at 1876 ps and 67.6 fF | -2.1 %, A to X cell_fall at 1876 ps and 27.1 fF |
 | DFF_TGMS_1 | 196 | -1.3 %, CLK to Q cell_rise at 1876 ps and 3.7 fF | -1.3 %, same point |
 | DFF_IPP_1 | 196 | -0.9 %, CLK to Q cell_fall at 1876 ps and 8.3 fF | -0.8 %, same point |
 | CEL2_1 | 784 | +3.5 %, B to Q fall_transition when !A&RESET_B at 1876 ps and 42.4 fF | +3.6 %, the same table at 462 ps and 1.6 fF |
 
-No centre is a miss. The worst, INV_1's rise at the typical corner, uses 0.80 of its allowance. These figures come from `make centres` on the code of commit 3b963f3, which took 336 s of CPU for both corners.
+TIEHL has no delay table. One centre of INV_4 at each corner is a miss, at 1.03 and 1.01 of its allowance, in the widest slew interval (1244 to 2507 ps). It stands on signoff/pending (unmet:centres:INV_4). Every other centre is within its allowance. These figures come from `make centres` on the code of commit 3c29ec6, which took 473 s of CPU for both corners.
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
@@ -207,7 +209,7 @@ CI must finish within an hour on two cores, and the hour is shared out among the
 | margin | 4 min | | |
 | whole run | 60 min | 710 s | 20 % |
 
-The install time is mostly pip downloading the Python packages. The comparison bench (`make compare`) and the centre check of the Liberty tables (`make centres`) are not part of CI. The centre check took 336 s of CPU for the six cells, about 3 minutes on two cores, which is the room that the characterisation line keeps for the cells still to come.
+The install time is mostly pip downloading the Python packages. The comparison bench (`make compare`) and the centre check of the Liberty tables (`make centres`) are not part of CI. The centre check took 473 s of CPU for the nine cells, about 4 minutes on two cores, which is more than the room that the characterisation line keeps for the cells still to come.
 
 The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 10300 runs, the 28 minutes over 0.163 s a planned run. That time is the 0.188 s that a run took in the .ci/run on commit 8a33fd8 (862 s for the stage), scaled by the share of planned runs that are made (3894 of 4502 at commit 88e3c51), because a search is planned at the most runs it can make. With the 8 x 8 delay tables the cells built so far plan 4878 runs, 47 % of the count, and the .ci/run above spent 525 s on them, 0.108 s a planned run. From commit 06e32e4 on, the constraint searches make 22 % fewer runs.
 
