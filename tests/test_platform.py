@@ -3,6 +3,7 @@
 import dataclasses
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -101,3 +102,26 @@ def test_inverter_as_buffer_fails(row, tmp_path):
     with pytest.raises(platform.PlatformError, match="not a buffer") as error:
         platform.render(row, cells=CELLS, root=tmp_path)
     print(error.value)
+
+
+SDC_CASES = {"number": ("create_clock -name clk -period 2.0 [get_ports clk]\n", "2000"),
+             "variable": ("set clock_period 1.5\ncreate_clock -name clk -period $clock_period [get_ports clk]\n", "1500"),
+             "unreadable": ("set clock_period $half\ncreate_clock -name clk -period $clock_period [get_ports clk]\n", None),
+             "zero": ("create_clock -name clk -period 0 [get_ports clk]\n", None)}
+
+
+@pytest.mark.parametrize("case", SDC_CASES)
+def test_abc_clock_period_from_the_sdc(tmp_path, case):
+    text, expected = SDC_CASES[case]
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(text)
+    makefile = tmp_path / "show.mk"
+    makefile.write_text(f"include {ROOT / 'platform' / 'avstore' / 'config.mk'}\nshow:\n\t@echo period=$(ABC_CLOCK_PERIOD_IN_PS)\n")
+    done = subprocess.run(["make", "-s", "-f", str(makefile), "show", f"SDC_FILE={sdc}",
+                           f"PLATFORM_DIR={ROOT / 'platform' / 'avstore'}", f"AVSTORE_ROOT={ROOT}"],
+                          capture_output=True, text=True, timeout=60)
+    print(f"{case}: exit {done.returncode}, {done.stdout.strip()} {done.stderr.strip()[-160:]}")
+    if expected is None:
+        assert done.returncode != 0 and "no positive clock period" in done.stderr
+    else:
+        assert done.returncode == 0 and done.stdout.strip() == f"period={expected}"

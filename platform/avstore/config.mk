@@ -43,7 +43,10 @@ export ABC_LOAD_IN_FF ?= 12
 # ABC takes the clock period in ps, and the SDC gives it in the Liberty's ns.
 ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
   ifneq ($(wildcard $(SDC_FILE)),)
-    export ABC_CLOCK_PERIOD_IN_PS := $(shell sed -nE "s/^set\s+clk_period\s+(\S+).*|.*-period\s+(\S+).*/\1\2/p" $(SDC_FILE) | head -1 | awk '{print $$1 * 1000}')
+    export ABC_CLOCK_PERIOD_IN_PS := $(shell sed -nE "s/^set\s+(clk_period|clock_period)\s+([0-9.eE+-]+).*/\2/p; s/.*-period\s+([0-9.eE+-]+).*/\1/p" $(SDC_FILE) | head -1 | awk '$$1 > 0 {print $$1 * 1000}')
+    ifeq ($(ABC_CLOCK_PERIOD_IN_PS),)
+      $(error $(SDC_FILE) gives no positive clock period as a number after set clk_period, set clock_period or -period; set ABC_CLOCK_PERIOD_IN_PS)
+    endif
   endif
 endif
 
