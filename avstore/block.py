@@ -322,10 +322,13 @@ FILL_TEXT = [
     "     - detailed placement failed on 17 flip-flops, with 19.1 % of the sites free and the widest gap 25 sites",
     "",
     "When detailed placement fails, a fifth of the core is still free, but only in gaps narrower than either "
-    "flip-flop. Place a block of these flip-flops at 65 % core utilisation or less. An earlier probe, made on "
-    "the platform before it had a clock tree, had routed at 70 % too, which this one does not bear out. The "
-    "figures come from ``make probe`` with PROBE_UTILISATION 65, 70 and 75 on commit 54d0fb5, which took "
-    "133 s, 23 s and 25 s with one OpenROAD thread.",
+    "flip-flop. Place a block of these flip-flops at 65 % core utilisation or less. Detailed placement runs "
+    "before the clock tree, after the flow has buffered the ports, and at 70 % the 40 BUF_2 port buffers "
+    "raise the floorplan's effective utilisation to about 71 %. An earlier probe, made on the platform before "
+    "it ran the resizer, had routed at 70 % too, which this one does not bear out. The probe sets "
+    "PLACE_DENSITY_LB_ADDON to 0.2 in place of the block's PLACE_DENSITY. The figures come from ``make probe`` "
+    "with PROBE_UTILISATION 65, 70 and 75 on commit 54d0fb5, which took 133 s, 23 s and 25 s with one "
+    "OpenROAD thread.",
     "",
     "A core as small as this block's loses a noticeable share of its area when it is rounded to whole rows "
     "and sites. block/config.mk gives a core margin of two rows, which keeps the core's lower corner on the "
