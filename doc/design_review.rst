@@ -485,6 +485,46 @@ The study's part of the plan and the CI budget were reviewed once more before th
      - A step that loses capture closes the bracket on the late side and is counted and recorded, never judged. A point fails only if no step captures, or if its least lies at the early end of the window or at the latest lead tried.
      - tests/test_study_bench.py (lost steps on the rise and the fall side leave the point valid, with lost_steps and first_lost_ps written)
 
+Review of the study, the table indices and the support cells
+--------------------------------------------------------------
+
+The study's bench and sessions, the eight-point table indices and the centre check, the characterisation stage's run count, the support cells and the platform's clock tree were reviewed by one more reviewer, given only the statement of work, the plan and a list of these changes, who ran decks and flows of its own in a clone. It reported one serious fault, two moderate ones and two minor ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Y1
+     - The topologies' wiring is one coefficient a topology times the widths on each net, so the data path of TGMS gets 12.9 fF where the extracted cell's data nets see 9.9 fF, and its clock nets 6.2 fF against 9.1 fF. D-to-Q agrees with DFF_TGMS_1 within 2.5 % only because the errors cancel, while TGMS's setup reads 78.8 ps against the cell's 47.1 ps and its energy 18.6 % low at the typical corner. With each net's own extracted total, scaled by its width, the reviewer's trial put TGMS's energy at -9.6 % and its setup at 63.5 ps.
+     - serious
+     - Not fixed in this change: each net needs a coefficient of its own, written by avstore.study.wiring, and the coarse grid of doc/study.rst must be run again, which takes about an hour. The energy comparison stays a listed miss, and the unmet figure stands on signoff/pending (unmet:study:tgms_energy).
+     - tests/test_study_bench.py, test_second_simulation_energy (strict xfail for TGMS at both corners)
+   * - Y2
+     - The study's CI count of 1920 planned runs was sized from 0.50 s a run, where the grid of 36 points a corner took 0.70 s, and its slow session 589 s in a .ci/run, 23 % over the 8-minute line.
+     - moderate
+     - The CI grid has 24 points a corner, and ``[study_ci]`` is 1390 planned runs, sized from 0.69 s a run. doc/study.rst gives the grid of 24 points.
+     - the study stage's time in the README's CI stage table
+   * - Y3
+     - make centres was not run on INV_4, BUF_2 and TIEHL. On INV_4, A to Y cell_rise at 1876 ps reads 5.1 % fast at 297 fF (typical) and 108 fF (slow), 1.03 and 1.01 of the allowance, in the widest slew interval.
+     - moderate
+     - Not fixed: a ninth slew point would grow every delay table, and the characterisation count keeps little room for the cells to come. The README gives the figures of a run on all nine cells, and the miss stands on signoff/pending (unmet:centres:INV_4).
+     - ``make centres``
+   * - Y4
+     - The platform read ABC's clock period with a pattern that took ``-period $clock_period`` as a number, so block/constraint.sdc, whose period is a variable, gave ``abc -D 0`` without a word.
+     - minor
+     - The pattern reads ``set clk_period`` or ``set clock_period`` and ``-period`` only when a number follows, and the platform stops, naming the SDC, when it finds no positive period.
+     - tests/test_platform.py, test_abc_clock_period_from_the_sdc (a number, a variable, an unreadable variable and a zero period)
+   * - Y5
+     - doc/block.rst put the probe's failure at 70 % down to the clock tree, but detailed placement fails before the clock tree, after the 40 port buffers raise the effective utilisation to 0.711, and the probe replaces the block's PLACE_DENSITY.
+     - minor
+     - The report says so, with the probe's density setting.
+     - doc/block.rst, written by ``make block-report``
+
 Cases from the second review of the plan
 ----------------------------------------
 
