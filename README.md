@@ -195,35 +195,37 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-CI must finish within an hour on two cores, and the hour is shared out among the stages for the whole library, all twelve cells and the study, from the times measured on the cells built so far. Each stage must keep to its line. The measured times come from one run of .ci/run on commit 805ad06, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, which took 710 s in all.
+CI must finish within an hour on two cores, and the hour is shared out among the stages for the whole library, all twelve cells and the study, from the times measured on the cells built so far. Each stage must keep to its line. The measured times come from one run of .ci/run on commit 4691e69, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, which took 1640 s in all.
 
 | stage | line on two cores | measured | share of the line used |
 |---|---|---|---|
-| install | 1.5 min | 23 s | 26 % |
-| layout, abstracts and extraction | 1 min | 4 s | 7 % |
-| characterisation of all twelve cells at two corners, with Liberty, Verilog, datasheets and FO4 | 28 min | 525 s | 47 % of the run count |
-| routed block | 2.5 min | 31 s | 21 % |
-| study CI grid, two sessions side by side | 8 min | not in that run | none |
-| signoff run, with the planted fault and the benches | 10 min | 62 s | 10 % |
-| pytest | 5 min | 65 s | 22 % |
+| install | 1.5 min | 38 s | 42 % |
+| layout, abstracts and extraction | 1 min | 9 s | 15 % |
+| characterisation of all twelve cells at two corners, with Liberty, Verilog, datasheets and FO4 | 28 min | 797 s | 50 % of the run count |
+| routed block | 2.5 min | 50 s | 33 % |
+| study CI grid, two sessions side by side | 8 min | 327 s | 68 % |
+| signoff run, with the planted fault and the benches | 10 min | 92 s | 15 % |
+| pytest | 5 min | 327 s | 109 %, over its line |
 | margin | 4 min | | |
-| whole run | 60 min | 710 s | 20 % |
+| whole run | 60 min | 1640 s | 46 % |
 
 The install time is mostly pip downloading the Python packages. The comparison bench (`make compare`) and the centre check of the Liberty tables (`make centres`) are not part of CI. The centre check took 473 s of CPU for the nine cells, about 4 minutes on two cores, which is more than the room that the characterisation line keeps for the cells still to come.
 
-The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 10300 runs, the 28 minutes over 0.163 s a planned run. That time is the 0.188 s that a run took in the .ci/run on commit 8a33fd8 (862 s for the stage), scaled by the share of planned runs that are made (3894 of 4502 at commit 88e3c51), because a search is planned at the most runs it can make. With the 8 x 8 delay tables the cells built so far plan 4878 runs, 47 % of the count, and the .ci/run above spent 525 s on them, 0.108 s a planned run. From commit 06e32e4 on, the constraint searches make 22 % fewer runs.
+pytest overran its line by 27 s in that run, and took 305 s in a run of its own on the same two cores. Most of it is spent in the study's bench tests (the 200-point memory session, the second simulation of the library cells and the setup-sweep stand-ins), the FO4 ring and the platform's RTL flow. The overrun stands on signoff/pending (unmet:ci:pytest_line).
 
-The six cells still to come should plan about 5000 runs at both corners, which leaves about 400 runs, or 1 minute, of the count.
+The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 10300 runs, the 28 minutes over 0.163 s a planned run. That time is the 0.188 s that a run took in the .ci/run on commit 8a33fd8 (862 s for the stage), scaled by the share of planned runs that are made (3894 of 4502 at commit 88e3c51), because a search is planned at the most runs it can make. With the 8 x 8 delay tables the nine cells built so far plan 5144 runs, 50 % of the count, and the .ci/run above spent 797 s on them, 0.155 s a planned run. From commit 06e32e4 on, the constraint searches make 22 % fewer runs.
+
+The three cells still to come should plan about 4740 runs at both corners, which leaves about 400 runs, or 1 minute, of the count.
 
 | cell | runs a corner | reckoned as |
 |---|---|---|
-| INV_4, BUF_2 | 66 each | INV_1, one delay table and two leakage states |
-| TIEHL | 1 | TAP, one leakage state |
 | DFF_TGPL_1, DFF_USP_1 | 880 each | DFF_TGMS_1 and DFF_IPP_1, whose plans do not depend on the circuit |
 | MUTEX2_1 | about 610 | CEL2_1, if its statetable has as many arcs |
 
 The count holds the stage to its line while a run costs what it cost on average in the measurement. Delay-table points cost more than that (a CLK-to-Q point took 1.24 s of CPU in the .ci/run on commit 8a33fd8, a CEL2_1 point 0.43 s, a search step 0.30 s and an INV_1 point 0.07 s), so the count must be measured again when the tables grow.
 
-The other stages have no run count, and `make test` prints the time of each. Most of the signoff line is taken by the tool's own checks, which no count of ours can bound, so the bench decks of `signoff run` keep their count of one run per deck and corner (`[bench]`), which FO4's bench and tests/test_cel2_benches.py read. Inside `signoff run` each bench runs once per corner: no_logic, fo4 (both chains in one transient), ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. The mutex benches, whose skew sweep and mismatch samples make about 3,200 transients, will need a count of their own within the signoff line.
+The study stage is held by `[study_ci]`, 1390 planned runs for its two sessions, sized from 0.69 s a planned run of the slower session. The CI grid of 24 points a corner plans 1104.
 
-`signoff run` ended SIGNOFF OPEN in the .ci/run above: 14 checks passed, and goals was open with every item on signoff/pending. pytest passed 521 tests, and three are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1 and CEL2_1's missing RESET_B pulse width at both corners (see the Design review).
+The other stages have no run count, and `make test` prints the time of each. Most of the signoff line is taken by the tool's own checks, which no count of ours can bound, so the bench decks of `signoff run` keep their count of one run per deck and corner (`[bench]`), which FO4's bench and tests/test_cel2_benches.py read. Inside `signoff run` each bench runs once per corner: no_logic, fo4, ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. The mutex benches, whose skew sweep and mismatch samples make about 3,200 transients, will need a count of their own within the signoff line.
+
+`signoff run` ended SIGNOFF OPEN in the .ci/run above: 14 checks passed, and goals was open with every item on signoff/pending. pytest passed 685 tests, and five are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1, CEL2_1's missing RESET_B pulse width at both corners and the parameterised TGMS's energy against DFF_TGMS_1 at both corners (see the Design review).
