@@ -66,7 +66,7 @@ Status of a point
    * - invalid
      - the least D-to-Q lies at the early end of the window, so the window starts too late
    * - invalid
-     - the least D-to-Q lies at the latest lead tried, so no later step closes the bracket
+     - the least D-to-Q lies at the late end of the window: it is the latest lead tried, so no later step closes the bracket
    * - invalid
      - a measure of the chosen run returned no number
    * - invalid
