@@ -199,6 +199,8 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
                "lead_of": list(leads)}
     vectors.update({f"p_{name}": [point["params"].get(name, defaults[name]) for point in points] for name in names})
     run_lines, kept = bench_run(vdd, "inverted")
+    # every step, coarse or fine, is counted and moves the latest lead tried
+    trial = run_lines + ["let steps = steps + 1", "if lead_now lt latest", "  let latest = lead_now", "end"]
     best = [f"set best_{name} = \"{number(SENTINEL)}\"" for name in kept]
     copy = [f"set best_{name} = \"$&{name}\"" for name in kept]
 
@@ -224,12 +226,8 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
     # coarse steps, from the earliest lead, until the delay rises again or capture is lost
     lines += ["  while going",
               f"    let lead_now = start_lead - {number(COARSE_STEP)} * step"]
-    lines += ["    " + line for line in run_lines]
-    lines += ["    let steps = steps + 1",
-              "    if lead_now lt latest",
-              "      let latest = lead_now",
-              "    end",
-              "    if captured",
+    lines += ["    " + line for line in trial]
+    lines += ["    if captured",
               "      if delay_now lt best_delay",
               "        let best_delay = delay_now", "        let best_lead = lead_now", "        let best_step = step",
               *["        " + line for line in copy],
@@ -255,12 +253,8 @@ def session_deck(corner, topologies, points, leads, ramp, folder, netlists):
               "    let fine = 0",
               f"    while fine lt {len(FINE_OFFSETS)}",
               "      let lead_now = centre + fine_offsets[fine]"]
-    lines += ["      " + line for line in run_lines]
-    lines += ["      let steps = steps + 1",
-              "      if lead_now lt latest",
-              "        let latest = lead_now",
-              "      end",
-              "      if captured",
+    lines += ["      " + line for line in trial]
+    lines += ["      if captured",
               "        if delay_now lt best_delay",
               "          let best_delay = delay_now", "          let best_lead = lead_now",
               *["          " + line for line in copy],
