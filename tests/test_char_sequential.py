@@ -196,6 +196,25 @@ def test_recorded_search_output(tmp_path):
     assert points[0]["value"] == pytest.approx(8.72852e-11)
 
 
+@pytest.mark.parametrize("low, closed", [("9.97636E-11", True), ("9.97536E-11", False)],
+                         ids=["one_ps_across_a_decade", "one_ps_and_10_fs"])
+def test_bracket_printed_across_a_decade(tmp_path, low, closed):
+    """A 1 ps bracket from 99.76 to 100.76 ps reads 1.0004 ps wide in ngspice's six digits and closes;
+    one 10 fs wider does not."""
+    line = f"avstore point=0 value=1.00764E-10 low={low} reference=5.37658E-10 steps=3 runs=5 status=0"
+    output = "\n".join(line if text.startswith("avstore ") else text for text in recorded_text().split("\n"))
+    deck = recorded_deck(tmp_path)
+    points, _ = run.parse(deck, output, "", 0)
+    deck.search, deck.positions, deck.limits = ("pulse", "high"), [(0, 0)], [8]
+    print(f"value {points[0]['value']:.6g} s, low {points[0]['low']:.6g} s, "
+          f"{(points[0]['value'] - points[0]['low']) * 1e12:.5f} ps apart")
+    if closed:
+        assert sequential.searched(deck, points)[0][0] == pytest.approx(0.100764)
+    else:
+        with pytest.raises(CharError, match="wider than 1 ps"):
+            sequential.searched(deck, points)
+
+
 @pytest.mark.parametrize("change, says", [
     (lambda line: re.sub(r"value=\S+", "value=8.7285Z-11", line), "not a number"),
     (lambda line: re.sub(r" status=\S+", "", line), "fields"),

@@ -38,6 +38,8 @@ MARGIN_FLOOR = 20e-12
 MARGIN_SHARE = 0.3
 MAX_WIDEN = 4
 TERMS = 5
+# ngspice prints six digits, so a 1 ps bracket across a decade (99.76 to 100.76 ps) can read 0.5 fs wider
+PRINTED = 1e-15
 # PWL corners of a clipped pulse need distinct times
 TINY = 1e-14
 
@@ -639,7 +641,7 @@ def searched(deck, run_points):
             raise CharError(f"{where}: search {STATUS.get(status, f'status {status}')}, "
                             f"{values['steps']:g} steps of {deck.limits[index]} in {values['runs']:g} runs, "
                             f"bracket [{values['low']:.4g}, {values['value']:.4g}] s")
-        if values["value"] - values["low"] > RESOLUTION * 1.0001:
+        if values["value"] - values["low"] > RESOLUTION + PRINTED:
             raise CharError(f"{where}: bracket [{values['low']:.4g}, {values['value']:.4g}] s is wider than 1 ps")
         table[row][column] = values["value"] * 1e9
     return table
