@@ -76,7 +76,8 @@ fo4: extract
 study: fo4
 	$(RUN_STUDY)
 
-# every table cell's centre simulated against bilinear interpolation in build/views' Liberty files
+# every table cell's centre, and the flip-flops' setup and hold between their grid points, simulated
+# against bilinear interpolation in build/views' Liberty files
 centres: liberty
 	$(RUN_CENTRES)
 

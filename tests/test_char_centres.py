@@ -8,12 +8,15 @@ from pathlib import Path
 import pytest
 
 from avstore import rules as kit_rules
-from avstore.char import CharError, centres, characterise, corners, deck, grid, liberty
-from avstore.char.centres import Centre
+from avstore.char import CharError, cells, centres, characterise, corners, deck, grid, liberty, run, verilog
+from avstore.char.centres import Centre, ConstraintCentre
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 TYPICAL = "typ_1p20V_25C"
+CORNERS = [TYPICAL, "slow_1p08V_125C"]
+# centre of the first cell of the kit's 4 x 4 constraint index, 18.6 and 516.36 ps, in ns
+FIRST_CONSTRAINT_CENTRE = (0.0186 + 0.51636) / 2
 
 
 def centre(simulated, listed, table="cell_rise"):
@@ -157,7 +160,9 @@ def stand_in(tmp_path_factory):
     shutil.copyfile(ROOT / "cells" / "INV_1" / "INV_1.lef", build / "views" / "INV_1.lef")
     results = characterise.characterise(["INV_1"], [TYPICAL], build, jobs=2)
     liberty.write(TYPICAL, results, build / "views" / f"avstore_{TYPICAL}.lib")
-    return build, centres.check(["INV_1"], [TYPICAL], build, jobs=2)
+    compared, constraints = centres.check(["INV_1"], [TYPICAL], build, jobs=2)
+    assert constraints == [], "an inverter has no setup or hold table"
+    return build, compared
 
 
 def test_stand_in_centres_cover_every_table(stand_in):
@@ -190,3 +195,83 @@ def test_stand_in_centre_against_a_deck_of_its_own(stand_in, tmp_path):
     print(f"centre {first.slew * 1e3:.1f} ps, {first.load * 1e3:.2f} fF: check {first.simulated * 1e3:.2f} ps, "
           f"own deck {own * 1e3:.2f} ps")
     assert first.simulated == pytest.approx(own, rel=0.01)
+
+
+def test_constraint_points_are_every_centre_and_edge_middle():
+    index = [0.0186, 0.51636, 1.263, 2.5074]
+    points = centres.constraint_points((index, index, None))
+    slews = [pair for pair, _ in points]
+    middles = centres.midpoints(index)
+    print(f"{len(points)} points, first {points[:2]}")
+    assert len(points) == 7 * 7 - 4 * 4
+    assert all((middle, middle) in slews for middle in middles)
+    assert all((data, middle) in slews for data in index for middle in middles)
+    assert all((middle, clock) in slews for clock in index for middle in middles)
+    assert not any((data, clock) in slews for data in index for clock in index)
+    assert ((middles[0], middles[0]), (1, 1)) in points
+
+
+def constraint_centre(listed, found):
+    return ConstraintCentre("DFF_IPP_1", TYPICAL, "hold_rising rise_constraint", 0.27, 0.27, listed, found)
+
+
+@pytest.mark.parametrize("listed, found, miss", [
+    (0.1275, 0.1275, False), (0.1275, 0.1265, False), (0.1275, 0.1285, True), (-0.0100, -0.0090, True),
+    (-0.0100, -0.0110, False)])
+def test_constraint_centre_fails_just_past_the_listed_time(listed, found, miss):
+    entry = constraint_centre(listed, found)
+    print(entry.line())
+    assert entry.miss == miss
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_summary_names_the_least_constraint_margin_in_either_order(order):
+    safe, unsafe = constraint_centre(0.140, 0.120), constraint_centre(0.1275, 0.1425)
+    entries = [unsafe, safe] if order == "first" else [safe, unsafe]
+    lines = centres.summary([centre(0.100, 0.101)], entries)
+    print("\n".join(lines))
+    assert "2 setup and hold points between the grid, 1 at which the cell fails" in lines[-2]
+    assert "table 127.5 ps" in lines[-2] and "margin -15.0 ps" in lines[-2]
+    assert lines[-1].startswith("centres: miss:") and "table 127.5 ps" in lines[-1]
+
+
+def test_constraint_table_of_a_missing_cell_fails(tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text("library (avstore) { cell (INV_1) { area : 4.84; } }\n")
+    with pytest.raises(CharError, match="DFF_IPP_1 is not in"):
+        centres.constraint_table(verilog.read(path), "DFF_IPP_1", path, "hold", "rise")
+
+
+def test_constraint_table_of_a_cell_without_setup_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (avstore) { cell (DFF_IPP_1) { pin (D) { direction : input; } } }\n")
+    with pytest.raises(CharError, match="0 hold_rising groups of D on CLK"):
+        centres.constraint_table(verilog.read(path), "DFF_IPP_1", path, "hold", "rise")
+
+
+def hold_between_grid_points(tmp_path, corner_name, slew):
+    """DFF_IPP_1's hold for D rising, read from the committed Liberty file at one data and clock slew,
+    then tried on the extracted cell as the first trial of a search."""
+    netlist = ROOT / "build" / "extracted" / "DFF_IPP_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} not built; run make extract")
+    path = ROOT / "lib" / f"avstore_{corner_name}.lib"
+    cell = cells.load("DFF_IPP_1")
+    try:
+        listed = centres.constraint_table(verilog.read(path), cell.name, path, "hold", "rise")
+        trial = centres.constraint_deck(cell, corners.get(corner_name), netlist, "hold", "rise", listed,
+                                        [((slew, slew), (1, 1))], tmp_path / "hold_rise")
+        return centres.constraint_found(cell, corner_name, trial, run.run_one(trial).points)[0]
+    except CharError as error:
+        pytest.fail(str(error))
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="bilinear interpolation on the 4 x 4 constraint index reads DFF_IPP_1's hold for D rising "
+                          "13 to 15 ps short of the cell's own at 267 ps slews")
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_ipp_hold_rise_between_grid_points(tmp_path, corner_name):
+    """The cell stores its 0 with D rising at the hold time that OpenSTA reads at 267 ps data and clock slews."""
+    entry = hold_between_grid_points(tmp_path, corner_name, FIRST_CONSTRAINT_CENTRE)
+    print(entry.line())
+    assert not entry.miss

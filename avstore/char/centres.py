@@ -9,7 +9,7 @@ from pathlib import Path
 
 from avstore import rules as kit_rules
 from avstore.char import CharError, budget, cells, combinational, corners, grid, liberty, run, sequential, statetable
-from avstore.char.characterise import netlist_ports
+from avstore.char.characterise import netlist_ports, planned_runs
 from avstore.char.search import interpolate
 from avstore.char.verilog import cell_group, read, table, text
 
@@ -20,6 +20,9 @@ SHARE = 0.05
 FLOOR_NS = 0.002
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TABLE_KINDS = ("combinational", "flipflop", "statetable")
+# constraint tables of a flip-flop's data pin, by search
+CONSTRAINTS = {("setup", "rise"): ("setup_rising", "rise_constraint"), ("setup", "fall"): ("setup_rising", "fall_constraint"),
+               ("hold", "rise"): ("hold_rising", "rise_constraint"), ("hold", "fall"): ("hold_rising", "fall_constraint")}
 
 
 @dataclass
@@ -54,6 +57,37 @@ class Centre:
                 f"{self.load * 1e3:.2f} fF: table {self.listed * 1e3:.1f} ps, ngspice {self.simulated * 1e3:.1f} ps, "
                 f"{self.error * 1e3:+.1f} ps ({self.error / self.simulated * 100:+.1f} %), "
                 f"{self.ratio:.2f} of the allowance")
+
+
+@dataclass
+class ConstraintCentre:
+    """A setup or hold read from Liberty between grid points, and the least time at which the cell works there.
+
+    found is the passing end of a 1 ps bracket, searched from the listed value as its first trial, so
+    a listed value that works gives found at or below it.
+    """
+    cell: str
+    corner: str
+    table: str
+    data_slew: float
+    clock_slew: float
+    listed: float
+    found: float
+
+    @property
+    def margin(self):
+        """Listed less found in ns; below zero the listed time is one at which the cell fails."""
+        return self.listed - self.found
+
+    @property
+    def miss(self):
+        return self.margin < -1e-9
+
+    def line(self):
+        verdict = "the cell fails there" if self.miss else "the cell works there"
+        return (f"{self.cell} {self.corner} {self.table} at {self.data_slew * 1e3:.1f} ps data and "
+                f"{self.clock_slew * 1e3:.1f} ps clock slew: table {self.listed * 1e3:.1f} ps ({verdict}), "
+                f"least working time {self.found * 1e3:.1f} ps, margin {self.margin * 1e3:+.1f} ps")
 
 
 def midpoints(index):
@@ -93,6 +127,74 @@ def plan(names, corner, build):
             deck.points = points
             planned.append((cell, deck))
     return planned
+
+
+def constraint_table(library, name, path, kind, edge):
+    """(index_1, index_2, values) of a flip-flop's setup or hold table for one data edge."""
+    timing_type, table_name = CONSTRAINTS[(kind, edge)]
+    cell = cells.load(name)
+    group = cell_group(library, name, path)
+    found = [timing for pin in group.get_groups("pin") if text(pin.args[0]) == cell.data
+             for timing in pin.get_groups("timing") if timing["timing_type"] is not None
+             and text(timing["timing_type"]) == timing_type and text(timing["related_pin"]) == cell.clock]
+    if len(found) != 1:
+        raise CharError(f"{name} in {path}: {len(found)} {timing_type} groups of {cell.data} on {cell.clock}")
+    return table(found[0], table_name)
+
+
+def between(index):
+    """An index with the middle of every interval added, and whether each value is the index's own."""
+    values = [value for low, high in zip(index, index[1:]) for value in (low, (low + high) / 2)] + [index[-1]]
+    return [(value, order % 2 == 0) for order, value in enumerate(values)]
+
+
+def constraint_points(listed):
+    """(data, clock) slews in ns, with positions, of every centre and edge middle of a constraint table's cells."""
+    rows, columns = between(listed[0]), between(listed[1])
+    return [((data, clock), (row, column)) for row, (data, data_own) in enumerate(rows)
+            for column, (clock, clock_own) in enumerate(columns) if not (data_own and clock_own)]
+
+
+def constraint_deck(cell, corner, netlist, kind, edge, listed, points, folder):
+    """A search at each point, as constraint_points gives them, starting from the value read from listed there."""
+    index_1, index_2, rows = listed
+    slews = [pair for pair, _ in points]
+    guesses = [interpolate(index_1, index_2, rows, data, clock) * 1e-9 for data, clock in slews]
+    deck = sequential.search_deck(cell, corner, netlist, netlist_ports(netlist, cell.name), kind, edge, folder,
+                                  points=points, guesses=guesses)
+    deck.guesses = guesses
+    return deck
+
+
+def constraint_plan(names, corner, build, libraries):
+    """Searches at the centre and the edge middles of every cell of every setup and hold table, as (cell, deck)
+    pairs.
+
+    libraries maps the corner name to (path, parsed library); the centres follow each table's own index.
+    """
+    planned = []
+    path, library = libraries[corner.name]
+    for name in names:
+        cell = cells.load(name)
+        if cell.kind != "flipflop":
+            continue
+        netlist = Path(build) / "extracted" / f"{name}.spice"
+        for kind, edge in CONSTRAINTS:
+            listed = constraint_table(library, name, path, kind, edge)
+            deck = constraint_deck(cell, corner, netlist, kind, edge, listed, constraint_points(listed),
+                                   Path(build) / "centres" / corner.name / name / f"{kind}_{edge}")
+            deck.label = f"centres/{corner.name}/{deck.name}"
+            deck.table = " ".join(CONSTRAINTS[(kind, edge)])
+            planned.append((cell, deck))
+    return planned
+
+
+def constraint_found(cell, corner_name, deck, run_points):
+    """Each searched point of a constraint deck beside the value that Liberty gives there."""
+    values = sequential.search_values(deck, run_points)
+    table_name = getattr(deck, "table", " ".join(CONSTRAINTS[deck.search]))
+    return [ConstraintCentre(cell.name, corner_name, table_name, data, clock, guess * 1e9, found)
+            for (data, clock), guess, found in zip(deck.slews, deck.guesses, values)]
 
 
 def simulated(cell, deck, run_points):
@@ -176,18 +278,26 @@ def compare(cell, corner_name, figures, listed, points):
 
 
 def check(names, corner_names, build, jobs=None):
-    """Centre comparisons of every named cell with delay tables at every named corner, in one pool."""
-    planned = {}
+    """Centre comparisons of every named cell with delay or constraint tables at every named corner, in one pool.
+
+    Returns the delay and slew centres and the setup and hold centres.
+    """
+    planned, searches = {}, {}
     for corner_name in corner_names:
         path = Path(build) / "views" / f"{liberty.LIBRARY}_{corner_name}.lib"
-        planned[corner_name] = (path, read(path), plan(names, corners.get(corner_name), build))
+        corner = corners.get(corner_name)
+        planned[corner_name] = (path, read(path), plan(names, corner, build))
+        searches[corner_name] = constraint_plan(names, corner, build, {corner_name: planned[corner_name][:2]})
     parts = {}
-    for corner_name, (_, _, pairs) in planned.items():
-        for cell, deck in pairs:
+    for corner_name in corner_names:
+        for cell, deck in planned[corner_name][2] + searches[corner_name]:
             label = f"{cell.name} at {corner_name}"
-            parts[label] = parts.get(label, 0) + deck.analyses
+            parts[label] = parts.get(label, 0) + planned_runs(deck)
     budget.check("centres", parts)
-    runs = run.run_all([deck for _, _, pairs in planned.values() for _, deck in pairs], jobs)
+    decks = [deck for corner_name in corner_names for _, deck in planned[corner_name][2] + searches[corner_name]]
+    runs = run.run_all(decks, jobs)
+    constraints = [entry for corner_name, pairs in searches.items() for cell, deck in pairs
+                   for entry in constraint_found(cell, corner_name, deck, runs[deck.label].points)]
     compared = []
     for corner_name, (path, library, pairs) in planned.items():
         by_cell = {}
@@ -204,10 +314,10 @@ def check(names, corner_names, build, jobs=None):
                 figures = {key: values for entry in found for key, values in entry.items()}
             compared += compare(cell, corner_name, figures, listed_tables(library, name, path),
                                 centre_points(cell))
-    return compared
+    return compared, constraints
 
 
-def summary(compared):
+def summary(compared, constraints=()):
     """Lines that give the worst centre of each cell and corner, and the misses."""
     if not compared:
         raise CharError("no table centre was compared")
@@ -225,6 +335,17 @@ def summary(compared):
     for entry in compared:
         if entry.ratio > 1:
             lines.append(f"centres: miss: {entry.line()}")
+    groups = {}
+    for entry in constraints:
+        groups.setdefault((entry.cell, entry.corner), []).append(entry)
+    for (name, corner_name), entries in groups.items():
+        least = min(entries, key=lambda entry: entry.margin)
+        misses = sum(entry.miss for entry in entries)
+        lines.append(f"centres: {name} {corner_name}: {len(entries)} setup and hold points between the grid, "
+                     f"{misses} at which the cell fails; least margin {least.line()}")
+    for entry in constraints:
+        if entry.miss:
+            lines.append(f"centres: miss: {entry.line()}")
     return lines
 
 
@@ -236,13 +357,13 @@ def main(argv=None):
     names = arguments.cells or sorted(path.name for path in (ROOT / "cells").iterdir()
                                       if (path / f"{path.name}.toml").is_file())
     try:
-        compared = check(names, arguments.corner or list(corners.load()), BUILD)
-        lines = summary(compared)
+        compared, constraints = check(names, arguments.corner or list(corners.load()), BUILD)
+        lines = summary(compared, constraints)
     except (CharError, kit_rules.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines), flush=True)
-    return 1 if any(entry.ratio > 1 for entry in compared) else 0
+    return 1 if any(entry.ratio > 1 for entry in compared) or any(entry.miss for entry in constraints) else 0
 
 
 if __name__ == "__main__":

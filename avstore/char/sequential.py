@@ -34,6 +34,7 @@ CORRECT_SHARE = 0.1
 FIRST_MARGIN = 256e-12
 PREDICTED_MARGIN = 8e-12
 LINE_MARGIN = 128e-12
+GIVEN_MARGIN = 16e-12
 MARGIN_FLOOR = 20e-12
 MARGIN_SHARE = 0.3
 MAX_WIDEN = 4
@@ -412,25 +413,33 @@ def last_edge(kind, phase_reference):
 
 
 def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_guess=0.0, count=None,
-                margin_list=None, limits=None, trial=None, allowance=None):
+                margin_list=None, limits=None, trial=None, allowance=None, points=None, guesses=None):
     """One constraint table searched by bisection inside the ngspice control loop, one search per point.
 
     Each point first tries its guess, then the bracket end on the side where the boundary lies, and
     widens that end while the boundary lies beyond it. count keeps the first points only, margin_list,
     limits and allowance replace the bracket half widths, the step counts and the table's widenings,
-    and trial replaces the transient with control lines that set delay and qend from x.
+    and trial replaces the transient with control lines that set delay and qend from x. points
+    replaces the table's points with others, as search_points gives them, and guesses gives each of
+    those its own first trial in s in place of a prediction from the points before it.
     """
     if (kind, edge) not in SEARCHES:
         raise CharError(f"{cell.name}: no search {kind} {edge}")
     vdd, half = corner.vdd, corner.vdd / 2
     output = cell.outputs[0]
     load = grid.loads(cell.drive)[0] * 1e-12
-    points = search_points(kind)[:count]
+    points = points or search_points(kind)
+    if guesses is None:
+        predicted = predictions([slew for slew, _ in points], [position for _, position in points])
+        starts = [first_guess] + [0.0] * (len(points) - 1)
+    else:
+        predicted = [({}, GIVEN_MARGIN)] * len(points)
+        starts = list(guesses)
+    points, predicted, starts = points[:count], predicted[:count], starts[:count]
     slews = [slew for slew, _ in points]
     positions = [position for _, position in points]
-    guesses = predictions(slews, positions)
     if margin_list is None:
-        margin_list = [margin for _, margin in guesses]
+        margin_list = [margin for _, margin in predicted]
     limits = limits or [step_limit(margin) for margin in margin_list]
     allowance = len(points) + MAX_WIDEN if allowance is None else allowance
     # A hold reference stops before its far data edge, so it depends on the clock slew alone and each
@@ -456,7 +465,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
 
     # guess terms, TERMS to a point, the unused ones weighing nothing
     term_index, term_weight = [], []
-    for terms, _ in guesses:
+    for terms, _ in predicted:
         pairs = list(terms.items()) + [(0, 0.0)] * (TERMS - len(terms))
         term_index += [order for order, _ in pairs]
         term_weight += [weight for _, weight in pairs]
@@ -464,7 +473,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     # ngspice reads a one-value vector as a scalar that cannot be indexed, so each vector gets a spare end
     columns = {"ramps_clock": [ramp(clock_slew) for _, clock_slew in slews],
                "ramps_data": [ramp(data_slew) if data_slew else 0.0 for data_slew, _ in slews],
-               "margins": margin_list, "limits": limits, "starts": [first_guess] + [0.0] * (len(points) - 1),
+               "margins": margin_list, "limits": limits, "starts": starts,
                "term_index": term_index, "term_weight": term_weight,
                "slot": [slots.index(key) for key in keys]}
     lines += [".control", "set num_threads=1"]
@@ -609,6 +618,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     deck = Deck(f"{cell.name}.{kind}_{edge}", folder, lines_out(lines), len(points), fields)
     deck.search = (kind, edge)
     deck.positions = positions
+    deck.slews = slews
     deck.limits = limits
     deck.allowance = allowance
     deck.runs = planned_runs(margin_list, len(slots), allowance)
@@ -625,13 +635,11 @@ def plan(cell, corner, netlist, netlist_ports, folder):
     return decks
 
 
-def searched(deck, run_points):
-    """Search results in ns, placed in their table; any search that failed fails the deck."""
-    kind, _ = deck.search
-    size = len(grid.constraint_slews())
-    table = [[None] * size for _ in range(1 if kind == "pulse" else size)]
+def search_values(deck, run_points):
+    """Each search's result in ns, in search order; any search that failed fails the deck."""
     if len(run_points) != len(deck.positions):
         raise CharError(f"deck {deck.path}: {len(run_points)} searches returned, {len(deck.positions)} expected")
+    found = []
     for index, (values, (row, column)) in enumerate(zip(run_points, deck.positions)):
         if int(values["point"]) != index:
             raise CharError(f"deck {deck.path}: point {values['point']:g} returned in place of {index}")
@@ -643,7 +651,22 @@ def searched(deck, run_points):
                             f"bracket [{values['low']:.4g}, {values['value']:.4g}] s")
         if values["value"] - values["low"] > RESOLUTION + PRINTED:
             raise CharError(f"{where}: bracket [{values['low']:.4g}, {values['value']:.4g}] s is wider than 1 ps")
-        table[row][column] = values["value"] * 1e9
+        found.append(values["value"] * 1e9)
+    return found
+
+
+def on_grid(position):
+    return all(float(coordinate).is_integer() for coordinate in position)
+
+
+def searched(deck, run_points):
+    """Search results in ns, placed in their table; a point off the table's grid is left out."""
+    found = search_values(deck, run_points)
+    placed = [(position, value) for position, value in zip(deck.positions, found) if on_grid(position)]
+    table = [[None] * (max(int(column) for (_, column), _ in placed) + 1)
+             for _ in range(max(int(row) for (row, _), _ in placed) + 1)]
+    for (row, column), value in placed:
+        table[int(row)][int(column)] = value
     return table
 
 

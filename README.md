@@ -76,7 +76,7 @@ You need the kit in $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk), Python
 | `make verilog` | writes build/views/CELL.v from the typical Liberty file |
 | `make datasheets` | draws build/datasheets/CELL.pdf |
 | `make fo4` | measures FO4 at each corner |
-| `make centres` | simulates the centre of every cell of every delay and slew table and compares it with the Liberty files in build/views |
+| `make centres` | simulates the centre of every cell of every delay and slew table, and searches the flip-flops' setup and hold between the grid points of their tables, and compares both with the Liberty files in build/views |
 | `make study` | runs the study's coarse grid, one ngspice session a corner, into build/study/CORNER/points.csv (`GRID=ci` for the CI grid) |
 | `make block` | places and routes the block of every row cell with OpenROAD-flow-scripts into build/block |
 | `make probe PROBE_UTILISATION=70` | places and routes 500 flip-flops of both types at that core utilisation into build/probe, to find how full a block can be (see doc/block.rst) |
@@ -139,6 +139,8 @@ The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typic
 | CEL2_1 | 784 | +3.5 %, B to Q fall_transition when !A&RESET_B at 1876 ps and 42.4 fF | +3.6 %, the same table at 462 ps and 1.6 fF |
 
 TIEHL has no delay table. One centre of INV_4 at each corner is a miss, at 1.03 and 1.01 of its allowance, in the widest slew interval (1244 to 2507 ps). It stands on signoff/pending (unmet:centres:INV_4). Every other centre is within its allowance. These figures come from `make centres` on the code of commit 3c29ec6, which took 473 s of CPU for both corners.
+
+A flip-flop's setup and hold tables are checked between their grid points too, at the centre and at the middle of every edge of every table cell (33 points a table). At each point the check searches the cell's own setup or hold, with the characterisation's definition and deck, taking the value that OpenSTA interpolates from the Liberty file as its first trial, and the point is a miss when the cell fails at that value. tests/test_char_centres.py tries DFF_IPP_1's hold for D rising at 267 ps data and clock slews, the centre of the first table cell, on the committed Liberty files: they read 127.5 ps at typ_1p20V_25C and 232.5 ps at slow_1p08V_125C, where the cell works from 142.5 ps and 245.5 ps. The test is a listed miss, and the fault stands on signoff/pending (unmet:centres:DFF_IPP_1.hold).
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
