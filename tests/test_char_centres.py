@@ -266,9 +266,6 @@ def hold_between_grid_points(tmp_path, corner_name, slew):
         pytest.fail(str(error))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="bilinear interpolation on the 4 x 4 constraint index reads DFF_IPP_1's hold for D rising "
-                          "13 to 15 ps short of the cell's own at 267 ps slews")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_ipp_hold_rise_between_grid_points(tmp_path, corner_name):
     """The cell stores its 0 with D rising at the hold time that OpenSTA reads at 267 ps data and clock slews."""

@@ -12,6 +12,7 @@ from avstore.char import CharError, budget, cells, characterise, corners, grid, 
 from avstore.char.budget import BudgetError
 from avstore.char.deck import Deck, number
 from avstore.char.run import RunError
+from avstore.char.search import interpolate
 
 CASES = Path(__file__).resolve().parent / "cases" / "char" / "sequential"
 STAND_IN = CASES / "DFF_TGMS_1.spice"
@@ -178,6 +179,108 @@ def test_search_on_stand_in(tmp_path, cell, corner):
           f"{values['runs']:g} runs of at most {deck.runs}")
     assert values["runs"] <= deck.runs
     assert setup == pytest.approx(CAPTURE_SETUP, abs=2e-12)
+
+
+def test_samples_lie_in_the_middle_of_the_first_interval():
+    slews = grid.constraint_slews()
+    middle = (slews[0] + slews[1]) / 2
+    samples = sequential.sample_points("hold")
+    print(f"samples at {[(round(data * 1e3, 2), round(clock * 1e3, 2)) for (data, clock), _ in samples]} ps")
+    assert len(samples) == 2 * len(slews)
+    assert all(clock == middle and column == 0.5 for (_, clock), (_, column) in samples[:len(slews)])
+    assert all(data == middle and row == 0.5 for (data, _), (row, _) in samples[len(slews):])
+    assert sequential.sample_points("pulse") == []
+
+
+def test_sample_guess_is_the_line_through_its_neighbours():
+    points = sequential.search_points("setup")
+    positions = [position for _, position in points]
+    samples = sequential.sample_points("setup")
+    predicted = sequential.sample_predictions(positions, samples)
+    print(f"sample terms {[terms for terms, _ in predicted]}")
+    for (_, (row, column)), (terms, margin) in zip(samples, predicted):
+        neighbours = {(row, 0), (row, 1)} if column == 0.5 else {(0, column), (1, column)}
+        assert {positions[order] for order in terms} == neighbours
+        assert sorted(terms.values()) == [0.5, 0.5] and margin == sequential.SAMPLE_MARGIN
+
+
+def test_sample_without_its_neighbours_fails():
+    with pytest.raises(CharError, match="no searched neighbours"):
+        sequential.sample_predictions([(0, 0)], sequential.sample_points("setup")[:1])
+
+
+class SearchDeck:
+    path = "DFF_TGMS_1.hold_rise.sp"
+
+    def __init__(self, slews, positions):
+        self.slews, self.positions, self.limits = slews, positions, [8] * len(slews)
+
+
+def sampled(shortfalls):
+    """A 2 x 2 table of 100, 200, 300 and 400 ps with one sample on each of its two edges of the first
+    clock interval, each lying the given amount in s above the line between its neighbours."""
+    slews = [(0.1, 0.1), (0.1, 0.3), (0.3, 0.1), (0.3, 0.3), (0.1, 0.2), (0.3, 0.2)]
+    positions = [(0, 0), (0, 1), (1, 0), (1, 1), (0, 0.5), (1, 0.5)]
+    values = [100e-12, 200e-12, 300e-12, 400e-12, 150e-12 + shortfalls[0], 350e-12 + shortfalls[1]]
+    points = [{"point": float(index), "value": value, "low": value - 1e-12, "reference": 2e-10, "steps": 3.0,
+               "runs": 5.0, "status": 0.0} for index, value in enumerate(values)]
+    return SearchDeck(slews, positions), points
+
+
+@pytest.mark.parametrize("shortfalls, guard, where", [
+    ((12e-12, 5e-12), 16e-12, (0.1, 0.2)), ((5e-12, 12e-12), 16e-12, (0.3, 0.2)),
+    ((-0.5e-12, -3e-12), 4e-12, (0.1, 0.2)), ((0.5e-12, -3e-12), 4.5e-12, (0.1, 0.2))],
+    ids=["first_larger", "second_larger", "both_below", "just_above"])
+def test_guard_is_the_largest_shortfall_plus_its_margin(shortfalls, guard, where):
+    deck, points = sampled(shortfalls)
+    table, found, (shortfall, place) = sequential.guarded(deck, points)
+    print(f"shortfalls {[round(value * 1e12, 1) for value in shortfalls]} ps: guard {found * 1e3:.2f} ps from "
+          f"{shortfall * 1e3:+.2f} ps at {place}, table {table}")
+    assert found == pytest.approx(guard * 1e9) and place == where
+    assert table == [[pytest.approx(0.1 + guard * 1e9), pytest.approx(0.2 + guard * 1e9)],
+                     [pytest.approx(0.3 + guard * 1e9), pytest.approx(0.4 + guard * 1e9)]]
+
+
+def test_guard_without_samples_fails():
+    deck, points = sampled((0.0, 0.0))
+    deck.slews, deck.positions, points = deck.slews[:4], deck.positions[:4], points[:4]
+    with pytest.raises(CharError, match="no sample between the grid points"):
+        sequential.guarded(deck, points)
+
+
+def test_searched_table_leaves_the_samples_out():
+    deck, points = sampled((12e-12, 5e-12))
+    table = sequential.searched(deck, points)
+    print(f"table {table}")
+    assert table == [[pytest.approx(0.1), pytest.approx(0.2)], [pytest.approx(0.3), pytest.approx(0.4)]]
+
+
+def test_guarded_hold_table_on_a_concave_stand_in(tmp_path, cell, corner):
+    """A hold table whose boundary rises with the square root of the clock ramp, searched with its
+    samples in ngspice: the guarded table reads at or above the boundary at every sample."""
+    boundary = "-2e-11 + 4e-10 * sqrt(rclock / 1e-9)"
+    trial = ["op", "destroy all", f"let delay = 1e-10 + 2e-11 * (x lt ({boundary}))",
+             f"let qend = {number(final_level('hold', 'rise', corner))}"]
+    ports = characterise.netlist_ports(STAND_IN, NAME)
+    deck = sequential.search_deck(cell, corner, STAND_IN, ports, "hold", "rise", tmp_path / "hold", trial=trial)
+    points = run.run_one(deck).points
+    table, guard, (shortfall, where) = sequential.guarded(deck, points)
+    slews = grid.constraint_slews()
+    exact = [(-2e-11 + 4e-10 * (clock * 1e-9 / 0.6 / 1e-9) ** 0.5) * 1e9 for (_, clock), position
+             in zip(deck.slews, deck.positions) if not sequential.on_grid(position)]
+    read = [interpolate(slews, slews, table, data, clock) for (data, clock), position
+            in zip(deck.slews, deck.positions) if not sequential.on_grid(position)]
+    print(f"guard {guard * 1e3:.2f} ps from {shortfall * 1e3:+.2f} ps at {where}; samples read "
+          f"{[round(value * 1e3, 1) for value in read]} ps against {[round(value * 1e3, 1) for value in exact]} ps; "
+          f"{sum(values['runs'] for values in points):g} runs of at most {deck.runs}")
+    assert sum(values["runs"] for values in points) <= deck.runs
+    assert all(listed >= own for listed, own in zip(read, exact))
+    assert guard * 1e-9 == pytest.approx(shortfall * 1e-9 + sequential.GUARD_MARGIN, abs=1e-15)
+    # by hand: the boundary at the middle clock slew less the mean of its two neighbours, on the first row
+    own = [-20 + 400 * (slew / 0.6) ** 0.5 for slew in (slews[0], (slews[0] + slews[1]) / 2, slews[1])]
+    by_hand = own[1] - (own[0] + own[2]) / 2
+    print(f"largest shortfall by hand {by_hand:.2f} ps, found {shortfall * 1e3:.2f} ps")
+    assert shortfall * 1e3 == pytest.approx(by_hand, abs=1.5)
 
 
 def recorded_text():

@@ -7,6 +7,7 @@ from avstore.char import CharError, grid
 from avstore.char.combinational import FIRST_EDGE, MAX_STEP, SETTLE_SHARE, SLEW_HIGH, SLEW_LOW, instance, ramp, \
     settle, supplies
 from avstore.char.deck import Deck, control_end, header, number, result_line, vector
+from avstore.char.search import interpolate
 
 # clock pulse that loads the first state, on the fastest ramp of the index
 INIT_HIGH = 300e-12
@@ -35,6 +36,14 @@ FIRST_MARGIN = 256e-12
 PREDICTED_MARGIN = 8e-12
 LINE_MARGIN = 128e-12
 GIVEN_MARGIN = 16e-12
+# Setup and hold bend between the grid points, most in the first slew interval, where bilinear
+# interpolation read DFF_IPP_1's hold 15 ps short of the cell's own. Each table is searched also
+# at the middle of that interval on every row and column, from its neighbours' line plus
+# SAMPLE_OFFSET, and lifted by the largest shortfall found there plus GUARD_MARGIN. On an 11 x 11 map
+# of both flip-flops at both corners, the largest shortfall left between the samples was 2.3 ps.
+SAMPLE_OFFSET = 8e-12
+SAMPLE_MARGIN = 16e-12
+GUARD_MARGIN = 4e-12
 MARGIN_FLOOR = 20e-12
 MARGIN_SHARE = 0.3
 MAX_WIDEN = 4
@@ -345,6 +354,30 @@ def search_points(kind):
     return [((slews[row], slews[column]), (row, column)) for row, column in snake(len(slews), len(slews))]
 
 
+def sample_points(kind):
+    """Points of a setup or hold table in the middle of the first slew interval of every row and column,
+    with positions half way between the table's; a pulse width has none."""
+    slews = grid.constraint_slews()
+    if kind == "pulse":
+        return []
+    middle = (slews[0] + slews[1]) / 2
+    along_rows = [((slews[row], middle), (row, 0.5)) for row in range(len(slews))]
+    along_columns = [((middle, slews[column]), (0.5, column)) for column in range(len(slews))]
+    return along_rows + along_columns
+
+
+def sample_predictions(positions, samples):
+    """Each sample guessed on the line through its two neighbours, which bilinear interpolation gives there."""
+    index = {position: order for order, position in enumerate(positions)}
+    found = []
+    for _, (row, column) in samples:
+        neighbours = ((row, 0), (row, 1)) if column == 0.5 else ((0, column), (1, column))
+        if any(neighbour not in index for neighbour in neighbours):
+            raise CharError(f"sample at table position ({row}, {column}) has no searched neighbours")
+        found.append(({index[neighbour]: 0.5 for neighbour in neighbours}, SAMPLE_MARGIN))
+    return found
+
+
 def waveform(kind, edge, vdd):
     """Sources, the control lines that place them for a trial value x, the edge of Q and its final level.
 
@@ -420,16 +453,22 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     widens that end while the boundary lies beyond it. count keeps the first points only, margin_list,
     limits and allowance replace the bracket half widths, the step counts and the table's widenings,
     and trial replaces the transient with control lines that set delay and qend from x. points
-    replaces the table's points with others, as search_points gives them, and guesses gives each of
-    those its own first trial in s in place of a prediction from the points before it.
+    replaces the table's points and samples with others, as search_points gives them, and guesses
+    gives each of those its own first trial in s in place of a prediction from the points before it.
     """
     if (kind, edge) not in SEARCHES:
         raise CharError(f"{cell.name}: no search {kind} {edge}")
     vdd, half = corner.vdd, corner.vdd / 2
     output = cell.outputs[0]
     load = grid.loads(cell.drive)[0] * 1e-12
-    points = points or search_points(kind)
-    if guesses is None:
+    if points is None:
+        table_points, samples = search_points(kind), sample_points(kind)
+        points = table_points + samples
+        table_slews = [slew for slew, _ in table_points]
+        table_positions = [position for _, position in table_points]
+        predicted = predictions(table_slews, table_positions) + sample_predictions(table_positions, samples)
+        starts = [first_guess] + [0.0] * (len(table_points) - 1) + [SAMPLE_OFFSET] * len(samples)
+    elif guesses is None:
         predicted = predictions([slew for slew, _ in points], [position for _, position in points])
         starts = [first_guess] + [0.0] * (len(points) - 1)
     else:
@@ -660,7 +699,7 @@ def on_grid(position):
 
 
 def searched(deck, run_points):
-    """Search results in ns, placed in their table; a point off the table's grid is left out."""
+    """Search results in ns, placed in their table; samples between the grid points are left out."""
     found = search_values(deck, run_points)
     placed = [(position, value) for position, value in zip(deck.positions, found) if on_grid(position)]
     table = [[None] * (max(int(column) for (_, column), _ in placed) + 1)
@@ -668,6 +707,26 @@ def searched(deck, run_points):
     for (row, column), value in placed:
         table[int(row)][int(column)] = value
     return table
+
+
+def guarded(deck, run_points):
+    """A setup or hold table lifted by its guard, the guard in ns, and the sample that set it.
+
+    The guard is the largest amount by which a sample lies above the bilinear interpolation of the
+    searched table, or nothing where every sample lies on or below it, plus GUARD_MARGIN.
+    """
+    found = search_values(deck, run_points)
+    table = searched(deck, run_points)
+    index_1 = sorted({data for (data, _), position in zip(deck.slews, deck.positions) if on_grid(position)})
+    index_2 = sorted({clock for (_, clock), position in zip(deck.slews, deck.positions) if on_grid(position)})
+    shortfalls = [(value - interpolate(index_1, index_2, table, data, clock), (data, clock))
+                  for (data, clock), position, value in zip(deck.slews, deck.positions, found)
+                  if not on_grid(position)]
+    if not shortfalls:
+        raise CharError(f"deck {deck.path}: no sample between the grid points to size the guard from")
+    shortfall, where = max(shortfalls)
+    guard = max(shortfall, 0.0) + GUARD_MARGIN * 1e9
+    return [[value + guard for value in row] for row in table], guard, (shortfall, where)
 
 
 def clock_tables(cell, corner, deck, run_points, leakage_after):
@@ -780,8 +839,15 @@ def results(cell, corner, decks, runs, area):
     figures["pins"][output] = {"direction": "output", "function": "IQ", "next_state": cell.next_state[output]}
     tables = {}
     for deck in decks:
-        if hasattr(deck, "search"):
+        if not hasattr(deck, "search"):
+            continue
+        kind, edge = deck.search
+        if kind == "pulse":
             tables[deck.search] = searched(deck, runs[deck.label].points)
+            continue
+        tables[deck.search], guard, (shortfall, (data, clock)) = guarded(deck, runs[deck.label].points)
+        print(f"guard: {corner.name}/{cell.name} {kind} {edge}: {guard * 1e3:.1f} ps, from {shortfall * 1e3:+.1f} ps "
+              f"at {data * 1e3:.1f} ps data and {clock * 1e3:.1f} ps clock slew", flush=True)
     for kind in ("hold", "setup"):
         figures["constraints"].append({"pin": cell.data, "related": cell.clock, "type": f"{kind}_rising",
                                        "rise": tables[(kind, "rise")], "fall": tables[(kind, "fall")]})

@@ -18,8 +18,8 @@ module DFF_TGMS_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q : D)) = (0.2427, 0.2661);
-    $setuphold(posedge CLK, posedge D, 0.0580, -0.0210, notifier);
-    $setuphold(posedge CLK, negedge D, 0.0620, 0.0070, notifier);
+    $setuphold(posedge CLK, posedge D, 0.0790, -0.0010, notifier);
+    $setuphold(posedge CLK, negedge D, 0.0810, 0.0270, notifier);
     $width(posedge CLK, 0.1240, 0, notifier);
     $width(negedge CLK, 0.1320, 0, notifier);
   endspecify

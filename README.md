@@ -140,11 +140,13 @@ The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typic
 
 TIEHL has no delay table. One centre of INV_4 at each corner is a miss, at 1.03 and 1.01 of its allowance, in the widest slew interval (1244 to 2507 ps). It stands on signoff/pending (unmet:centres:INV_4). Every other centre is within its allowance. These figures come from `make centres` on the code of commit 3c29ec6, which took 473 s of CPU for both corners.
 
-A flip-flop's setup and hold tables are checked between their grid points too, at the centre and at the middle of every edge of every table cell (33 points a table). At each point the check searches the cell's own setup or hold, with the characterisation's definition and deck, taking the value that OpenSTA interpolates from the Liberty file as its first trial, and the point is a miss when the cell fails at that value. tests/test_char_centres.py tries DFF_IPP_1's hold for D rising at 267 ps data and clock slews, the centre of the first table cell, on the committed Liberty files: they read 127.5 ps at typ_1p20V_25C and 232.5 ps at slow_1p08V_125C, where the cell works from 142.5 ps and 245.5 ps. The test is a listed miss, and the fault stands on signoff/pending (unmet:centres:DFF_IPP_1.hold).
+A flip-flop's setup and hold tables are checked between their grid points too, at the centre and at the middle of every edge of every table cell (33 points a table). At each point the check searches the cell's own setup or hold, with the characterisation's definition and deck, taking the value that OpenSTA interpolates from the Liberty file as its first trial, and the point is a miss when the cell fails at that value. tests/test_char_centres.py tries DFF_IPP_1's hold for D rising at 267 ps data and clock slews, the centre of the first table cell, on the committed Liberty files at both corners.
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
-A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a guess made from the points before it. A point with three searched neighbours is guessed on the plane through them, corrected from the third row on by the change across the row above, scaled to its own slew step, and its bracket reaches 8 ps to either side. A point in line with the two points before it, along the first row or down a column, is guessed on the straight line through them, 128 ps to either side, and any other point from the point before it, in a bracket that grows with the slew change. Every half width is a power of two of 1 ps, so bisection ends at exactly 1 ps. A search tries its guess first and then the bracket end on the side where the boundary lies, and an end that does not hold is moved twice as far out, up to four times a point and as many times in a table as it has points, plus four. A hold search makes its reference run once for each clock slew, because the run stops before its far data edge. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1, which moved its setup time by 5 ps, so each setup point makes its own. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews.
+A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low, the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a guess made from the points before it. A point with three searched neighbours is guessed on the plane through them, corrected from the third row on by the change across the row above, scaled to its own slew step, and its bracket reaches 8 ps to either side. A point in line with the two points before it, along the first row or down a column, is guessed on the straight line through them, 128 ps to either side, and any other point from the point before it, in a bracket that grows with the slew change. Every half width is a power of two of 1 ps, so bisection ends at exactly 1 ps. A search tries its guess first and then the bracket end on the side where the boundary lies, and an end that does not hold is moved twice as far out, up to four times a point and as many times in a table as it has points, plus four. A hold search makes its reference run once for each clock slew, because the run stops before its far data edge. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1, which moved its setup time by 5 ps, so each setup point makes its own. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named.
+
+Setup and hold bend between the grid points, most in the first slew interval (18.6 to 516 ps), where bilinear interpolation on the searched values alone read DFF_IPP_1's hold for D rising 15 ps earlier than the cell's own. Each setup and hold table is therefore also searched at the middle of its first slew interval on every row and every column, eight samples, each guessed on the line through its two neighbours plus 8 ps. Every value of the table is then raised by the table's guard, which is the largest amount by which a sample lies above the interpolated table (nothing when none does) plus 4 ps. The 4 ps cover the bends between the samples, which reached 2.3 ps on a map of 11 by 11 slews of both flip-flops at both corners, searched once with these decks. A table's values thus lie up to its guard after the cell's own setup or hold at the grid points, on the safe side. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews, guards included.
 
 A statetable cell (CEL2_1) has no function of its inputs alone, so every run first walks the inputs from a vector whose state the table forces, one input at a time, to the vector and state it measures. An arc is simulated wherever one edge of an input moves the state, each side state in a timing group of its own with its `when` and only the edges that it shows: A and B each have a rising group (the other input high) and a falling one (the other input low), and RESET_B has a group for A and B high with both edges and a falling group for each state in which A and B differ with Q stored high. The Verilog model turns each group into a conditional path. Each input also gets its internal energy in every state in which it rises and falls with Q held, after one conditioning pulse, because a node that floats at the operating point (the reset stack's middle node) would otherwise charge on the first edge. Leakage is taken in every stable state, held for 2 us as for the flip-flops. The configuration gives `signoff` a vector sequence that passes through every arc and toggles each input twice in one state.
 
