@@ -525,6 +525,26 @@ The study's bench and sessions, the eight-point table indices and the centre che
      - The report says so, with the probe's density setting.
      - doc/block.rst, written by ``make block-report``
 
+Faults in the shipped views
+---------------------------
+
+These faults were found by simulating the shipped Liberty files and Verilog models against the extracted cells at points that no check covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Z1
+     - DFF_IPP_1's hold for D rising, interpolated at 267 ps slews, read 127.5 ps; the cell failed below 142.5 ps.
+     - serious
+     - Setup and hold tables raised by a guard searched in the first slew interval.
+     - ``make centres``; tests/test_char_centres.py
+
 Cases from the second review of the plan
 ----------------------------------------
 
