@@ -12,6 +12,7 @@ from liberty.parser import parse_liberty
 
 from avstore import rules as kit_rules
 from avstore.char import CharError, cells, characterise, datasheet, grid, liberty, statetable, verilog
+from avstore.char.search import interpolate
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "char"
@@ -371,3 +372,48 @@ def test_reset_pulse_width_is_listed(corner):
     kinds = [verilog.text(timing["timing_type"]) for timing in reset.get_groups("timing")]
     print(f"{corner}: RESET_B timing groups {kinds}")
     assert "min_pulse_width" in kinds
+
+
+def least_rise_delay(path):
+    """The least Q rise delay in ns over CEL2_1's timing groups, read as the Verilog writer reads them."""
+    library = verilog.read(path)
+    load = verilog.reference_point(library, path)
+    cell = verilog.cell_group(library, "CEL2_1", path)
+    output = [pin for pin in cell.get_groups("pin") if verilog.text(pin.args[0]) == "Q"][0]
+    found = []
+    for timing in output.get_groups("timing"):
+        if timing.get_groups("cell_rise"):
+            index_1, index_2, values = verilog.table(timing, "cell_rise")
+            found.append(interpolate(index_1, index_2, values, index_1[0], load))
+    if not found:
+        pytest.fail(f"CEL2_1 in {path} has no cell_rise table")
+    return min(found)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="every specify path of CEL2_1's model has a condition on the values before the "
+                          "change, and none holds when A, B and RESET_B rise together")
+def test_shipped_model_delays_q_when_every_input_rises_at_once(tmp_path):
+    """The shipped model, with specify paths in force, steps A, B and RESET_B from 0 to 1 together."""
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    try:
+        least = least_rise_delay(ROOT / "lib" / "avstore_typ_1p20V_25C.lib")
+    except CharError as error:
+        pytest.fail(str(error))
+    (tmp_path / "bench.v").write_text(
+        "`timescale 1ns/1ps\nmodule bench;\n  reg A = 0, B = 0, RESET_B = 0;\n  wire Q;\n  realtime step;\n"
+        "  CEL2_1 dut (.Q(Q), .A(A), .B(B), .RESET_B(RESET_B));\n"
+        "  initial begin\n    #5; step = $realtime; {A, B, RESET_B} = 3'b111;\n    #5; $display(\"Q %b\", Q); $finish;\n"
+        "  end\n  always @(posedge Q) $display(\"rise %0.4f\", $realtime - step);\nendmodule\n")
+    done = subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v",
+                           str(ROOT / "cells" / "CEL2_1" / "CEL2_1.v")], cwd=tmp_path, capture_output=True, text=True)
+    if done.returncode:
+        pytest.fail(f"iverilog exited {done.returncode}: {done.stderr[-1500:]}")
+    done = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    rise = [float(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("rise ")]
+    if done.returncode or "Q 1" not in done.stdout or len(rise) != 1:
+        pytest.fail(f"vvp exited {done.returncode}, Q did not rise once:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    print(f"Q rises {rise[0] * 1e3:.1f} ps after A, B and RESET_B rise together; the least Q rise delay in "
+          f"Liberty at the model's reference point is {least * 1e3:.1f} ps")
+    assert rise[0] >= least - 0.0005

@@ -11,15 +11,17 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-MISSES = {
-    "test_char_compare.py": "test_opensta_power_near_bench",
-    "test_char_statetable.py": "test_reset_pulse_width_is_listed",
-}
+MISSES = [
+    ("test_char_compare.py", "test_opensta_power_near_bench"),
+    ("test_char_statetable.py", "test_reset_pulse_width_is_listed"),
+    ("test_char_statetable.py", "test_shipped_model_delays_q_when_every_input_rises_at_once"),
+    ("test_char_pulse.py", "test_low_pulse_of_liberty_width_stores_a_zero"),
+]
 # the comparison bench's energy run needs the flip-flop and its load, and nothing else of build/
 KEPT_NETLISTS = ("DFF_TGMS_1", "INV_1")
 KEPT_TOOLS = ("ngspice",)
-# the reset pulse width miss is run at both corners
-CASES = 3
+# the reset pulse width and the low pulse storing a 0 are run at both corners
+CASES = 6
 
 
 def test_listed_miss_that_cannot_run_fails(tmp_path):
@@ -28,7 +30,7 @@ def test_listed_miss_that_cannot_run_fails(tmp_path):
     (root / "tests").mkdir(parents=True)
     (root / "avstore").symlink_to(ROOT / "avstore")
     (root / "tests" / "cases").symlink_to(ROOT / "tests" / "cases")
-    for name in ["conftest.py", *MISSES]:
+    for name in ["conftest.py", *sorted({name for name, _ in MISSES})]:
         shutil.copy(ROOT / "tests" / name, root / "tests" / name)
     (root / "build" / "extracted").mkdir(parents=True)
     for name in KEPT_NETLISTS:
@@ -46,7 +48,7 @@ def test_listed_miss_that_cannot_run_fails(tmp_path):
 
     # run the listed misses alone and read each case's outcome
     report = tmp_path / "report.xml"
-    nodes = [f"tests/{name}::{test}" for name, test in MISSES.items()]
+    nodes = [f"tests/{name}::{test}" for name, test in MISSES]
     print("running " + " ".join(nodes), flush=True)
     done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                            f"--junitxml={report}", *nodes], cwd=root, capture_output=True, text=True,
