@@ -21,8 +21,10 @@ FLOOR_NS = 0.002
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TABLE_KINDS = ("combinational", "flipflop", "statetable")
 # constraint tables of a flip-flop's data pin, by search
-CONSTRAINTS = {("setup", "rise"): ("setup_rising", "rise_constraint"), ("setup", "fall"): ("setup_rising", "fall_constraint"),
-               ("hold", "rise"): ("hold_rising", "rise_constraint"), ("hold", "fall"): ("hold_rising", "fall_constraint")}
+CONSTRAINTS = {("setup", "rise"): ("setup_rising", "rise_constraint"),
+               ("setup", "fall"): ("setup_rising", "fall_constraint"),
+               ("hold", "rise"): ("hold_rising", "rise_constraint"),
+               ("hold", "fall"): ("hold_rising", "fall_constraint")}
 
 
 @dataclass
