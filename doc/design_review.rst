@@ -528,7 +528,7 @@ The study's bench and sessions, the eight-point table indices and the centre che
 Faults in the shipped views
 ---------------------------
 
-These faults were found by simulating the shipped Liberty files and Verilog models against the extracted cells at points that no check covered.
+These faults were found by simulating the shipped Liberty files and Verilog models in cases that no check covered.
 
 .. list-table::
    :header-rows: 1
@@ -544,6 +544,11 @@ These faults were found by simulating the shipped Liberty files and Verilog mode
      - serious
      - Setup and hold tables raised by a guard searched in the first slew interval.
      - ``make centres``; tests/test_char_centres.py
+   * - Z2
+     - DFF_TGMS_1's low pulse of its Liberty width left Q at 1 when storing a 0; CEL2_1's model gave Q no delay when every input rose together.
+     - moderate
+     - Pulse widths searched storing both values; ``ifnone`` paths added.
+     - tests/test_char_pulse.py; tests/test_char_statetable.py
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -74,7 +74,8 @@ def low_pulse(tmp_path, corner_name, width, stored):
                           env=kit_rules.tool_env(), timeout=120)
     last = re.search(r"^last\s+=\s+(\S+)", done.stdout, re.MULTILINE)
     if done.returncode or not last:
-        pytest.fail(f"ngspice exited {done.returncode} without Q's level:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
+        pytest.fail(f"ngspice exited {done.returncode} without Q's level:\n"
+                    f"{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
     delay = re.search(r"^delay\s+=\s+(\S+)", done.stdout, re.MULTILINE)
     return float(last.group(1)), float(delay.group(1)) if delay else None
 
@@ -99,8 +100,6 @@ def test_low_pulse_of_liberty_width_stores_a_one(tmp_path, corner_name):
     assert stores(tmp_path, corner_name, 1)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the pulse-width search stores only a 1, and DFF_TGMS_1's master takes a 0 more slowly")
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_low_pulse_of_liberty_width_stores_a_zero(tmp_path, corner_name):
     assert stores(tmp_path, corner_name, 0)

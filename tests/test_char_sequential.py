@@ -34,14 +34,17 @@ def corner():
     return corners.get(TYPICAL)
 
 
-def final_level(kind, edge, corner):
+def final_level(kind, edge, corner, stored=1):
     """Level that Q must reach in a search: the data's new value for setup, its old one for hold, and
-    high after a clock pulse, which writes the D that is held high."""
-    rising = kind == "pulse" or (kind, edge) in (("setup", "rise"), ("hold", "fall"))
+    after a clock pulse the value that the pulse writes."""
+    if kind == "pulse":
+        return corner.vdd * stored
+    rising = (kind, edge) in (("setup", "rise"), ("hold", "fall"))
     return corner.vdd if rising else 0.0
 
 
-def synthetic_search(cell, corner, folder, kind, edge, boundary, guess, margin, limit=None, count=1, allowance=None):
+def synthetic_search(cell, corner, folder, kind, edge, boundary, guess, margin, limit=None, count=1, allowance=None,
+                     stored=1):
     """Searches whose trial passes exactly when x >= boundary, run in ngspice without a transient.
 
     boundary is a number in s or a control expression of point. Each trial makes an operating point,
@@ -49,11 +52,12 @@ def synthetic_search(cell, corner, folder, kind, edge, boundary, guess, margin, 
     """
     boundary = number(boundary) if isinstance(boundary, float) else boundary
     trial = ["op", "destroy all", f"let delay = 1e-10 + 2e-11 * (x lt ({boundary}))",
-             f"let qend = {number(final_level(kind, edge, corner))}"]
+             f"let qend = {number(final_level(kind, edge, corner, stored))}"]
     ports = characterise.netlist_ports(STAND_IN, NAME)
     limits = [limit] * count if limit else None
     deck = sequential.search_deck(cell, corner, STAND_IN, ports, kind, edge, folder, first_guess=guess, count=count,
-                                  margin_list=[margin] * count, limits=limits, trial=trial, allowance=allowance)
+                                  margin_list=[margin] * count, limits=limits, trial=trial, allowance=allowance,
+                                  stored=stored)
     return deck, run.run_one(deck).points
 
 
@@ -163,6 +167,43 @@ def test_pulse_guess_below_floor(tmp_path, cell, corner, boundary):
     assert values["status"] == 0
     assert values["low"] < boundary <= values["value"]
     assert (values["steps"], values["runs"]) == (4, 7)
+
+
+@pytest.mark.parametrize("edge", ["high", "low"])
+def test_pulse_storing_a_zero(tmp_path, cell, corner, edge):
+    """D starts high, so the loading clock pulse stores a 1, and falls before the pulse, which must write
+    the 0: the search closes on a trial whose Q ends low."""
+    deck, points = synthetic_search(cell, corner, tmp_path / "search", "pulse", edge, 150e-12, 140e-12, 16e-12,
+                                    stored=0)
+    data = next(line for line in deck.text.splitlines() if line.startswith(f"V{cell.data} "))
+    values = points[0]
+    print(f"{deck.name}: {data}; found [{ps(values['low'])}, {ps(values['value'])}] ps")
+    assert deck.name == f"{NAME}.pulse_{edge}_0" and deck.stored == 0
+    assert data.split("PWL(")[1].split()[:2] == ["0", number(corner.vdd)] and data.rstrip(")").endswith(" 0")
+    assert values["status"] == 0 and values["low"] < 150e-12 <= values["value"]
+
+
+def test_plan_searches_both_stored_values_of_each_pulse(tmp_path, cell, corner):
+    decks = sequential.plan(cell, corner, STAND_IN, characterise.netlist_ports(STAND_IN, NAME), tmp_path)
+    pulses = sorted((deck.search[1], deck.stored) for deck in decks if getattr(deck, "search", ("",))[0] == "pulse")
+    print(f"pulse decks {pulses}")
+    assert pulses == [("high", 0), ("high", 1), ("low", 0), ("low", 1)]
+
+
+@pytest.mark.parametrize("ones, zeros", [([0.131, 0.2, 0.3, 0.4], [0.164, 0.19, 0.3, 0.41]),
+                                         ([0.164, 0.19, 0.3, 0.41], [0.131, 0.2, 0.3, 0.4])],
+                         ids=["zero_wider_first", "one_wider_first"])
+def test_wider_pulse_is_kept_at_each_slew(ones, zeros):
+    found = sequential.wider({1: ones, 0: zeros})
+    print(f"storing a 1 {ones}, storing a 0 {zeros}: kept {found}")
+    assert found == [0.164, 0.2, 0.3, 0.41]
+
+
+@pytest.mark.parametrize("by_value, says", [({1: [0.1, 0.2]}, "both of"), ({1: [0.1, 0.2], 0: [0.1]}, "do not match")],
+                         ids=["one_value_missing", "lengths_differ"])
+def test_wider_pulse_of_incomplete_searches_fails(by_value, says):
+    with pytest.raises(CharError, match=says):
+        sequential.wider(by_value)
 
 
 def test_search_on_stand_in(tmp_path, cell, corner):

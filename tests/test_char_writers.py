@@ -157,3 +157,39 @@ def test_function_for_a_pin_that_is_not_an_output(name, pin):
     with pytest.raises(CharError, match=f"function given for {pin}, which is not an output") as error:
         cells.load(name, root=CASES)
     print(f"{name}: {error.value}")
+
+
+def path(source, condition, rise="", fall="", edge=False):
+    return {"from": source, "to": "Q", "edge": edge, "ifnone": False, "data": "", "condition": condition,
+            "rise": rise, "fall": fall, "value": ""}
+
+
+@pytest.mark.parametrize("order", ["rise_first", "fall_first"])
+def test_ifnone_after_conditional_paths_takes_the_largest_delays(order):
+    group = [path("A", "B & RESET_B", rise="0.2475"), path("A", "~B & RESET_B", fall="0.2344"),
+             path("A", "B & ~C", rise="0.2510", fall="0.2000")]
+    group = group if order == "rise_first" else group[::-1]
+    found = verilog.with_ifnone("CEL2_1", group + [path("B", "A", rise="0.1", fall="0.2")])
+    print("\n".join(f"{entry['from']} {entry['condition'] or 'ifnone'} {entry['rise']} {entry['fall']}"
+                    for entry in found))
+    assert [entry["ifnone"] for entry in found] == [False, False, False, True, False, True]
+    assert (found[3]["rise"], found[3]["fall"]) == ("0.2510", "0.2344")
+    assert found[3]["value"] == "(0.2510, 0.2344)" and found[3]["condition"] == ""
+    assert (found[5]["rise"], found[5]["fall"]) == ("0.1000", "0.2000")
+
+
+def test_ifnone_of_one_edge_gives_it_to_both():
+    found = verilog.with_ifnone("CEL2_1", [path("A", "B", rise="0.3"), path("A", "~B", rise="0.2")])
+    assert found[-1]["value"] == "(0.3000, 0.3000)"
+
+
+def test_no_ifnone_beside_an_unconditional_or_edge_path():
+    plain = [path("A", "", rise="0.1", fall="0.2"), path("A", "B", rise="0.3", fall="0.4")]
+    edge = [path("CLK", "", rise="0.2", fall="0.3", edge=True)]
+    assert verilog.with_ifnone("X", plain) == plain
+    assert verilog.with_ifnone("DFF", edge) == edge
+
+
+def test_ifnone_of_paths_without_delays_fails():
+    with pytest.raises(CharError, match="paths from A to Q have no delay"):
+        verilog.with_ifnone("CEL2_1", [path("A", "B"), path("A", "~B")])

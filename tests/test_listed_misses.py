@@ -14,14 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 MISSES = [
     ("test_char_compare.py", "test_opensta_power_near_bench"),
     ("test_char_statetable.py", "test_reset_pulse_width_is_listed"),
-    ("test_char_statetable.py", "test_shipped_model_delays_q_when_every_input_rises_at_once"),
-    ("test_char_pulse.py", "test_low_pulse_of_liberty_width_stores_a_zero"),
 ]
 # the comparison bench's energy run needs the flip-flop and its load, and nothing else of build/
 KEPT_NETLISTS = ("DFF_TGMS_1", "INV_1")
 KEPT_TOOLS = ("ngspice",)
-# the reset pulse width and the low pulse storing a 0 are run at both corners
-CASES = 6
+# the reset pulse width miss is run at both corners
+CASES = 3
 
 
 def test_listed_miss_that_cannot_run_fails(tmp_path):

@@ -55,6 +55,8 @@ TINY = 1e-14
 
 SEARCHES = {("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
             ("pulse", "high"), ("pulse", "low")}
+# A pulse must write either value: DFF_TGMS_1's master takes a 0 more slowly than a 1
+STORED = (1, 0)
 STATUS = {1: "did not close to 1 ps within its step count", 2: "bracket did not hold after widening",
           3: "reference run with the data far from the edge did not switch Q, or the loading clock pulse "
              "did not store the starting state",
@@ -378,11 +380,12 @@ def sample_predictions(positions, samples):
     return found
 
 
-def waveform(kind, edge, vdd):
+def waveform(kind, edge, vdd, stored=1):
     """Sources, the control lines that place them for a trial value x, the edge of Q and its final level.
 
     The control lines set clock50 (the 50 % time of the clock edge that Q follows) and last (the end of
-    the last source edge). A larger x always passes: more setup, more hold, a wider pulse.
+    the last source edge). A larger x always passes: more setup, more hold, a wider pulse. A pulse
+    writes stored, which D takes before it after the loading clock pulse has stored the other value.
     """
     fast = fast_ramp()
     ready = init_end() + INIT_SETTLE
@@ -414,7 +417,8 @@ def waveform(kind, edge, vdd):
         base, peak = ("0", "'vpeak'") if edge == "high" else (high, f"'{high}-vpeak'")
         clock = (f"PWL({init_clock(vdd, high if edge == 'low' else '0')} {start} {base} "
                  f"'{start}+atop' {peak} '{start}+btop' {peak} '{start}+pend' {base})")
-        data = f"PWL(0 0 {number(ready)} 0 {number(ready + fast)} {high})"
+        old, new = number(vdd * (1 - stored)), number(vdd * stored)
+        data = f"PWL(0 {old} {number(ready)} {old} {number(ready + fast)} {new})"
         place = ["let share = (rclock + x) / (2 * rclock)",
                  "let share = share + (1 - share) * (share gt 1)",
                  f"let vpeak = {high} * share",
@@ -423,7 +427,7 @@ def waveform(kind, edge, vdd):
                  f"let clock50 = {start} + rclock / 2" + (" + x" if edge == "low" else ""),
                  "let pend = rclock + x", "alterparam vpeak = $&vpeak", "alterparam atop = $&atop",
                  "alterparam btop = $&btop", "alterparam pend = $&pend"]
-        final = 1
+        final = stored
     return clock, data, place, final
 
 
@@ -446,7 +450,7 @@ def last_edge(kind, phase_reference):
 
 
 def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_guess=0.0, count=None,
-                margin_list=None, limits=None, trial=None, allowance=None, points=None, guesses=None):
+                margin_list=None, limits=None, trial=None, allowance=None, points=None, guesses=None, stored=1):
     """One constraint table searched by bisection inside the ngspice control loop, one search per point.
 
     Each point first tries its guess, then the bracket end on the side where the boundary lies, and
@@ -455,6 +459,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     and trial replaces the transient with control lines that set delay and qend from x. points
     replaces the table's points and samples with others, as search_points gives them, and guesses
     gives each of those its own first trial in s in place of a prediction from the points before it.
+    stored is the value that a pulse writes.
     """
     if (kind, edge) not in SEARCHES:
         raise CharError(f"{cell.name}: no search {kind} {edge}")
@@ -486,7 +491,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     # which moved its setup by 5 ps, so setup and pulse points make their own.
     keys = [column if kind == "hold" else order for order, (_, column) in enumerate(positions)]
     slots = sorted(set(keys))
-    clock, data, place, final = waveform(kind, edge, vdd)
+    clock, data, place, final = waveform(kind, edge, vdd, stored)
     direction = "rise" if final else "fall"
     extreme = "max" if final else "min"
     crossed = f"qpeak gt {number(half)}" if final else f"qpeak lt {number(half)}"
@@ -494,7 +499,7 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
     tolerance = number(CORRECT_SHARE * vdd)
     floor = RESOLUTION if kind == "pulse" else None
 
-    title = f"{cell.name} {kind} {edge} search, {corner.name}"
+    title = f"{cell.name} {kind} {edge} search{f' storing a {stored}' if kind == 'pulse' else ''}, {corner.name}"
     lines = header(title, corner, [netlist])
     lines += [".param rclock=1e-10 rdata=1e-10 cstart=2e-9 dstart=2e-9 vpeak=1 atop=1e-10 btop=2e-10 pend=3e-10"]
     lines += supplies(corner)
@@ -654,8 +659,9 @@ def search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder, first_
               "  let found[point] = high",
               "  let point = point + 1",
               "end"] + control_end()
-    deck = Deck(f"{cell.name}.{kind}_{edge}", folder, lines_out(lines), len(points), fields)
+    deck = Deck(f"{cell.name}.{search_name(kind, edge, stored)}", folder, lines_out(lines), len(points), fields)
     deck.search = (kind, edge)
+    deck.stored = stored
     deck.positions = positions
     deck.slews = slews
     deck.limits = limits
@@ -670,8 +676,14 @@ def plan(cell, corner, netlist, netlist_ports, folder):
              pin_deck(cell, corner, netlist, netlist_ports, cell.data, folder / f"{cell.data}_power"),
              leakage_deck(cell, corner, netlist, netlist_ports, folder / "leakage")]
     for kind, edge in sorted(SEARCHES):
-        decks.append(search_deck(cell, corner, netlist, netlist_ports, kind, edge, folder / f"{kind}_{edge}"))
+        for stored in STORED if kind == "pulse" else (1,):
+            decks.append(search_deck(cell, corner, netlist, netlist_ports, kind, edge,
+                                     folder / search_name(kind, edge, stored), stored=stored))
     return decks
+
+
+def search_name(kind, edge, stored):
+    return f"pulse_{edge}_{stored}" if kind == "pulse" else f"{kind}_{edge}"
 
 
 def search_values(deck, run_points):
@@ -837,13 +849,13 @@ def results(cell, corner, decks, runs, area):
         figures["pin_power"] += [{"pin": pin, **entry} for entry in entries]
     figures["pins"][cell.clock]["clock"] = True
     figures["pins"][output] = {"direction": "output", "function": "IQ", "next_state": cell.next_state[output]}
-    tables = {}
+    tables, pulses = {}, {}
     for deck in decks:
         if not hasattr(deck, "search"):
             continue
         kind, edge = deck.search
         if kind == "pulse":
-            tables[deck.search] = searched(deck, runs[deck.label].points)
+            pulses.setdefault(edge, {})[deck.stored] = searched(deck, runs[deck.label].points)[0]
             continue
         tables[deck.search], guard, (shortfall, (data, clock)) = guarded(deck, runs[deck.label].points)
         print(f"guard: {corner.name}/{cell.name} {kind} {edge}: {guard * 1e3:.1f} ps, from {shortfall * 1e3:+.1f} ps "
@@ -851,6 +863,21 @@ def results(cell, corner, decks, runs, area):
     for kind in ("hold", "setup"):
         figures["constraints"].append({"pin": cell.data, "related": cell.clock, "type": f"{kind}_rising",
                                        "rise": tables[(kind, "rise")], "fall": tables[(kind, "fall")]})
-    figures["pulse_width"] = {"pin": cell.clock, "rise": tables[("pulse", "high")][0],
-                              "fall": tables[("pulse", "low")][0]}
+    widths = {}
+    for edge, by_value in pulses.items():
+        widths[edge] = wider(by_value)
+        print(f"pulse: {corner.name}/{cell.name} {edge}: " + ", ".join(
+            f"storing a {value} {' '.join(f'{width * 1e3:.0f}' for width in by_value[value])} ps"
+            for value in sorted(by_value)), flush=True)
+    figures["pulse_width"] = {"pin": cell.clock, "rise": widths["high"], "fall": widths["low"]}
     return figures
+
+
+def wider(by_value):
+    """The wider of the pulses that store each value, at every clock slew."""
+    if sorted(by_value) != sorted(STORED):
+        raise CharError(f"pulse widths storing {sorted(by_value)}, both of {sorted(STORED)} are needed")
+    widths = [by_value[value] for value in STORED]
+    if len({len(row) for row in widths}) != 1:
+        raise CharError(f"pulse widths of {[len(row) for row in widths]} clock slews do not match")
+    return [max(column) for column in zip(*widths)]

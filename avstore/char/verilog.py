@@ -155,10 +155,36 @@ def cell_model(library, name, path, load):
             # a group with one edge gives the one delay that its condition can show
             value = f"({delays['rise']}, {delays['fall']})" if len(delays) == 2 else next(iter(delays.values()))
             paths.append({"from": text(timing["related_pin"]), "to": pin_name, "edge": kind == "rising_edge",
-                          "data": register["next_state"] if register else "", "condition": condition,
+                          "ifnone": False, "data": register["next_state"] if register else "", "condition": condition,
                           "rise": delays.get("rise", ""), "fall": delays.get("fall", ""), "value": value})
-    return {"name": name, "inputs": inputs, "outputs": outputs, "paths": paths, "register": register,
-            "states": states, "ports": [output["name"] for output in outputs] + inputs}
+    return {"name": name, "inputs": inputs, "outputs": outputs, "paths": with_ifnone(name, paths),
+            "register": register, "states": states, "ports": [output["name"] for output in outputs] + inputs}
+
+
+def with_ifnone(name, paths):
+    """Paths with an ifnone path after the last conditional path of each input and output pair.
+
+    A simulator judges a path's condition on the inputs before a change, so when several inputs move
+    at once no condition may hold, and without an ifnone path the output would change with no delay.
+    The ifnone path carries the largest conditional delay of each output edge.
+    """
+    pairs = {}
+    for path in paths:
+        pairs.setdefault((path["from"], path["to"]), []).append(path)
+    result = []
+    for path in paths:
+        result.append(path)
+        group = pairs[(path["from"], path["to"])]
+        if path is not group[-1] or not all(entry["condition"] and not entry["edge"] for entry in group):
+            continue
+        delays = {edge: [float(entry[edge]) for entry in group if entry[edge]] for edge in ("rise", "fall")}
+        if not delays["rise"] and not delays["fall"]:
+            raise CharError(f"{name}: the paths from {path['from']} to {path['to']} have no delay")
+        largest = {edge: max(values or delays["fall" if edge == "rise" else "rise"]) for edge, values in delays.items()}
+        result.append({"from": path["from"], "to": path["to"], "edge": False, "data": "", "condition": "",
+                       "ifnone": True, "rise": f"{largest['rise']:.4f}", "fall": f"{largest['fall']:.4f}",
+                       "value": f"({largest['rise']:.4f}, {largest['fall']:.4f})"})
+    return result
 
 
 def render(name, liberty_path, template_dir=TEMPLATES):

@@ -23,11 +23,14 @@ module CEL2_1 (Q, A, B, RESET_B);
   specify
     if (~B & RESET_B) (A => Q) = 0.2344;
     if (B & RESET_B) (A => Q) = 0.2475;
+    ifnone (A => Q) = (0.2475, 0.2344);
     if (~A & RESET_B) (B => Q) = 0.2463;
     if (A & RESET_B) (B => Q) = 0.2647;
+    ifnone (B => Q) = (0.2647, 0.2463);
     if (~A & B) (RESET_B => Q) = 0.1228;
     if (A & ~B) (RESET_B => Q) = 0.1263;
     if (A & B) (RESET_B => Q) = (0.1950, 0.1173);
+    ifnone (RESET_B => Q) = (0.1950, 0.1263);
   endspecify
 endmodule
 `endcelldefine

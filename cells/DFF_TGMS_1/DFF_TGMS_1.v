@@ -21,7 +21,7 @@ module DFF_TGMS_1 (Q, CLK, D);
     $setuphold(posedge CLK, posedge D, 0.0790, -0.0010, notifier);
     $setuphold(posedge CLK, negedge D, 0.0810, 0.0270, notifier);
     $width(posedge CLK, 0.1240, 0, notifier);
-    $width(negedge CLK, 0.1320, 0, notifier);
+    $width(negedge CLK, 0.1650, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
