@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from avstore import rules as kit_rules
-from avstore.char import CharError, cells, centres, characterise, corners, deck, grid, liberty, run, verilog
+from avstore.char import CharError, cells, centres, characterise, corners, deck, grid, liberty, run, sequential, \
+    verilog
 from avstore.char.centres import Centre, ConstraintCentre
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -197,18 +198,44 @@ def test_stand_in_centre_against_a_deck_of_its_own(stand_in, tmp_path):
     assert first.simulated == pytest.approx(own, rel=0.01)
 
 
-def test_constraint_points_are_every_centre_and_edge_middle():
+def test_constraint_points_between_the_grid_and_below_it():
     index = [0.0186, 0.51636, 1.263, 2.5074]
     points = centres.constraint_points((index, index, None))
     slews = [pair for pair, _ in points]
     middles = centres.midpoints(index)
-    print(f"{len(points)} points, first {points[:2]}")
-    assert len(points) == 7 * 7 - 4 * 4
+    quarters = [index[0] + share * (index[1] - index[0]) for share in (0.25, 0.75)]
+    floor = centres.CHECK_FLOOR
+    print(f"{len(points)} points: {[(round(data * 1e3, 1), round(clock * 1e3, 1)) for data, clock in slews]} ps")
+    assert len(points) == len(set(slews)) == 7 * 7 - 4 * 4 - 8 + 16 + 3
     assert all((middle, middle) in slews for middle in middles)
-    assert all((data, middle) in slews for data in index for middle in middles)
-    assert all((middle, clock) in slews for clock in index for middle in middles)
+    assert all((data, middle) in slews for data in index for middle in middles[1:])
+    assert all((middle, clock) in slews for clock in index for middle in middles[1:])
+    assert not any((data, middles[0]) in slews or (middles[0], data) in slews for data in index)
+    assert all((data, quarter) in slews and (quarter, data) in slews for data in index for quarter in quarters)
+    assert {(floor, floor), (floor, middles[0]), (middles[0], floor)} <= set(slews)
     assert not any((data, clock) in slews for data in index for clock in index)
-    assert ((middles[0], middles[0]), (1, 1)) in points
+    assert floor < index[0] and floor != sequential.FLOOR_SLEW
+
+
+def test_constraint_table_reads_the_group_and_edge_asked_for(tmp_path):
+    """Four tables of distinct values: each search reads its own timing group and data edge."""
+    tables = {("setup_rising", "rise_constraint"): 0.1, ("setup_rising", "fall_constraint"): 0.2,
+              ("hold_rising", "rise_constraint"): 0.3, ("hold_rising", "fall_constraint"): 0.4}
+    groups = ""
+    for timing_type in ("setup_rising", "hold_rising"):
+        groups += f"timing () {{ related_pin : \"CLK\"; timing_type : {timing_type};\n"
+        for name in ("rise_constraint", "fall_constraint"):
+            value = tables[(timing_type, name)]
+            groups += (f"{name} (CONSTRAINT_4x4) {{ index_1 (\"0.01, 0.5\"); index_2 (\"0.01, 0.5\"); "
+                       f"values (\"{value}, {value}\", \"{value}, {value}\"); }}\n")
+        groups += "}\n"
+    path = tmp_path / "four.lib"
+    path.write_text(f"library (avstore) {{ cell (DFF_IPP_1) {{ pin (D) {{ direction : input;\n{groups}}} }} }}\n")
+    library = verilog.read(path)
+    for (kind, edge), (timing_type, name) in centres.CONSTRAINTS.items():
+        found = centres.constraint_table(library, "DFF_IPP_1", path, kind, edge)
+        print(f"{kind} {edge}: {found[2][0][0]} from {timing_type} {name}")
+        assert found[2] == [[tables[(timing_type, name)]] * 2] * 2
 
 
 def constraint_centre(listed, found):
@@ -217,7 +244,7 @@ def constraint_centre(listed, found):
 
 @pytest.mark.parametrize("listed, found, miss", [
     (0.1275, 0.1275, False), (0.1275, 0.1265, False), (0.1275, 0.1285, True), (-0.0100, -0.0090, True),
-    (-0.0100, -0.0110, False)])
+    (-0.0100, -0.0110, False), (-0.1458734, -0.145873, False), (-0.1458734, -0.145872, True)])
 def test_constraint_centre_fails_just_past_the_listed_time(listed, found, miss):
     entry = constraint_centre(listed, found)
     print(entry.line())
@@ -230,7 +257,7 @@ def test_summary_names_the_least_constraint_margin_in_either_order(order):
     entries = [unsafe, safe] if order == "first" else [safe, unsafe]
     lines = centres.summary([centre(0.100, 0.101)], entries)
     print("\n".join(lines))
-    assert "2 setup and hold points between the grid, 1 at which the cell fails" in lines[-2]
+    assert "2 setup and hold points between and below the grid points, 1 at which the cell fails" in lines[-2]
     assert "table 127.5 ps" in lines[-2] and "margin -15.0 ps" in lines[-2]
     assert lines[-1].startswith("centres: miss:") and "table 127.5 ps" in lines[-1]
 
@@ -249,18 +276,18 @@ def test_constraint_table_of_a_cell_without_setup_fails(tmp_path):
         centres.constraint_table(verilog.read(path), "DFF_IPP_1", path, "hold", "rise")
 
 
-def hold_between_grid_points(tmp_path, corner_name, slew):
-    """DFF_IPP_1's hold for D rising, read from the committed Liberty file at one data and clock slew,
-    then tried on the extracted cell as the first trial of a search."""
-    netlist = ROOT / "build" / "extracted" / "DFF_IPP_1.spice"
+def between_grid_points(tmp_path, name, kind, edge, corner_name, data, clock):
+    """A setup or hold read from the committed Liberty file at one data and clock slew in ns, then tried on
+    the extracted cell as the first trial of a search."""
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} not built; run make extract")
     path = ROOT / "lib" / f"avstore_{corner_name}.lib"
-    cell = cells.load("DFF_IPP_1")
+    cell = cells.load(name)
     try:
-        listed = centres.constraint_table(verilog.read(path), cell.name, path, "hold", "rise")
-        trial = centres.constraint_deck(cell, corners.get(corner_name), netlist, "hold", "rise", listed,
-                                        [((slew, slew), (1, 1))], tmp_path / "hold_rise")
+        listed = centres.constraint_table(verilog.read(path), cell.name, path, kind, edge)
+        trial = centres.constraint_deck(cell, corners.get(corner_name), netlist, kind, edge, listed,
+                                        [((data, clock), (1, 1))], tmp_path / f"{kind}_{edge}")
         return centres.constraint_found(cell, corner_name, trial, run.run_one(trial).points)[0]
     except CharError as error:
         pytest.fail(str(error))
@@ -269,6 +296,17 @@ def hold_between_grid_points(tmp_path, corner_name, slew):
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_ipp_hold_rise_between_grid_points(tmp_path, corner_name):
     """The cell stores its 0 with D rising at the hold time that OpenSTA reads at 267 ps data and clock slews."""
-    entry = hold_between_grid_points(tmp_path, corner_name, FIRST_CONSTRAINT_CENTRE)
+    entry = between_grid_points(tmp_path, "DFF_IPP_1", "hold", "rise", corner_name, FIRST_CONSTRAINT_CENTRE,
+                                FIRST_CONSTRAINT_CENTRE)
+    print(entry.line())
+    assert not entry.miss
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_tgms_setup_rise_at_a_data_slew_sample(tmp_path, corner_name):
+    """DFF_TGMS_1's setup bends along the data slew: at 267 ps of data and 516 ps of clock slew, where a
+    sample of the characterisation set the typical guard, the cell works at the value OpenSTA reads."""
+    entry = between_grid_points(tmp_path, "DFF_TGMS_1", "setup", "rise", corner_name, FIRST_CONSTRAINT_CENTRE,
+                                0.51636)
     print(entry.line())
     assert not entry.miss

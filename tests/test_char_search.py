@@ -119,6 +119,20 @@ def test_interpolate_past_edges(first, second, says):
     print(f"({first!r}, {second!r}): {error.value}")
 
 
+@pytest.mark.parametrize("first, second, expected", [
+    # half a first row segment below index_1: 1 - 0.5 * (3 - 1)
+    (0.05, 1.0, 0.0),
+    # the last row, three last column segments past index_2: 19 + 3 * 16
+    (0.4, 16.0, 67.0),
+    # a quarter below both: 1 - 0.5 * 2 - 0.25 * 1 + 0.5 * 0.25 * (5 - 3 - 2 + 1)
+    (0.05, 0.75, -0.125),
+])
+def test_interpolate_outside_on_the_end_segments(first, second, expected):
+    found = interpolate(INDEX_1, INDEX_2, VALUES, first, second, outside=True)
+    print(f"({first:g}, {second:g}) outside the table: {found:.12g}, by hand {expected:g}")
+    assert found == pytest.approx(expected, rel=1e-12, abs=1e-12)
+
+
 def test_interpolate_table_of_wrong_shape():
     with pytest.raises(SearchError, match="does not fit") as error:
         interpolate(INDEX_1, INDEX_2, [row[:-1] for row in VALUES], 0.1, 1.0)

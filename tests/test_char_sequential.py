@@ -222,27 +222,48 @@ def test_search_on_stand_in(tmp_path, cell, corner):
     assert setup == pytest.approx(CAPTURE_SETUP, abs=2e-12)
 
 
-def test_samples_lie_in_the_middle_of_the_first_interval():
+def test_samples_lie_in_the_middle_of_the_first_interval_and_below_the_index():
     slews = grid.constraint_slews()
     middle = (slews[0] + slews[1]) / 2
     samples = sequential.sample_points("hold")
     print(f"samples at {[(round(data * 1e3, 2), round(clock * 1e3, 2)) for (data, clock), _ in samples]} ps")
-    assert len(samples) == 2 * len(slews)
+    assert len(samples) == 2 * len(slews) + 1
     assert all(clock == middle and column == 0.5 for (_, clock), (_, column) in samples[:len(slews)])
-    assert all(data == middle and row == 0.5 for (data, _), (row, _) in samples[len(slews):])
+    assert all(data == middle and row == 0.5 for (data, _), (row, _) in samples[len(slews):-1])
+    assert samples[-1] == ((sequential.FLOOR_SLEW, sequential.FLOOR_SLEW), (-0.5, -0.5))
+    assert sequential.FLOOR_SLEW < slews[0]
     assert sequential.sample_points("pulse") == []
 
 
 def test_sample_guess_is_the_line_through_its_neighbours():
     points = sequential.search_points("setup")
     positions = [position for _, position in points]
-    samples = sequential.sample_points("setup")
+    samples = sequential.sample_points("setup")[:-1]
     predicted = sequential.sample_predictions(positions, samples)
     print(f"sample terms {[terms for terms, _ in predicted]}")
     for (_, (row, column)), (terms, margin) in zip(samples, predicted):
         neighbours = {(row, 0), (row, 1)} if column == 0.5 else {(0, column), (1, column)}
         assert {positions[order] for order in terms} == neighbours
         assert sorted(terms.values()) == [0.5, 0.5] and margin == sequential.SAMPLE_MARGIN
+
+
+def test_floor_sample_is_guessed_as_the_table_reads_below_the_index():
+    """On a table bilinear in the two slews, the floor sample's guess is the table's extrapolation there."""
+    points = sequential.search_points("hold")
+    positions = [position for _, position in points]
+    floor = sequential.sample_points("hold")[-1]
+    (terms, _), = sequential.sample_predictions(positions, [floor])
+
+    def table(data, clock):
+        return 0.05 + 0.2 * data - 0.15 * clock + 0.04 * data * clock
+    values = {position: table(data, clock) for (data, clock), position in points}
+    guess = sum(weight * values[positions[order]] for order, weight in terms.items())
+    slews = grid.constraint_slews()
+    listed = [[table(data, clock) for clock in slews] for data in slews]
+    read = interpolate(slews, slews, listed, *floor[0], outside=True)
+    print(f"floor sample {floor[0]}: guess {guess:.9f} ns, table read outside {read:.9f} ns, "
+          f"exact {table(*floor[0]):.9f}")
+    assert len(terms) == 4 and guess == pytest.approx(read, abs=1e-12) == pytest.approx(table(*floor[0]), abs=1e-12)
 
 
 def test_sample_without_its_neighbours_fails():
@@ -258,11 +279,17 @@ class SearchDeck:
 
 
 def sampled(shortfalls):
-    """A 2 x 2 table of 100, 200, 300 and 400 ps with one sample on each of its two edges of the first
-    clock interval, each lying the given amount in s above the line between its neighbours."""
-    slews = [(0.1, 0.1), (0.1, 0.3), (0.3, 0.1), (0.3, 0.3), (0.1, 0.2), (0.3, 0.2)]
-    positions = [(0, 0), (0, 1), (1, 0), (1, 1), (0, 0.5), (1, 0.5)]
-    values = [100e-12, 200e-12, 300e-12, 400e-12, 150e-12 + shortfalls[0], 350e-12 + shortfalls[1]]
+    """A 2 x 2 table of 100, 200, 300 and 400 ps over slews of 0.1 and 0.3 ns, with samples each lying
+    the given amount in s above what the table reads there: one on each of its two rows at 0.2 ns of
+    clock slew, then, where more shortfalls are given, one on its first column at 0.2 ns of data slew
+    and one at 0.05 ns on both pins, below the index."""
+    slews = [(0.1, 0.1), (0.1, 0.3), (0.3, 0.1), (0.3, 0.3), (0.1, 0.2), (0.3, 0.2), (0.2, 0.1), (0.05, 0.05)]
+    positions = [(0, 0), (0, 1), (1, 0), (1, 1), (0, 0.5), (1, 0.5), (0.5, 0), (-0.5, -0.5)]
+    # the table is 100 ps + 1000 ps/ns of data slew + 500 ps/ns of clock slew less 50 ps, read outside too
+    reads = [150e-12, 350e-12, 200e-12, 25e-12]
+    count = 4 + len(shortfalls)
+    slews, positions = slews[:count], positions[:count]
+    values = [100e-12, 200e-12, 300e-12, 400e-12] + [read + shortfall for read, shortfall in zip(reads, shortfalls)]
     points = [{"point": float(index), "value": value, "low": value - 1e-12, "reference": 2e-10, "steps": 3.0,
                "runs": 5.0, "status": 0.0} for index, value in enumerate(values)]
     return SearchDeck(slews, positions), points
@@ -270,8 +297,11 @@ def sampled(shortfalls):
 
 @pytest.mark.parametrize("shortfalls, guard, where", [
     ((12e-12, 5e-12), 16e-12, (0.1, 0.2)), ((5e-12, 12e-12), 16e-12, (0.3, 0.2)),
-    ((-0.5e-12, -3e-12), 4e-12, (0.1, 0.2)), ((0.5e-12, -3e-12), 4.5e-12, (0.1, 0.2))],
-    ids=["first_larger", "second_larger", "both_below", "just_above"])
+    ((-0.5e-12, -3e-12), 4e-12, (0.1, 0.2)), ((0.5e-12, -3e-12), 4.5e-12, (0.1, 0.2)),
+    ((2e-12, 3e-12, 9e-12), 13e-12, (0.2, 0.1)), ((9e-12, 3e-12, 2e-12), 13e-12, (0.1, 0.2)),
+    ((2e-12, 3e-12, -1e-12, 7e-12), 11e-12, (0.05, 0.05)), ((2e-12, 3e-12, 8e-12, 7e-12), 12e-12, (0.2, 0.1))],
+    ids=["first_larger", "second_larger", "both_below", "just_above", "data_axis_larger", "data_axis_smaller",
+         "floor_larger", "floor_smaller"])
 def test_guard_is_the_largest_shortfall_plus_its_margin(shortfalls, guard, where):
     deck, points = sampled(shortfalls)
     table, found, (shortfall, place) = sequential.guarded(deck, points)
@@ -309,7 +339,7 @@ def test_guarded_hold_table_on_a_concave_stand_in(tmp_path, cell, corner):
     slews = grid.constraint_slews()
     exact = [(-2e-11 + 4e-10 * (clock * 1e-9 / 0.6 / 1e-9) ** 0.5) * 1e9 for (_, clock), position
              in zip(deck.slews, deck.positions) if not sequential.on_grid(position)]
-    read = [interpolate(slews, slews, table, data, clock) for (data, clock), position
+    read = [interpolate(slews, slews, table, data, clock, outside=True) for (data, clock), position
             in zip(deck.slews, deck.positions) if not sequential.on_grid(position)]
     print(f"guard {guard * 1e3:.2f} ps from {shortfall * 1e3:+.2f} ps at {where}; samples read "
           f"{[round(value * 1e3, 1) for value in read]} ps against {[round(value * 1e3, 1) for value in exact]} ps; "
@@ -340,12 +370,14 @@ def test_recorded_search_output(tmp_path):
     assert points[0]["value"] == pytest.approx(8.72852e-11)
 
 
-@pytest.mark.parametrize("low, closed", [("9.97636E-11", True), ("9.97536E-11", False)],
-                         ids=["one_ps_across_a_decade", "one_ps_and_10_fs"])
-def test_bracket_printed_across_a_decade(tmp_path, low, closed):
-    """A 1 ps bracket from 99.76 to 100.76 ps reads 1.0004 ps wide in ngspice's six digits and closes;
-    one 10 fs wider does not."""
-    line = f"avstore point=0 value=1.00764E-10 low={low} reference=5.37658E-10 steps=3 runs=5 status=0"
+@pytest.mark.parametrize("value, low, closed", [
+    ("1.00764E-10", "9.97636E-11", True), ("1.00764E-10", "9.97536E-11", False),
+    ("1.00051E-09", "9.99505E-10", True), ("1.00052E-09", "9.99505E-10", False)],
+    ids=["one_ps_across_100_ps", "one_ps_and_10_fs", "one_ps_across_1_ns", "one_ps_and_15_fs"])
+def test_bracket_printed_across_a_decade(tmp_path, value, low, closed):
+    """A 1 ps bracket from 99.76 to 100.76 ps reads 1.0004 ps wide in ngspice's six digits, and one from
+    999.5054 to 1000.5054 ps 1.005 ps: both close. Brackets 10 fs and 15 fs wider do not."""
+    line = f"avstore point=0 value={value} low={low} reference=5.37658E-10 steps=3 runs=5 status=0"
     output = "\n".join(line if text.startswith("avstore ") else text for text in recorded_text().split("\n"))
     deck = recorded_deck(tmp_path)
     points, _ = run.parse(deck, output, "", 0)
@@ -353,7 +385,7 @@ def test_bracket_printed_across_a_decade(tmp_path, low, closed):
     print(f"value {points[0]['value']:.6g} s, low {points[0]['low']:.6g} s, "
           f"{(points[0]['value'] - points[0]['low']) * 1e12:.5f} ps apart")
     if closed:
-        assert sequential.searched(deck, points)[0][0] == pytest.approx(0.100764)
+        assert sequential.searched(deck, points)[0][0] == pytest.approx(float(value) * 1e9)
     else:
         with pytest.raises(CharError, match="wider than 1 ps"):
             sequential.searched(deck, points)

@@ -20,6 +20,8 @@ SHARE = 0.05
 FLOOR_NS = 0.002
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TABLE_KINDS = ("combinational", "flipflop", "statetable")
+# below the constraint index, where OpenSTA extrapolates, and off the characterisation's own floor sample
+CHECK_FLOOR = 0.0005
 # constraint tables of a flip-flop's data pin, by search
 CONSTRAINTS = {("setup", "rise"): ("setup_rising", "rise_constraint"),
                ("setup", "fall"): ("setup_rising", "fall_constraint"),
@@ -83,7 +85,8 @@ class ConstraintCentre:
 
     @property
     def miss(self):
-        return self.margin < -1e-9
+        # both values pass through ngspice's six-digit print
+        return self.margin < -(sequential.printed(self.listed) + sequential.printed(self.found))
 
     def line(self):
         verdict = "the cell fails there" if self.miss else "the cell works there"
@@ -151,17 +154,31 @@ def between(index):
 
 
 def constraint_points(listed):
-    """(data, clock) slews in ns, with positions, of every centre and edge middle of a constraint table's cells."""
-    rows, columns = between(listed[0]), between(listed[1])
-    return [((data, clock), (row, column)) for row, (data, data_own) in enumerate(rows)
-            for column, (clock, clock_own) in enumerate(columns) if not (data_own and clock_own)]
+    """(data, clock) slews in ns, with positions, at which a setup or hold table is checked.
+
+    They are the centre and the middle of every edge of every table cell, less the middles of the
+    first slew interval on the grid lines, which the characterisation samples itself; the quarter
+    points of that interval on every row and column; and three points at CHECK_FLOOR, below the
+    index. A position numbers the point's data and clock slews among all the points' own.
+    """
+    index_1, index_2 = listed[0], listed[1]
+    first_1, first_2 = (index_1[0] + index_1[1]) / 2, (index_2[0] + index_2[1]) / 2
+    pairs = [(data, clock) for data, data_own in between(index_1) for clock, clock_own in between(index_2)
+             if not (data_own and clock_own) and not (data_own and clock == first_2)
+             and not (clock_own and data == first_1)]
+    for share in (0.25, 0.75):
+        pairs += [(data, index_2[0] + share * (index_2[1] - index_2[0])) for data in index_1]
+        pairs += [(index_1[0] + share * (index_1[1] - index_1[0]), clock) for clock in index_2]
+    pairs += [(CHECK_FLOOR, CHECK_FLOOR), (CHECK_FLOOR, first_2), (first_1, CHECK_FLOOR)]
+    data_slews, clock_slews = sorted({data for data, _ in pairs}), sorted({clock for _, clock in pairs})
+    return [((data, clock), (data_slews.index(data), clock_slews.index(clock))) for data, clock in pairs]
 
 
 def constraint_deck(cell, corner, netlist, kind, edge, listed, points, folder):
     """A search at each point, as constraint_points gives them, starting from the value read from listed there."""
     index_1, index_2, rows = listed
     slews = [pair for pair, _ in points]
-    guesses = [interpolate(index_1, index_2, rows, data, clock) * 1e-9 for data, clock in slews]
+    guesses = [interpolate(index_1, index_2, rows, data, clock, outside=True) * 1e-9 for data, clock in slews]
     deck = sequential.search_deck(cell, corner, netlist, netlist_ports(netlist, cell.name), kind, edge, folder,
                                   points=points, guesses=guesses)
     deck.guesses = guesses
@@ -169,8 +186,7 @@ def constraint_deck(cell, corner, netlist, kind, edge, listed, points, folder):
 
 
 def constraint_plan(names, corner, build, libraries):
-    """Searches at the centre and the edge middles of every cell of every setup and hold table, as (cell, deck)
-    pairs.
+    """Searches at the points of constraint_points in every setup and hold table, as (cell, deck) pairs.
 
     libraries maps the corner name to (path, parsed library); the centres follow each table's own index.
     """
@@ -343,8 +359,8 @@ def summary(compared, constraints=()):
     for (name, corner_name), entries in groups.items():
         least = min(entries, key=lambda entry: entry.margin)
         misses = sum(entry.miss for entry in entries)
-        lines.append(f"centres: {name} {corner_name}: {len(entries)} setup and hold points between the grid, "
-                     f"{misses} at which the cell fails; least margin {least.line()}")
+        lines.append(f"centres: {name} {corner_name}: {len(entries)} setup and hold points between and below "
+                     f"the grid points, {misses} at which the cell fails; least margin {least.line()}")
     for entry in constraints:
         if entry.miss:
             lines.append(f"centres: miss: {entry.line()}")

@@ -37,22 +37,23 @@ def bisect(passes, low, high, resolution, max_steps=40):
     return low, high
 
 
-def _segment(index, value, name):
+def _segment(index, value, name, outside=False):
     if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
         raise SearchError(f"{name} index {index} is not rising with two points or more")
-    if not index[0] <= value <= index[-1]:
+    if not outside and not index[0] <= value <= index[-1]:
         raise SearchError(f"{name} {value:g} lies outside the table, [{index[0]:g}, {index[-1]:g}]")
     position = min(max(bisection.bisect_right(index, value) - 1, 0), len(index) - 2)
     share = (value - index[position]) / (index[position + 1] - index[position])
     return position, share
 
 
-def interpolate(index_1, index_2, values, first, second):
-    """Bilinear lookup in a table, never outside its indices."""
+def interpolate(index_1, index_2, values, first, second, outside=False):
+    """Bilinear lookup in a table. A point outside the indices fails, or with outside is read on the
+    straight line through the two end points, as OpenSTA extrapolates."""
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise SearchError(f"table of {len(values)} rows does not fit indices of {len(index_1)} x {len(index_2)}")
-    row, row_share = _segment(index_1, first, "index_1 value")
-    column, column_share = _segment(index_2, second, "index_2 value")
+    row, row_share = _segment(index_1, first, "index_1 value", outside)
+    column, column_share = _segment(index_2, second, "index_2 value", outside)
     top = values[row][column] * (1 - column_share) + values[row][column + 1] * column_share
     bottom = values[row + 1][column] * (1 - column_share) + values[row + 1][column + 1] * column_share
     return top * (1 - row_share) + bottom * row_share

@@ -38,18 +38,19 @@ LINE_MARGIN = 128e-12
 GIVEN_MARGIN = 16e-12
 # Setup and hold bend between the grid points, most in the first slew interval, where bilinear
 # interpolation read DFF_IPP_1's hold 15 ps short of the cell's own. Each table is searched also
-# at the middle of that interval on every row and column, from its neighbours' line plus
-# SAMPLE_OFFSET, and lifted by the largest shortfall found there plus GUARD_MARGIN. On an 11 x 11 map
-# of both flip-flops at both corners, the largest shortfall left between the samples was 2.3 ps.
+# at the middle of that interval on every row and column, and at FLOOR_SLEW on both pins, below the
+# index, where OpenSTA extrapolates (an ideal clock has no slew). Each sample starts from the value
+# that the table gives there plus SAMPLE_OFFSET, and the table is lifted by the largest shortfall
+# found plus GUARD_MARGIN. On an 11 x 11 map of both flip-flops at both corners, the largest
+# shortfall left between the middle samples was 2.3 ps.
 SAMPLE_OFFSET = 8e-12
 SAMPLE_MARGIN = 16e-12
 GUARD_MARGIN = 4e-12
+FLOOR_SLEW = 0.001
 MARGIN_FLOOR = 20e-12
 MARGIN_SHARE = 0.3
 MAX_WIDEN = 4
 TERMS = 5
-# ngspice prints six digits, so a 1 ps bracket across a decade (99.76 to 100.76 ps) can read 0.5 fs wider
-PRINTED = 1e-15
 # PWL corners of a clipped pulse need distinct times
 TINY = 1e-14
 
@@ -358,25 +359,35 @@ def search_points(kind):
 
 def sample_points(kind):
     """Points of a setup or hold table in the middle of the first slew interval of every row and column,
-    with positions half way between the table's; a pulse width has none."""
+    with positions half way between the table's, and one at FLOOR_SLEW on both pins, at position
+    (-0.5, -0.5); a pulse width has none."""
     slews = grid.constraint_slews()
     if kind == "pulse":
         return []
     middle = (slews[0] + slews[1]) / 2
     along_rows = [((slews[row], middle), (row, 0.5)) for row in range(len(slews))]
     along_columns = [((middle, slews[column]), (0.5, column)) for column in range(len(slews))]
-    return along_rows + along_columns
+    return along_rows + along_columns + [((FLOOR_SLEW, FLOOR_SLEW), (-0.5, -0.5))]
 
 
 def sample_predictions(positions, samples):
-    """Each sample guessed on the line through its two neighbours, which bilinear interpolation gives there."""
+    """Each sample guessed as the table reads there: a middle sample on the line through its two
+    neighbours, the floor sample on the plane of the first table cell, extended."""
+    slews = grid.constraint_slews()
     index = {position: order for order, position in enumerate(positions)}
     found = []
-    for _, (row, column) in samples:
-        neighbours = ((row, 0), (row, 1)) if column == 0.5 else ((0, column), (1, column))
-        if any(neighbour not in index for neighbour in neighbours):
+    for (data, clock), (row, column) in samples:
+        if column == 0.5:
+            weights = {(row, 0): 0.5, (row, 1): 0.5}
+        elif row == 0.5:
+            weights = {(0, column): 0.5, (1, column): 0.5}
+        else:
+            across, down = ((value - slews[0]) / (slews[1] - slews[0]) for value in (clock, data))
+            weights = {(0, 0): (1 - down) * (1 - across), (0, 1): (1 - down) * across,
+                       (1, 0): down * (1 - across), (1, 1): down * across}
+        if any(neighbour not in index for neighbour in weights):
             raise CharError(f"sample at table position ({row}, {column}) has no searched neighbours")
-        found.append(({index[neighbour]: 0.5 for neighbour in neighbours}, SAMPLE_MARGIN))
+        found.append(({index[neighbour]: weight for neighbour, weight in weights.items()}, SAMPLE_MARGIN))
     return found
 
 
@@ -700,10 +711,15 @@ def search_values(deck, run_points):
             raise CharError(f"{where}: search {STATUS.get(status, f'status {status}')}, "
                             f"{values['steps']:g} steps of {deck.limits[index]} in {values['runs']:g} runs, "
                             f"bracket [{values['low']:.4g}, {values['value']:.4g}] s")
-        if values["value"] - values["low"] > RESOLUTION + PRINTED:
+        if values["value"] - values["low"] > RESOLUTION + printed(values["value"]) + printed(values["low"]):
             raise CharError(f"{where}: bracket [{values['low']:.4g}, {values['value']:.4g}] s is wider than 1 ps")
         found.append(values["value"] * 1e9)
     return found
+
+
+def printed(value):
+    """The most by which ngspice's print of a value, to six significant digits, is off it."""
+    return 0.5 * 10 ** (math.floor(math.log10(abs(value))) - 5) if value else 0.0
 
 
 def on_grid(position):
@@ -724,14 +740,14 @@ def searched(deck, run_points):
 def guarded(deck, run_points):
     """A setup or hold table lifted by its guard, the guard in ns, and the sample that set it.
 
-    The guard is the largest amount by which a sample lies above the bilinear interpolation of the
-    searched table, or nothing where every sample lies on or below it, plus GUARD_MARGIN.
+    The guard is the largest amount by which a sample lies above the searched table, read as OpenSTA
+    reads it, or nothing where every sample lies on or below it, plus GUARD_MARGIN.
     """
     found = search_values(deck, run_points)
     table = searched(deck, run_points)
     index_1 = sorted({data for (data, _), position in zip(deck.slews, deck.positions) if on_grid(position)})
     index_2 = sorted({clock for (_, clock), position in zip(deck.slews, deck.positions) if on_grid(position)})
-    shortfalls = [(value - interpolate(index_1, index_2, table, data, clock), (data, clock))
+    shortfalls = [(value - interpolate(index_1, index_2, table, data, clock, outside=True), (data, clock))
                   for (data, clock), position, value in zip(deck.slews, deck.positions, found)
                   if not on_grid(position)]
     if not shortfalls:

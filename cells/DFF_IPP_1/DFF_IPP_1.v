@@ -18,8 +18,8 @@ module DFF_IPP_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q : D)) = (0.4099, 0.3350);
-    $setuphold(posedge CLK, posedge D, -0.0800, 0.1520, notifier);
-    $setuphold(posedge CLK, negedge D, -0.1070, 0.2470, notifier);
+    $setuphold(posedge CLK, posedge D, -0.0780, 0.1520, notifier);
+    $setuphold(posedge CLK, negedge D, -0.1020, 0.2470, notifier);
     $width(posedge CLK, 0.1980, 0, notifier);
     $width(negedge CLK, 0.1690, 0, notifier);
   endspecify
