@@ -550,6 +550,51 @@ These faults were found by simulating the shipped Liberty files and Verilog mode
      - Pulse widths searched storing both values; ``ifnone`` paths added.
      - tests/test_char_pulse.py; tests/test_char_statetable.py
 
+Review of the setup and hold guard
+----------------------------------
+
+The guard on the setup and hold tables, the check between their grid points and the run counts that they change were reviewed by one more reviewer, given only the statement of work, the plan and a list of the changes, who searched 470 points of both flip-flops in a clone. It reported two serious faults, two moderate ones and two minor ones, and found no point inside the index at which the cell fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 31 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - G1
+     - The tests passed with the guard blind to the samples at 267 ps of data slew, which set DFF_TGMS_1's setup guards, and with the check reading the other data edge's table.
+     - serious
+     - Guard cases in which a data-slew sample sets the guard, in both orders; DFF_TGMS_1's setup tried on the extracted cell at such a sample; a table of four distinct values for the check's reader.
+     - tests/test_char_sequential.py, tests/test_char_centres.py
+   * - G2
+     - Below the index OpenSTA extrapolates, and an ideal clock has no slew. At 1 ps of data and clock slew DFF_IPP_1's setup for D falling read -97.79 ps at typ_1p20V_25C, where the cell fails.
+     - serious
+     - A ninth sample at 1 ps on both pins, read as OpenSTA extrapolates, counts in the guard.
+     - tests/test_char_sequential.py; ``make centres`` below the index
+   * - G3
+     - Eight of the check's 33 points a table were the characterisation's own samples, and it had no point off 267 ps in the first slew interval or below the index.
+     - moderate
+     - The check leaves the samples out and adds the quarter points of the first interval and three points at 0.5 ps of slew.
+     - ``make centres``
+   * - G4
+     - The centre check's count of 6000 runs stops it at the next flip-flop.
+     - moderate
+     - The count is sized for the twelve cells.
+     - avstore/char/budget.toml
+   * - G5
+     - The 1 fs allowance for ngspice's six digits covers values near 100 ps only. A 1 ps bracket from 999.5 ps reads 1.005 ps wide and fails the step, and a listed value rounded for ngspice gave a false miss of 0.35 fs.
+     - minor
+     - Both allow half a unit in the sixth digit of each value.
+     - tests/test_char_sequential.py, tests/test_char_centres.py
+   * - G6
+     - The README said that one sample of DFF_IPP_1's setup lay above its table, where two do, and gave a map of slews that is not in the repository.
+     - minor
+     - Mended, and the map is named as one not kept.
+     - README.md
+
 Cases from the second review of the plan
 ----------------------------------------
 

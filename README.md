@@ -138,16 +138,16 @@ The transient's maximum step is 5 ps. Against a 1 ps step, on INV_1 at the typic
 | DFF_IPP_1 | 196 | -0.9 %, CLK to Q cell_fall at 1876 ps and 8.3 fF | -0.8 %, same point |
 | CEL2_1 | 784 | +3.5 %, B to Q fall_transition when !A&RESET_B at 1876 ps and 42.4 fF | +3.6 %, the same table at 462 ps and 1.6 fF |
 
-TIEHL has no delay table. One centre of INV_4 at each corner is a miss, at 1.03 and 1.01 of its allowance, in the widest slew interval (1244 to 2507 ps). It stands on signoff/pending (unmet:centres:INV_4). Every other centre is within its allowance. These figures come from `make centres` on the code of commit 2321646, which took 2804 s of CPU for both corners, most of it in the setup and hold searches below.
+TIEHL has no delay table. One centre of INV_4 at each corner is a miss, at 1.03 and 1.01 of its allowance, in the widest slew interval (1244 to 2507 ps). It stands on signoff/pending (unmet:centres:INV_4). Every other centre is within its allowance. These figures come from `make centres` on the code of commit e09cc02, which took 3127 s of CPU for both corners, most of it in the setup and hold searches below.
 
-A flip-flop's setup and hold tables are checked between their grid points too, at the centre and at the middle of every edge of every table cell (33 points a table). At each point the check searches the cell's own setup or hold, with the characterisation's definition and deck, taking the value that OpenSTA interpolates from the Liberty file as its first trial, and the point is a miss when the cell fails at that value. tests/test_char_centres.py tries DFF_IPP_1's hold for D rising at 267 ps data and clock slews, the centre of the first table cell, on the committed Liberty files at both corners.
+A flip-flop's setup and hold tables are checked between their grid points too, and below them, 44 points a table. They are the centre and the middle of every edge of every table cell, less the middles of the first slew interval on the grid lines, which the characterisation samples itself (see below), the quarter points of that interval on every row and column, and three points at 0.5 ps of slew on one pin or both, where OpenSTA extrapolates the table. At each point the check searches the cell's own setup or hold, with the characterisation's definition and deck, taking the value that OpenSTA reads from the Liberty file as its first trial, and the point is a miss when the cell fails at that value. tests/test_char_centres.py tries DFF_IPP_1's hold for D rising at 267 ps data and clock slews, the centre of the first table cell, on the committed Liberty files at both corners.
 
 | cell | corner | points | least margin |
 |---|---|---|---|
-| DFF_TGMS_1 | typ_1p20V_25C | 132 | +4.0 ps, setup for D falling at 267 ps data and 18.6 ps clock slew |
-| DFF_TGMS_1 | slow_1p08V_125C | 132 | +4.0 ps, hold for D rising at 18.6 ps data and 267 ps clock slew |
-| DFF_IPP_1 | typ_1p20V_25C | 132 | +3.0 ps, setup for D falling at 1885 ps data and 2507 ps clock slew |
-| DFF_IPP_1 | slow_1p08V_125C | 132 | +4.0 ps, setup for D falling at 1885 ps data and 1263 ps clock slew |
+| DFF_TGMS_1 | typ_1p20V_25C | 176 | +1.0 ps, setup for D rising at 267 ps data and 0.5 ps clock slew |
+| DFF_TGMS_1 | slow_1p08V_125C | 176 | +3.0 ps, hold for D rising at 0.5 ps data and 267 ps clock slew |
+| DFF_IPP_1 | typ_1p20V_25C | 176 | +1.0 ps, hold for D rising at 0.5 ps data and 267 ps clock slew |
+| DFF_IPP_1 | slow_1p08V_125C | 176 | +1.0 ps, hold for D rising at 0.5 ps data and 267 ps clock slew |
 
 The margin is the Liberty value less the least time at which the cell works, so the cell works at every one of these points. These figures come from the same run as the table above.
 
@@ -155,16 +155,16 @@ A combinational arc is simulated at every state of the other inputs that lets it
 
 A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low (each the wider of the pulses that store a 0 and a 1), the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a guess made from the points before it. A point with three searched neighbours is guessed on the plane through them, corrected from the third row on by the change across the row above, scaled to its own slew step, and its bracket reaches 8 ps to either side. A point in line with the two points before it, along the first row or down a column, is guessed on the straight line through them, 128 ps to either side, and any other point from the point before it, in a bracket that grows with the slew change. Every half width is a power of two of 1 ps, so bisection ends at exactly 1 ps. A search tries its guess first and then the bracket end on the side where the boundary lies, and an end that does not hold is moved twice as far out, up to four times a point and as many times in a table as it has points, plus four. A hold search makes its reference run once for each clock slew, because the run stops before its far data edge. A pulse-width search is made twice at each clock slew, once storing a 1 and once a 0, with D taking the new value before the pulse and after the loading clock pulse has stored the other, because DFF_TGMS_1's master takes a 0 more slowly than a 1. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1, which moved its setup time by 5 ps, so each setup point makes its own. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named.
 
-Setup and hold bend between the grid points, most in the first slew interval (18.6 to 516 ps), where bilinear interpolation on the searched values alone read DFF_IPP_1's hold for D rising 15 ps earlier than the cell's own. Each setup and hold table is therefore also searched at the middle of its first slew interval on every row and every column, eight samples, each guessed on the line through its two neighbours plus 8 ps. Every value of the table is then raised by the table's guard, which is the largest amount by which a sample lies above the interpolated table (nothing when none does) plus 4 ps. The 4 ps cover the bends between the samples, which reached 2.3 ps on a map of 11 by 11 slews of both flip-flops at both corners, searched once with these decks. A table's values thus lie up to its guard after the cell's own setup or hold at the grid points, on the safe side. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews, guards included.
+Setup and hold bend between the grid points, most in the first slew interval (18.6 to 516 ps), where bilinear interpolation on the searched values alone read DFF_IPP_1's hold for D rising 15 ps earlier than the cell's own. Each setup and hold table is therefore also searched at the middle of its first slew interval on every row and every column, and at 1 ps of slew on both pins, below the index, where OpenSTA extrapolates the table (an ideal clock has no slew at all). Each of these nine samples starts from the value that the table gives there, plus 8 ps. Every value of the table is then raised by the table's guard, which is the largest amount by which a sample lies above the table as OpenSTA reads it (nothing when none does) plus 4 ps. The 4 ps cover the bends between the middle samples, which reached 2.3 ps on a map of 11 by 11 slews of both flip-flops at both corners, searched once with these decks while the guard was designed and not kept in the repository. A table's values thus lie up to its guard after the cell's own setup or hold at the grid points, on the safe side. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews, guards included.
 
 | cell | corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling |
 |---|---|---|---|---|---|
 | DFF_TGMS_1 | typ_1p20V_25C | 21 ps | 19 ps | 20 ps | 20 ps |
 | DFF_TGMS_1 | slow_1p08V_125C | 18 ps | 17 ps | 23 ps | 15 ps |
-| DFF_IPP_1 | typ_1p20V_25C | 4 ps | 4 ps | 21 ps | 20 ps |
-| DFF_IPP_1 | slow_1p08V_125C | 7 ps | 4 ps | 22 ps | 21 ps |
+| DFF_IPP_1 | typ_1p20V_25C | 6 ps | 9 ps | 21 ps | 20 ps |
+| DFF_IPP_1 | slow_1p08V_125C | 7 ps | 8 ps | 22 ps | 21 ps |
 
-These guards come from the characterisation on the code of commit 2321646, which prints them. DFF_IPP_1's setup lies below the line between its grid points at every sample but one, so most of its guards are the 4 ps alone.
+These guards come from the characterisation on the code of commit e09cc02, which prints them. DFF_IPP_1's setup bends the other way inside the index, and its four guards are set by the sample below it. The flip-flops' other guards are set by the middle samples.
 
 A statetable cell (CEL2_1) has no function of its inputs alone, so every run first walks the inputs from a vector whose state the table forces, one input at a time, to the vector and state it measures. An arc is simulated wherever one edge of an input moves the state, each side state in a timing group of its own with its `when` and only the edges that it shows: A and B each have a rising group (the other input high) and a falling one (the other input low), and RESET_B has a group for A and B high with both edges and a falling group for each state in which A and B differ with Q stored high. The Verilog model turns each group into a conditional path, and gives each input an `ifnone` path with the largest of its conditional delays for each edge of Q. A simulator judges a condition on the inputs before a change, so when several inputs move together no condition may hold, and Q would then change with no delay. Each input also gets its internal energy in every state in which it rises and falls with Q held, after one conditioning pulse, because a node that floats at the operating point (the reset stack's middle node) would otherwise charge on the first edge. Leakage is taken in every stable state, held for 2 us as for the flip-flops. The configuration gives `signoff` a vector sequence that passes through every arc and toggles each input twice in one state.
 
@@ -231,17 +231,17 @@ CI must finish within an hour on two cores, and the hour is shared out among the
 | margin | 4 min | | |
 | whole run | 60 min | 1640 s | 46 % |
 
-The install time is mostly pip downloading the Python packages. The comparison bench (`make compare`) and the centre check of the Liberty tables (`make centres`) are not part of CI. The centre check took 2804 s of CPU for the nine cells, about 23 minutes on two cores, which no line of the table has room for.
+The install time is mostly pip downloading the Python packages. The comparison bench (`make compare`) and the centre check of the Liberty tables (`make centres`) are not part of CI. The centre check took 3127 s of CPU for the nine cells, about 26 minutes on two cores, which no line of the table has room for.
 
 pytest overran its line by 27 s in that run, and took 305 s in a run of its own on the same two cores. Most of it is spent in the study's bench tests (the 200-point memory session, the second simulation of the library cells and the setup-sweep stand-ins), the FO4 ring and the platform's RTL flow. The overrun stands on signoff/pending (unmet:ci:pytest_line).
 
-The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 10300 runs, the 28 minutes over 0.163 s a planned run. That time is the 0.188 s that a run took in the .ci/run on commit 8a33fd8 (862 s for the stage), scaled by the share of planned runs that are made (3894 of 4502 at commit 88e3c51), because a search is planned at the most runs it can make. With the 8 x 8 delay tables the nine cells built so far plan 5144 runs, 50 % of the count, and the .ci/run above spent 797 s on them, 0.155 s a planned run. From commit 06e32e4 on, the constraint searches make 22 % fewer runs. From commit 2321646 on, each flip-flop plans 1154 runs a corner in place of 880, for the eight samples of each setup and hold table, and 1270 now that each pulse width is searched storing both values. The nine cells plan 6704 runs, 65 % of the count.
+The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 10300 runs, the 28 minutes over 0.163 s a planned run. That time is the 0.188 s that a run took in the .ci/run on commit 8a33fd8 (862 s for the stage), scaled by the share of planned runs that are made (3894 of 4502 at commit 88e3c51), because a search is planned at the most runs it can make. With the 8 x 8 delay tables the nine cells built so far plan 5144 runs, 50 % of the count, and the .ci/run above spent 797 s on them, 0.155 s a planned run. From commit 06e32e4 on, the constraint searches make 22 % fewer runs. Each flip-flop now plans 1306 runs a corner in place of 880, for the nine samples of each setup and hold table and for each pulse width searched storing both values, and the nine cells plan 6848 runs, 66 % of the count.
 
-The three cells still to come should plan about 6300 runs at both corners, so the twelve cells would plan about 13000, some 2700 runs or 7 minutes more than the count allows. The count therefore no longer holds the whole library to the characterisation line, and this stands on signoff/pending (unmet:ci:characterisation_count).
+The three cells still to come should plan about 6440 runs at both corners, so the twelve cells would plan about 13290, some 2990 runs or 8 minutes more than the count allows. The count therefore no longer holds the whole library to the characterisation line, and this stands on signoff/pending (unmet:ci:characterisation_count).
 
 | cell | runs a corner | reckoned as |
 |---|---|---|
-| DFF_TGPL_1, DFF_USP_1 | 1270 each | DFF_TGMS_1 and DFF_IPP_1, whose plans do not depend on the circuit |
+| DFF_TGPL_1, DFF_USP_1 | 1306 each | DFF_TGMS_1 and DFF_IPP_1, whose plans do not depend on the circuit |
 | MUTEX2_1 | about 610 | CEL2_1, if its statetable has as many arcs |
 
 The count holds the stage to its line while a run costs what it cost on average in the measurement. Delay-table points cost more than that (a CLK-to-Q point took 1.24 s of CPU in the .ci/run on commit 8a33fd8, a CEL2_1 point 0.43 s, a search step 0.30 s and an INV_1 point 0.07 s), so the count must be measured again when the tables grow.
