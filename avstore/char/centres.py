@@ -298,7 +298,7 @@ def compare(cell, corner_name, figures, listed, points):
 def check(names, corner_names, build, jobs=None):
     """Centre comparisons of every named cell with delay or constraint tables at every named corner, in one pool.
 
-    Returns the delay and slew centres and the setup and hold centres.
+    Returns the delay and slew centres and the setup and hold points.
     """
     planned, searches = {}, {}
     for corner_name in corner_names:

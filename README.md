@@ -153,7 +153,7 @@ The margin is the Liberty value less the least time at which the cell works, so 
 
 A combinational arc is simulated at every state of the other inputs that lets it switch, and each table point takes its delay from the slowest state, with that state's slew and energy. The Verilog path delays are the typical Liberty tables read at an 18.6 ps input slew and a load of four INV_1 inputs.
 
-A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low (each the wider of the pulses that store a 0 and a 1), the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a guess made from the points before it. A point with three searched neighbours is guessed on the plane through them, corrected from the third row on by the change across the row above, scaled to its own slew step, and its bracket reaches 8 ps to either side. A point in line with the two points before it, along the first row or down a column, is guessed on the straight line through them, 128 ps to either side, and any other point from the point before it, in a bracket that grows with the slew change. Every half width is a power of two of 1 ps, so bisection ends at exactly 1 ps. A search tries its guess first and then the bracket end on the side where the boundary lies, and an end that does not hold is moved twice as far out, up to four times a point and as many times in a table as it has points, plus four. A hold search makes its reference run once for each clock slew, because the run stops before its far data edge. A pulse-width search is made twice at each clock slew, once storing a 1 and once a 0, with D taking the new value before the pulse and after the loading clock pulse has stored the other, because DFF_TGMS_1's master takes a 0 more slowly than a 1. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1, which moved its setup time by 5 ps, so each setup point makes its own. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named.
+A flip-flop gets CLK-to-Q delay and slew tables (8 x 8), setup and hold tables for D rising and falling (4 x 4, on the kit's constraint index), the least clock pulse width high and low (each the wider of the pulses that store a 0 and a 1), the capacitance and internal energy of CLK and D, and its leakage in every state of CLK, D and Q, averaged at the end of a 2 us hold because some nodes of a dynamic stage settle through leakage alone. A setup or hold point is the data time at which Q is still right and CLK-to-Q is at most 10 % later than with the data far from the edge, found by bisection to 1 ps inside the ngspice control loop. The points of a table are visited in a snake order, and each search starts from a guess made from the points before it. A point with three searched neighbours is guessed on the plane through them, corrected from the third row on by the change across the row above, scaled to its own slew step, and its bracket reaches 8 ps to either side. A point in line with the two points before it, along the first row or down a column, is guessed on the straight line through them, 128 ps to either side, and any other point from the point before it, in a bracket that grows with the slew change. Every half width is a power of two of 1 ps, so bisection ends at exactly 1 ps. A search tries its guess first and then the bracket end on the side where the boundary lies, and an end that does not hold is moved twice as far out, up to four times a point and as many times in a table as it has points, plus four. A hold search makes its reference run once for each clock slew, because the run stops before its far data edge. A setup reference moved by up to 0.5 ps with the data slew on DFF_IPP_1, which moved its setup time by 5 ps, so each setup point makes its own. A pulse-width search is made twice at each clock slew, once storing a 1 and once a 0, with D taking the new value before the pulse and after the loading clock pulse has stored the other, because DFF_TGMS_1's master takes a 0 more slowly than a 1. Searches run at a 10 ps maximum step, the tables at 5 ps. A search that does not close, or whose bracket never holds, fails the step with the deck named.
 
 Setup and hold bend between the grid points, most in the first slew interval (18.6 to 516 ps), where bilinear interpolation on the searched values alone read DFF_IPP_1's hold for D rising 15 ps earlier than the cell's own. Each setup and hold table is therefore also searched at the middle of its first slew interval on every row and every column, and at 1 ps of slew on both pins, below the index, where OpenSTA extrapolates the table (an ideal clock has no slew at all). Each of these nine samples starts from the value that the table gives there, plus 8 ps. Every value of the table is then raised by the table's guard, which is the largest amount by which a sample lies above the table as OpenSTA reads it (nothing when none does) plus 4 ps. The 4 ps cover the bends between the middle samples, which reached 2.3 ps on a map of 11 by 11 slews of both flip-flops at both corners, searched once with these decks while the guard was designed and not kept in the repository. A table's values thus lie up to its guard after the cell's own setup or hold at the grid points, on the safe side. The Verilog model's `$setuphold` and `$width` limits are the typical tables' values at their smallest slews, guards included.
 
