@@ -217,27 +217,27 @@ The NMOS row takes devices up to 0.895 um wide and the PMOS row up to 1.12 um, a
 
 ## CI stage times
 
-CI must finish within an hour on two cores, and the hour is shared out among the stages for the whole library, all twelve cells and the study, from the times measured on the cells built so far. Each stage must keep to its line. The measured times come from one run of .ci/run on commit 4691e69, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, which took 1640 s in all.
+CI must finish within an hour on two cores, and the hour is shared out among the stages for the whole library, all twelve cells and the study, from the times measured on the cells built so far. Each stage must keep to its line. The measured times come from one run of .ci/run on commit b453c22, on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, which took 2782 s in all. That machine was slower than the one of the earlier measurements: the study, whose code did not change, took 549 s where it had taken 327 s on commit 4691e69, and `make characterisation` on the code of commit e23ab67 took 1203 s on it, against 797 s there.
 
 | stage | line on two cores | measured | share of the line used |
 |---|---|---|---|
-| install | 1.5 min | 38 s | 42 % |
-| layout, abstracts and extraction | 1 min | 9 s | 15 % |
-| characterisation of all twelve cells at two corners, with Liberty, Verilog, datasheets and FO4 | 28 min | 797 s | 50 % of the run count |
-| routed block | 2.5 min | 50 s | 33 % |
-| study CI grid, two sessions side by side | 8 min | 327 s | 68 % |
-| signoff run, with the planted fault and the benches | 10 min | 92 s | 15 % |
-| pytest | 5 min | 327 s | 109 %, over its line |
+| install | 1.5 min | 55 s | 61 % |
+| layout, abstracts and extraction | 1 min | 11 s | 18 % |
+| characterisation of all twelve cells at two corners, with Liberty, Verilog, datasheets and FO4 | 28 min | 1396 s | 83 %, 84 % of the run count |
+| routed block | 2.5 min | 71 s | 47 % |
+| study CI grid, two sessions side by side | 8 min | 549 s | 114 %, over its line |
+| signoff run, with the planted fault and the benches | 10 min | 171 s | 29 % |
+| pytest | 5 min | 528 s | 176 %, over its line |
 | margin | 4 min | | |
-| whole run | 60 min | 1640 s | 46 % |
+| whole run | 60 min | 2782 s | 77 % |
 
 The install time is mostly pip downloading the Python packages. The comparison bench (`make compare`) and the centre check of the Liberty tables (`make centres`) are not part of CI. The centre check took 3127 s of CPU for the nine cells, about 26 minutes on two cores, which no line of the table has room for.
 
-pytest overran its line by 27 s in that run, and took 305 s in a run of its own on the same two cores. Most of it is spent in the study's bench tests (the 200-point memory session, the second simulation of the library cells and the setup-sweep stand-ins), the FO4 ring and the platform's RTL flow. The overrun stands on signoff/pending (unmet:ci:pytest_line).
+pytest overran its line by 228 s in that run. Most of it is spent in the study's bench tests (the 200-point memory session, the second simulation of the library cells and the setup-sweep stand-ins), the FO4 ring and the platform's RTL flow. The overrun stands on signoff/pending (unmet:ci:pytest_line).
 
-The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 10300 runs, the 28 minutes over 0.163 s a planned run. That time is the 0.188 s that a run took in the .ci/run on commit 8a33fd8 (862 s for the stage), scaled by the share of planned runs that are made (3894 of 4502 at commit 88e3c51), because a search is planned at the most runs it can make. With the 8 x 8 delay tables the nine cells built so far plan 5144 runs, 50 % of the count, and the .ci/run above spent 797 s on them, 0.155 s a planned run. From commit 06e32e4 on, the constraint searches make 22 % fewer runs. Each flip-flop now plans 1306 runs a corner in place of 880, for the nine samples of each setup and hold table and for each pulse width searched storing both values, and the nine cells plan 6848 runs, 66 % of the count.
+The characterisation stage is held to its line by a run count, `max_runs` of `[characterisation]` in avstore/char/budget.toml, which every cell at both corners and FO4 share. It is 8200 runs, the 28 minutes over 0.204 s a planned run, which is what the stage took in the .ci/run above (1396 s for 6848 planned runs, a search being planned at the most runs it can make). Each flip-flop plans 1306 runs a corner, for its 8 x 8 CLK-to-Q tables, the nine samples of each setup and hold table besides its grid points and each pulse width searched storing both values, and the nine cells plan 6848 runs, 84 % of the count. On the same machine the code of commit e23ab67, whose nine cells planned 5144 runs, took 1203 s, so the samples and the second pulse searches cost 193 s.
 
-The three cells still to come should plan about 6440 runs at both corners, so the twelve cells would plan about 13290, some 2990 runs or 8 minutes more than the count allows. The count therefore no longer holds the whole library to the characterisation line, and this stands on signoff/pending (unmet:ci:characterisation_count).
+The three cells still to come should plan about 6440 runs at both corners, so the twelve cells would plan about 13290, some 5090 runs or 17 minutes more than the count allows at that rate, and the whole run would pass the hour. The count therefore no longer holds the whole library to the characterisation line, and this stands on signoff/pending (unmet:ci:characterisation_count).
 
 | cell | runs a corner | reckoned as |
 |---|---|---|
@@ -246,8 +246,8 @@ The three cells still to come should plan about 6440 runs at both corners, so th
 
 The count holds the stage to its line while a run costs what it cost on average in the measurement. Delay-table points cost more than that (a CLK-to-Q point took 1.24 s of CPU in the .ci/run on commit 8a33fd8, a CEL2_1 point 0.43 s, a search step 0.30 s and an INV_1 point 0.07 s), so the count must be measured again when the tables grow.
 
-The study stage is held by `[study_ci]`, 1390 planned runs for its two sessions, sized from 0.69 s a planned run of the slower session. The CI grid of 24 points a corner plans 1104.
+The study stage is held by `[study_ci]`, 1390 planned runs for its two sessions, sized from 0.69 s a planned run of the slower session. The CI grid of 24 points a corner plans 1104. In the .ci/run above the stage took 549 s, over its line, where the same code had taken 327 s, and this stands on signoff/pending (unmet:ci:study_line).
 
 The other stages have no run count, and `make test` prints the time of each. Most of the signoff line is taken by the tool's own checks, which no count of ours can bound, so the bench decks of `signoff run` keep their count of one run per deck and corner (`[bench]`), which FO4's bench and tests/test_cel2_benches.py read. Inside `signoff run` each bench runs once per corner: no_logic, fo4, ff_retention, ff_q_glitch, cel2_hold and cel2_reset, twelve runs in all. The mutex benches, whose skew sweep and mismatch samples make about 3,200 transients, will need a count of their own within the signoff line.
 
-`signoff run` ended SIGNOFF OPEN in the .ci/run above: 14 checks passed, and goals was open with every item on signoff/pending. pytest passed 685 tests, and five are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1, CEL2_1's missing RESET_B pulse width at both corners and the parameterised TGMS's energy against DFF_TGMS_1 at both corners (see the Design review).
+`signoff run` ended SIGNOFF OPEN in the .ci/run above: 14 checks passed, and goals was open with every item on signoff/pending. pytest passed 745 tests, and five are listed misses (strict xfail): the OpenSTA power comparison of DFF_TGMS_1, CEL2_1's missing RESET_B pulse width at both corners and the parameterised TGMS's energy against DFF_TGMS_1 at both corners (see the Design review).
