@@ -1,13 +1,9 @@
 """CEL2_1's A-to-Q fall delay, from a deck of its own, against the committed Liberty tables."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from avstore import rules as kit_rules
 from avstore.char import corners, deck, grid, verilog
 from avstore.char.search import interpolate
 
@@ -31,12 +27,8 @@ def table_delay(corner, slew, load):
     pytest.fail("CEL2_1 has no falling A-to-Q table")
 
 
-def simulate(tmp_path, corner_name, slew, load):
+def simulate(own_deck, tmp_path, corner_name, slew, load):
     """A falls with B low and Q stored high, from A and B both high; delay in s."""
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} not built; run make extract")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     corner = corners.get(corner_name)
     vdd, half = corner.vdd, corner.vdd / 2
     ramp = slew * 1e-9 / 0.6
@@ -47,29 +39,25 @@ def simulate(tmp_path, corner_name, slew, load):
               "XDUT A B RESET_B Q VDD VSS CEL2_1", f"Cload Q 0 {load * 1e-12:g}",
               ".control", "set num_threads=1", "tran 1p 6n 0 1p",
               f"meas tran delay trig v(A) val={half:g} fall=1 targ v(Q) val={half:g} fall=1", ".endc", ".end"]
-    (tmp_path / ".spiceinit").write_text(deck.spiceinit())
-    (tmp_path / "between.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "between.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=kit_rules.tool_env(), timeout=120)
-    found = re.search(r"^delay\s+=\s+(\S+)", done.stdout, re.MULTILINE)
-    if done.returncode or not found:
-        pytest.fail(f"ngspice exited {done.returncode} without a delay:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
-    return float(found.group(1))
+    measured = own_deck(tmp_path, "between.sp", lines, NETLIST)
+    if "delay" not in measured:
+        pytest.fail(f"ngspice gave no delay: {measured}")
+    return measured["delay"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_grid_point_agrees_with_a_deck_of_its_own(tmp_path, corner):
+def test_grid_point_agrees_with_a_deck_of_its_own(own_deck, tmp_path, corner):
     slew, load = GRID_POINT
-    simulated, listed = simulate(tmp_path, corner, slew, load), table_delay(corner, slew, load)
+    simulated, listed = simulate(own_deck, tmp_path, corner, slew, load), table_delay(corner, slew, load)
     print(f"{corner}, slew {slew * 1e3:g} ps, load {load * 1e3:g} fF: deck {simulated * 1e12:.1f} ps, "
           f"table {listed * 1e12:.1f} ps")
     assert simulated == pytest.approx(listed, rel=0.02)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_between_grid_points_within_five_percent(tmp_path, corner):
+def test_between_grid_points_within_five_percent(own_deck, tmp_path, corner):
     slew, load = BETWEEN
-    simulated, listed = simulate(tmp_path, corner, slew, load), table_delay(corner, slew, load)
+    simulated, listed = simulate(own_deck, tmp_path, corner, slew, load), table_delay(corner, slew, load)
     print(f"{corner}, slew {slew * 1e3:g} ps, load {load * 1e3:g} fF: deck {simulated * 1e12:.1f} ps, "
           f"interpolated {listed * 1e12:.1f} ps ({(listed / simulated - 1) * 100:+.1f} %)")
     assert listed == pytest.approx(simulated, rel=0.05)

@@ -1,13 +1,9 @@
 """DFF_TGMS_1's low clock pulse of its Liberty width, in a deck of its own, storing either value."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from avstore import rules as kit_rules
 from avstore.char import CharError, corners, deck, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,12 +36,8 @@ def listed_width(corner_name):
     pytest.fail(f"{NAME} has no min_pulse_width group in {path}")
 
 
-def low_pulse(tmp_path, corner_name, width, stored):
+def low_pulse(own_deck, tmp_path, corner_name, width, stored):
     """Q's last level and its delay from the clock's rising 50 % point after a low pulse of width at 50 %."""
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} not built; run make extract")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     corner = corners.get(corner_name)
     vdd, half = corner.vdd, corner.vdd / 2
     ramp = SLEW / 0.6
@@ -66,28 +58,20 @@ def low_pulse(tmp_path, corner_name, width, stored):
               f"meas tran delay trig v(CLK) val={half:g} td={rise_start:g} rise=1 "
               f"targ v(Q) val={half:g} td={rise_start:g} {edge}=1",
               f"meas tran last find v(Q) at={stop - 1e-12:g}", ".endc", ".end"]
-    folder = tmp_path / f"pulse_{stored}_{round(width * 1e12)}"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(deck.spiceinit())
-    (folder / "pulse.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, capture_output=True, text=True,
-                          env=kit_rules.tool_env(), timeout=120)
-    last = re.search(r"^last\s+=\s+(\S+)", done.stdout, re.MULTILINE)
-    if done.returncode or not last:
-        pytest.fail(f"ngspice exited {done.returncode} without Q's level:\n"
-                    f"{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
-    delay = re.search(r"^delay\s+=\s+(\S+)", done.stdout, re.MULTILINE)
-    return float(last.group(1)), float(delay.group(1)) if delay else None
+    measured = own_deck(tmp_path / f"pulse_{stored}_{round(width * 1e12)}", "pulse.sp", lines, NETLIST)
+    if "last" not in measured:
+        pytest.fail(f"ngspice gave no level of Q: {measured}")
+    return measured["last"], measured.get("delay")
 
 
-def stores(tmp_path, corner_name, stored):
+def stores(own_deck, tmp_path, corner_name, stored):
     """Whether a low pulse of the Liberty width stores the value, by the project's definition of a pulse width."""
     corner = corners.get(corner_name)
     width = listed_width(corner_name)
-    level, reference = low_pulse(tmp_path, corner_name, WIDE, stored)
+    level, reference = low_pulse(own_deck, tmp_path, corner_name, WIDE, stored)
     if reference is None or abs(level - corner.vdd * stored) > 0.1 * corner.vdd:
         pytest.fail(f"the {WIDE * 1e9:g} ns reference pulse did not store a {stored}: Q at {level:.3f} V")
-    level, delay = low_pulse(tmp_path, corner_name, width, stored)
+    level, delay = low_pulse(own_deck, tmp_path, corner_name, width, stored)
     print(f"{NAME} {corner_name}: low pulse of {width * 1e12:.1f} ps storing a {stored}: Q ends at {level:.3f} V, "
           f"CLK to Q {'none' if delay is None else f'{delay * 1e12:.1f} ps'} against {reference * 1e12:.1f} ps "
           f"with a {WIDE * 1e9:g} ns pulse, {PUSHOUT:.0%} allowed")
@@ -96,10 +80,10 @@ def stores(tmp_path, corner_name, stored):
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_low_pulse_of_liberty_width_stores_a_one(tmp_path, corner_name):
-    assert stores(tmp_path, corner_name, 1)
+def test_low_pulse_of_liberty_width_stores_a_one(own_deck, tmp_path, corner_name):
+    assert stores(own_deck, tmp_path, corner_name, 1)
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_low_pulse_of_liberty_width_stores_a_zero(tmp_path, corner_name):
-    assert stores(tmp_path, corner_name, 0)
+def test_low_pulse_of_liberty_width_stores_a_zero(own_deck, tmp_path, corner_name):
+    assert stores(own_deck, tmp_path, corner_name, 0)

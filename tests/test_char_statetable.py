@@ -402,7 +402,8 @@ def test_shipped_model_delays_q_when_every_input_rises_at_once(tmp_path):
         "`timescale 1ns/1ps\nmodule bench;\n  reg A = 0, B = 0, RESET_B = 0;\n  wire Q;\n  realtime step;\n"
         "  CEL2_1 dut (.Q(Q), .A(A), .B(B), .RESET_B(RESET_B));\n"
         "  initial begin\n    #5; step = $realtime; {A, B, RESET_B} = 3'b111;\n"
-        "    #5; $display(\"Q %b\", Q); $finish;\n  end\n  always @(posedge Q) $display(\"rise %0.4f\", $realtime - step);\nendmodule\n")
+        "    #5; $display(\"Q %b\", Q); $finish;\n  end\n"
+        "  always @(posedge Q) $display(\"rise %0.4f\", $realtime - step);\nendmodule\n")
     done = subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v",
                            str(ROOT / "cells" / "CEL2_1" / "CEL2_1.v")], cwd=tmp_path, capture_output=True, text=True)
     if done.returncode:
